@@ -1,0 +1,60 @@
+# kiebit: primitives, benches and sign-off on sky130A
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+PAIRS := $(filter pair_%,$(CELLS))
+SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
+
+.PHONY: all venv netlists layouts checks test signoff clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# netlists and Magic scripts
+build/.generated: $(SOURCES) $(VENV)/.installed
+	$(PYTHON) -m kiebit.build
+	touch $@
+
+$(NETLISTS) $(SCRIPTS): build/.generated
+
+netlists: build/.generated
+
+# layouts; an empty GDS from a placement that failed stops the build
+build/gds/%.gds: build/tcl/%.tcl
+	@mkdir -p build/gds build/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/magic/$*.out 2>&1 < /dev/null \
+	  || { tail -20 build/magic/$*.out; exit 1; }
+	@test -s $@ && [ $$(stat -c %s $@) -gt 1000 ] \
+	  || { echo "magic wrote no layout for $*"; tail -20 build/magic/$*.out; rm -f $@; exit 1; }
+
+layouts: $(LAYOUTS)
+
+checks: $(LAYOUTS)
+	$(PYTHON) -m kiebit.checks.centroid $(PAIRS:%=build/gds/%.gds)
+
+test: netlists layouts
+	$(PYTHON) -m pytest -q
+	$(MAKE) checks
+
+signoff: netlists layouts
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

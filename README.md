@@ -1,0 +1,3 @@
+# kiebit
+
+Analog blocks on SKY130, drawn from our own parameterised primitives.
