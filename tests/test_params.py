@@ -1,0 +1,136 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kiebit.params import ParamError, load_pair
+from kiebit.params.pair import centroid, validate_pair
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "params"
+
+GOOD = {
+    "name": "pair_test",
+    "device": "nfet_01v8",
+    "w": 4.0,
+    "l": 1.0,
+    "fingers": 2,
+    "multiplicity": 4,
+    "pattern": "ABBA/BAAB",
+    "dummies": 1,
+    "guard": "pplus",
+}
+
+
+def with_(**changes):
+    data = dict(GOOD)
+    data.update(changes)
+    return data
+
+
+def refused(field, **changes):
+    with pytest.raises(ParamError) as error:
+        validate_pair(with_(**changes))
+    assert error.value.field == field
+    return str(error.value)
+
+
+def test_library_cell_loads():
+    params = load_pair(ROOT / "primitives" / "pair_cc_nfet.toml")
+    assert params.rows == ["ABBA", "BAAB"]
+    assert params.dummy_count == 4
+    assert sum(group == "A" for group, _, _ in params.units) == 4
+
+
+@pytest.mark.parametrize("field, inside, outside, bound", [
+    ("w", 0.42, 0.415, "0.42"),
+    ("w", 100.0, 100.005, "100.0"),
+    ("l", 0.15, 0.145, "0.15"),
+    ("l", 20.0, 20.005, "20.0"),
+    ("fingers", 1, 0, "1"),
+    ("fingers", 32, 33, "32"),
+    ("dummies", 1, 0, "1"),
+    ("dummies", 4, 5, "4"),
+])
+def test_bounds_from_both_sides(field, inside, outside, bound):
+    validate_pair(with_(**{field: inside}))
+    message = refused(field, **{field: outside})
+    assert bound in message
+
+
+def test_multiplicity_bounds():
+    validate_pair(with_(multiplicity=64))
+    assert "64" in refused("multiplicity", multiplicity=68)
+    assert "below the minimum of 1" in refused("multiplicity", multiplicity=0)
+
+
+def test_lvt_pfet_has_its_own_length_minimum():
+    validate_pair(with_(device="pfet_01v8_lvt", guard="nwell", l=0.35))
+    assert "0.35" in refused("l", device="pfet_01v8_lvt", guard="nwell", l=0.345)
+
+
+def test_off_grid_size_refused():
+    assert "grid" in refused("w", w=4.002)
+
+
+@pytest.mark.parametrize("pattern", ["ABAB", "AB/AB", "AABB"])
+def test_unequal_centroids_refused(pattern):
+    assert "centroid" in refused("pattern", pattern=pattern, multiplicity=2)
+
+
+def test_centroid_of_cross_coupled_tile():
+    assert centroid("ABBA/BAAB", "A") == centroid("ABBA/BAAB", "B")
+    assert centroid("ABAB", "B")[0] - centroid("ABAB", "A")[0] == 1
+
+
+@pytest.mark.parametrize("pattern, words", [
+    ("AAAA/AAAA", "no units"),
+    ("ABCA/BAAB", "letter"),
+    ("ABBA/BAA", "unequal length"),
+    ("", "pattern"),
+    ("ABBA//BAAB", "empty row"),
+])
+def test_malformed_patterns_refused(pattern, words):
+    assert words in refused("pattern", pattern=pattern)
+
+
+def test_multiplicity_must_fill_whole_tiles():
+    validate_pair(with_(multiplicity=8))
+    assert "multiple" in refused("multiplicity", multiplicity=6)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("w", "4u"), ("w", True), ("l", float("nan")), ("fingers", 2.5), ("dummies", "one"),
+])
+def test_garbled_values_refused(field, value):
+    assert "number" in refused(field, **{field: value}) or "finite" in refused(field, **{field: value})
+
+
+def test_unknown_device_and_wrong_ring_refused():
+    refused("device", device="nfet_nokit")
+    assert "nwell" in refused("guard", device="pfet_01v8", guard="pplus")
+
+
+def test_missing_and_unknown_fields_refused():
+    data = dict(GOOD)
+    del data["dummies"]
+    with pytest.raises(ParamError, match="dummies: is missing"):
+        validate_pair(data)
+    refused("colour", colour="red")
+
+
+def test_garbled_file_refused():
+    with pytest.raises(ParamError, match="cannot read"):
+        load_pair(CASES / "pair_garbled.toml")
+    with pytest.raises(ParamError, match="cannot read"):
+        load_pair(CASES / "absent.toml")
+
+
+def test_build_stops_with_the_field_and_bound(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "kiebit.build", str(CASES / "pair_bad_l.toml"), "--out", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "pair_bad_l: l: 0.145 um is below the minimum of 0.15 um" in result.stderr
+    assert not (tmp_path / "netlist").exists() or not any((tmp_path / "netlist").iterdir())

@@ -1,3 +1,33 @@
 # kiebit
 
-Analog blocks on SKY130, drawn from our own parameterised primitives.
+kiebit designs analog blocks on SKY130 from its own parameterised primitives. The first block is a wideband differential front end, the CMOS form of a bipolar X-ray readout LNA. A PTAT-plus-CTAT current reference and an 8-bit current-steering DAC follow.
+
+Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE template (templates) and a generator that writes a Magic Tcl script (kiebit/layout). The same parameter set renders the netlist and draws the layout, so LVS compares two views of one description. Magic runs the script with its sky130 device generators for the unit devices and writes the GDS. The project's own checks (kiebit/checks) read the built GDS. The design itself is described in doc/.
+
+| cell | what it is | sign-off row |
+| --- | --- | --- |
+| pair_cc_nfet | nfet_01v8 pair, 4 units of 2 fingers (w 4 um, l 1 um) a side, ABBA/BAAB over two rows, one dummy unit at each row end, P+ tap ring | pair_cc_offset |
+
+## Commands
+
+    make          # build every netlist and layout, then sign off the primitive library
+    make test     # build, run the unit tests and the layout invariants
+
+Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| signoff | the project's sign-off: DRC, LVS, extraction, and every specification row over corners |
+| Magic | layout from the generated Tcl, with the kit's device generators |
+| netgen | LVS, called by signoff |
+| ngspice | benches, called by signoff |
+| KLayout and its Python module | DRC deck (through signoff), and the project's GDS checks |
+| OpenVAF, xschem | the amplifier's Verilog-A and symbol views |
+| Python 3.11 with Jinja2, sympy, numpy, klayout and pytest | parameter sets, templates, generators, checks and tests |
+| SKY130 (sky130A) under PDK_ROOT | models, Magic technology and device generators, DRC and LVS set-up |
+
+Every Python package that the project imports is installed from PyPI under its own name. The sign-off verdict is the last line of `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet.
+
+The specification is locked: signoff/*.limits.toml are copies of the locked files and are never edited here.
