@@ -1,0 +1,249 @@
+import random
+import subprocess
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from kiebit.checks import centroid
+from kiebit.checks.centroid import CheckError, check, main
+
+
+def offset(result, group="B"):
+    found = next(item for item in result.groups if item.name == group)
+    return result.offset_nm(found)
+
+
+# distances
+
+def test_one_step_apart_fails(case):
+    result = check(case("step_x"))
+    assert not result.passed
+    assert offset(result) == (5, 0)
+
+
+def test_swapped_labels_fail_with_signs_exchanged(case):
+    result = check(case("step_x_swapped"))
+    assert not result.passed
+    assert offset(result) == (-5, 0)
+
+
+def test_equal_centroids_pass(case):
+    result = check(case("centred"))
+    assert result.passed
+    assert offset(result) == (0, 0)
+    assert [group.gates for group in result.groups] == [2, 2]
+    assert result.others == 2
+
+
+def test_just_under_half_step_passes(case):
+    result = check(case("under_half"))
+    assert result.passed
+    assert offset(result) == (Fraction(2499, 1000), 0)
+
+
+def test_just_over_half_step_fails(case):
+    result = check(case("over_half"))
+    assert not result.passed
+    assert offset(result) == (Fraction(2501, 1000), 0)
+
+
+def test_exactly_half_step_fails(case):
+    result = check(case("half_step"))
+    assert not result.passed
+    assert offset(result) == (Fraction(5, 2), 0)
+
+
+def test_step_on_y_alone_fails(case):
+    result = check(case("step_y"))
+    assert not result.passed
+    assert offset(result) == (0, 5)
+
+
+def test_distance_matches_hand_calculation(case):
+    # one of four equal A gates moved by (40, -20) nm moves A by a quarter of that
+    result = check(case("four_a_side"))
+    assert offset(result) == (Fraction(-40, 4), Fraction(20, 4))
+    assert not result.passed
+
+
+def test_database_unit_is_converted(case):
+    result = check(case("step_x_half_dbu"))
+    assert offset(result) == (Fraction(5, 2), 0)
+    assert not result.passed
+
+
+# tracing
+
+def test_chain_through_li_met1_met2_is_traced(case):
+    result = check(case("chain"))
+    assert result.passed
+    assert [group.gates for group in result.groups] == [2, 2]
+
+
+def test_broken_chain_leaves_group_without_gates(case):
+    with pytest.raises(CheckError, match="group A has no gates"):
+        check(case("chain_broken"))
+
+
+def test_unconnected_strap_leaves_group_without_gates(case):
+    with pytest.raises(CheckError, match="group B has no gates"):
+        check(case("b_unconnected"))
+
+
+def test_gate_on_both_group_nets_fails(case):
+    with pytest.raises(CheckError, match="is on both ga and gb"):
+        check(case("shorted"))
+
+
+def test_no_labelled_ports_fails(case):
+    with pytest.raises(CheckError, match="no labelled ports"):
+        check(case("no_ports"))
+
+
+def test_label_off_its_shape_fails(case):
+    with pytest.raises(CheckError, match="label ga on met1 lies on no met1 shape"):
+        check(case("loose_label"))
+
+
+def test_several_top_cells_need_a_name(case):
+    path = case("two_tops")
+    with pytest.raises(CheckError, match="several top cells"):
+        check(path)
+    assert check(path, cell_name="pair").passed
+    with pytest.raises(CheckError, match="no cell named nothere"):
+        check(path, cell_name="nothere")
+
+
+# group map
+
+def test_group_map_names_its_own_labels(case):
+    path = case("step_x")
+    assert offset(check(path, {"A": "gb", "B": "ga"})) == (-5, 0)
+    with pytest.raises(CheckError, match="no port is labelled gx"):
+        check(path, {"A": "ga", "B": "gx"})
+
+
+def test_each_group_is_held_to_the_first(case):
+    # the end dummies (label b) share the row's centre
+    centred = check(case("centred"), {"A": "ga", "B": "gb", "D": "b"})
+    assert centred.passed
+    moved = check(case("step_x"), {"A": "ga", "B": "gb", "D": "b"})
+    assert [group.name for group in moved.failures] == ["B"]
+    moved = check(case("step_x"), {"A": "ga", "D": "b", "B": "gb"})
+    assert [group.name for group in moved.failures] == ["B"]
+
+
+def test_group_map_must_be_two_distinct_labels(case):
+    path = case("centred")
+    with pytest.raises(CheckError, match="two groups or more"):
+        check(path, {"A": "ga"})
+    with pytest.raises(CheckError, match="same label"):
+        check(path, {"A": "ga", "B": "ga"})
+
+
+# unreadable input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(CheckError, match="no such file"):
+        check(tmp_path / "absent.gds")
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    with pytest.raises(CheckError, match="empty file"):
+        check(path)
+
+
+def test_garbage_bytes_fail(tmp_path):
+    path = tmp_path / "garbage.gds"
+    path.write_bytes(random.Random(7).randbytes(4096))
+    with pytest.raises(CheckError, match="not a GDS stream"):
+        check(path)
+
+
+def test_garbage_after_header_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(centroid.GDS_HEADER + random.Random(11).randbytes(4096))
+    with pytest.raises(CheckError, match="unreadable GDS"):
+        check(path)
+
+
+def test_truncated_gds_fails(case, tmp_path):
+    whole = case("centred").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(CheckError, match="unreadable GDS"):
+        check(path)
+
+
+def test_empty_cell_fails(tmp_path):
+    # what Magic writes when a placement fails: a top cell and nothing in it
+    layout = db.Layout()
+    layout.create_cell("pair")
+    path = tmp_path / "blank.gds"
+    layout.write(str(path))
+    with pytest.raises(CheckError, match="no labelled ports"):
+        check(path)
+
+
+# exact moments
+
+def test_moments_of_a_polygon_with_a_hole():
+    outer = db.Polygon(db.Box(0, 0, 10, 10))
+    outer.insert_hole(db.Box(0, 0, 5, 5))
+    area2, moment_x6, moment_y6 = centroid._moments(db.Region(outer))
+    assert Fraction(area2, 2) == 75
+    # three 5 x 5 squares centred at (7.5, 2.5), (2.5, 7.5) and (7.5, 7.5)
+    assert Fraction(moment_x6, 3 * area2) == Fraction(35, 6)
+    assert Fraction(moment_y6, 3 * area2) == Fraction(35, 6)
+
+
+def test_moments_of_an_l_shape():
+    shape = db.Region([db.Box(0, 0, 30, 10), db.Box(0, 10, 10, 20)]).merged()
+    assert shape.count() == 1
+    area2, moment_x6, moment_y6 = centroid._moments(shape)
+    assert Fraction(area2, 2) == 400
+    assert Fraction(moment_x6, 3 * area2) == Fraction(300 * 15 + 100 * 5, 400)
+    assert Fraction(moment_y6, 3 * area2) == Fraction(300 * 5 + 100 * 15, 400)
+
+
+# command line
+
+def test_command_line_prints_pass_and_fail(case, capsys):
+    assert main([str(case("centred"))]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("PASS pair:")
+    assert "dx +0.0000 nm, dy +0.0000 nm" in line
+
+    assert main([str(case("centred")), str(case("four_a_side"))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("PASS pair:")
+    assert lines[1].startswith("FAIL pair:")
+    assert "B (gb, 4 gates) minus A (ga, 4 gates)" in lines[1]
+    assert "dx -10.0000 nm, dy +5.0000 nm" in lines[1]
+
+
+def test_command_line_fails_on_any_error(case, tmp_path, capsys):
+    missing = tmp_path / "absent.gds"
+    assert main([str(case("centred")), str(missing)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == f"ERROR {missing}: no such file"
+
+
+def test_command_line_group_option(case, capsys):
+    assert main([str(case("step_x")), "--group", "A=gb", "--group", "B=ga"]) == 1
+    assert "dx -5.0000 nm" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        main([str(case("step_x")), "--group", "A"])
+    with pytest.raises(SystemExit):
+        main([str(case("step_x")), "--group", "A=ga", "--group", "A=gb"])
+
+
+def test_module_runs(case):
+    run = subprocess.run([sys.executable, "-m", "kiebit.checks.centroid", str(case("step_x"))],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert run.stdout.startswith("FAIL pair:")
