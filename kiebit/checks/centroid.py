@@ -1,4 +1,4 @@
-"""Centroid invariant: the gate centroids of a matched set coincide on the GDS."""
+"""Gate centroids of the matched groups in a built GDS."""
 
 import argparse
 import sys
