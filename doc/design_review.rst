@@ -1,0 +1,227 @@
+Design review
+=============
+
+Before any design work the front-end plan was read three times, each pass
+looking for one kind of failure: ordinary operation, limits and mode changes,
+and budgets. Each pass worked its cases with short ngspice runs or hand
+numbers. Every finding changed the plan, and no requirement was eased. A second
+reading later added C1 and C2. The table keeps each finding next to the test or
+run that will show that the fix holds. Where that test belongs to a part that is
+not built yet, the part is named, and the status gives the pending row that
+keeps the finding open.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 22 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - An interdigitated pair drawn ABAB has its A centroid at (n - 1)p and
+       its B centroid at np, one finger pitch apart (1.28 um at L = 1 um) for
+       any finger count, so the library cell fails the centroid invariant.
+     - The interdigitated pair uses a mirrored order (ABBA ABBA or ABAB BABA)
+       with an even finger count, and the parameter-set validator refuses any
+       pattern whose group centroids differ.
+     - A unit test of the validator with ABAB refused, and the centroid check
+       on the built interdigitated pair (pair_id_nfet).
+     - The validator refuses ABAB when it is called on the characterised set
+       with that pattern. Its unit test, the centroid check and the
+       interdigitated pair are not built yet (primitives:spec:pair_id_offset*,
+       plan:checks:centroid).
+   * - R2
+     - high
+     - The survey's .noise drove +1 on inp and -1 on inn and so printed half
+       the differential input noise (2.18 nV/rtHz against 4.36 at ss, 85 C,
+       1.62 V). A stage of nfet_01v8 devices alone then misses the 4 nV/rtHz
+       row, at 3.8 to 5.1 nV/rtHz over corners.
+     - The survey drives one differential source, and so does every bench.
+       The input pair and its loads are nfet_01v8_lvt (1.8 to 2.6 nV/rtHz),
+       and the hand analysis compares the pair's noise with
+       2 * 4kT * gamma / gm to catch a factor of 2.
+     - The hand analysis's noise test, and the amplifier's noise bench at
+       every corner after extraction.
+     - Not built yet (plan:study:handcalc, lna:spec:noise*).
+   * - R3
+     - high
+     - The op-amp noise line held only the input pair's thermal noise. With
+       the mirrors' 1/f noise, R2 and both Rb, the total at ss_hot came to
+       5.4 nV/rtHz against 4.0.
+     - Each op-amp is budgeted from a .noise run with its mirrors (5 nV/rtHz
+       or less), its input pair is nfet_01v8_lvt, and the budget carries R2
+       and both Rb, for a total of 3.4 nV/rtHz.
+     - The op-amp's .noise run at 85 C, recorded in the design document, and
+       the noise row after extraction.
+     - Not built yet (lna:spec:noise*).
+   * - R4
+     - medium
+     - For common mode each op-amp is a follower through R2 (beta = 1), not a
+       loop with beta = 0.16. Macromodels that met the differential target had
+       24 to 52 degrees there, and 8 degrees at ss, 85 C with res low, where
+       the nulling resistor falls below 1/gm.
+     - 55 degrees as a follower at ss_hot, ff_cold and the res-low crossing,
+       the nulling resistor sized at the lowest res corner, and a binding
+       stability row of at most 20 % overshoot after differential and
+       common-mode steps.
+     - The amplifier's step bench and the stability row at every corner, with
+       the overshoot taken as C1 describes.
+     - Not built yet (lna:spec:stability*).
+   * - R5
+     - medium
+     - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
+       at -80 degrees it is 0.99, so the gain sat about 4 % high (21.3 against
+       the row's maximum of 21.6 at the fs, 85 C, 1.98 V crossing).
+     - The chain uses the complex loop gain, and G2 is set for a gain of 20.0
+       at tt.
+     - The gain row at every corner and at the crossings.
+     - Not built yet (lna:spec:gain*, plan:lna:crossings).
+   * - R6
+     - medium
+     - The W0p68L0p68 pnp unit puts delta-VBE 4 to 13 % above (kT/q) ln 8 at
+       0.1 to 5 uA, so the pnp_array row fails at every corner.
+     - The array uses W3p40L3p40 units (1.2 to 1.7 %) at 5 uA or less.
+     - The pnp array's bench and its row at every corner.
+     - Not built yet (primitives:spec:pnp_dvbe*).
+   * - R7
+     - medium
+     - An nfet_01v8 op-amp input with vcm2 at 1.0 V leaves 0.18 to 0.22 V on
+       the tail at ss_cold, which is triode with a resistor-derived vcm2 at ss,
+       -40 C, res low. A pfet_01v8_lvt input with vcm2 near 0.55 V goes into
+       triode at ff_hot_low.
+     - An nfet_01v8_lvt input with pfet_01v8_lvt mirror loads, vcm2 from a
+       replica of the input device plus about 0.25 V, and 100 mV of margin on
+       every device at every corner and crossing.
+     - A headroom test of the op-amp schematic at every corner and crossing.
+     - Not built yet. The headroom test comes with the op-amp and has no
+       pending row of its own.
+   * - R8
+     - medium
+     - The op-amp table asked for 60 dB of DC gain, but with the 1.9 kOhm
+       network as load it reaches 37 to 49 dB, so T at 1 MHz is 11 at
+       L = 0.5 um. An 800/1 input with its well on vdd gives 1.08 pF and a
+       divider of 0.89.
+     - The 60 dB target is dropped. The table asks for abs(T) of 20 at 1 MHz
+       with lengths of 1 um or more, and at most 0.4 pF of input capacitance.
+     - The op-amp's loop-gain run, recorded in the design document, and the
+       gain row.
+     - Not built yet (lna:spec:gain*).
+   * - R9
+     - medium, stretch
+     - Rb's noise current flows into Cc, so the total input noise rises as 1/f
+       and meets the white floor near 220 kHz. A flicker bench on total noise
+       prints about 220 kHz against 20 kHz, and the budget carried 0.45 nV/rtHz
+       for one side where both sides give 0.67.
+     - The flicker figure comes from the MOSFETs' 1/f terms alone, the Rb
+       term is printed as rb_1m_nv, and the budget carries both sides.
+     - The amplifier's noise bench with its three figures (en_1m_nv,
+       flicker_corner_khz, rb_1m_nv).
+     - Not built yet (lna:spec:noise*). The flicker row is a stretch row.
+   * - R10
+     - medium, stretch
+     - The area line counted capacitor plates only. At the generators' pitch
+       with dummy rings the passives alone take 0.033 mm2, so the block lands
+       at 0.05 to 0.06 mm2 against the 0.05 mm2 stretch row.
+     - Area is budgeted at the generators' pitch, and the area row is marked
+       at risk.
+     - The area figure (lna.area_um2) of every sign-off run of the amplifier's
+       layout.
+     - Not built yet (plan:lna:layout). The area row is a stretch row.
+   * - C1
+     - high
+     - The stability row divides the overshoot by the final change. Under the
+       10 uA step into both outputs each op-amp is a follower with a
+       closed-loop output resistance near 1.9 kOhm / 178 = 11 Ohm, so the
+       output ends only about 0.1 mV from where it started. In the 0.6 ns that
+       a 250 MHz loop takes to answer, the 10 uA charges the 1 pF by 1 to 3 mV,
+       which is over 1000 % of the final change at any phase margin. After the
+       2 mV input step, Cc and Rb bring the output back to zero within about
+       100 us, so the final change is nil there too.
+     - The step bench defines the figure per step. For the current step the
+       overshoot is the swing past the final value after the first peak, over
+       that peak. For the input step the final value is taken 0.2 us after the
+       step. The row stays at 20 %.
+     - study/review/step_overshoot.sp, a macromodel follower with the 10 uA
+       step. At 45.0, 55.0 and 70.0 degrees it prints a final change of
+       0.106 mV, first peaks of 2.05, 1.96 and 1.76 mV, an overshoot of
+       1828, 1748 and 1560 % by the locked definition, and 25.1, 13.5 and
+       0.94 % by the bench's rule. The amplifier's step bench applies the
+       rule.
+     - Not built yet (lna:spec:stability*).
+   * - C2
+     - medium
+     - The plan does not say which stage-1 drain feeds which op-amp. The
+       drain of the input device on inp falls as inp rises, so wired straight
+       through, outp falls when inp rises and the differential gain is -20. A
+       gain_1m that takes the magnitude reads 20 and passes every row.
+     - outp rises with inp, so the stage-1 drains are crossed to the
+       op-amps. ac.gain_1m is the magnitude with the sign of the real part of
+       (outp - outn)/(inp - inn), so that an inverted block reads -20 and
+       fails the gain row (18.4 to 21.6).
+     - The amplifier's ac bench, through the gain row at every corner. No
+       simulation was run for this case because the amplifier does not exist
+       yet.
+     - Not built yet (lna:spec:gain*).
+
+Overshoot definition (C1)
+-------------------------
+
+The study deck stands in for one op-amp of the in-amp stage as a follower. It
+is a two-stage Miller macromodel of ideal elements: 45 dB of DC gain with the
+1.9 kOhm network and 1 pF on its output, gm/Cc of 250 MHz, a nulling resistor
+of 1/gm of the output stage (4 mS), and one extra pole in the first stage that
+is placed for each phase margin. The deck measures the phase margin on an
+open-loop copy, then steps 10 uA into the follower's output and reads the
+output for 1 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Phase margin (degrees)
+     - Extra pole (MHz)
+     - Final change (mV)
+     - First peak (mV)
+     - Overshoot, locked definition (%)
+     - Overshoot, step bench rule (%)
+   * - 45.0
+     - 325
+     - 0.106
+     - 2.05
+     - 1828
+     - 25.1
+   * - 55.0
+     - 612
+     - 0.106
+     - 1.96
+     - 1748
+     - 13.5
+   * - 70.0
+     - 6430
+     - 0.106
+     - 1.76
+     - 1560
+     - 0.94
+
+The final change and the first peak hardly move with the phase margin, so the
+locked definition reads 1560 to 1828 % for every case. The rule of the step
+bench follows the ringing instead. In this macromodel it passes the plan's
+55 degree target and fails at 45 degrees. Note that the locked row's own description
+still reads "over the final change", because the lock is not edited.
+
+Output polarity (C2)
+--------------------
+
+Stage 1 inverts, because the drain of the input device on inp falls as inp
+rises. Each op-amp is a non-inverting amplifier, so that drain must feed the
+op-amp that drives outn, and the drain of the device on inn the one that drives
+outp. With the sign kept in
+gain_1m, a block wired the other way prints about -20 and fails the gain row at
+every corner.
