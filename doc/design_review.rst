@@ -33,10 +33,10 @@ Findings
        pattern whose group centroids differ.
      - A unit test of the validator with ABAB refused, and the centroid check
        on the built interdigitated pair (pair_id_nfet).
-     - The validator refuses ABAB when it is called on the characterised set
-       with that pattern. Its unit test, the centroid check and the
-       interdigitated pair are not built yet (primitives:spec:pair_id_offset*,
-       plan:checks:centroid).
+     - The validator's unit test refuses ABAB, AB/AB and AABB, and the
+       centroid check runs on every built pair in ``make test``. The
+       interdigitated pair itself is not built yet
+       (primitives:spec:pair_id_offset*).
    * - R2
      - high
      - The survey's .noise drove +1 on inp and -1 on inn and so printed half
