@@ -451,7 +451,8 @@ def tcl(params, gds_path):
             layer = "m1"
         else:
             track, layer = shapes[net]
-            x = on_grid((track.x0 + track.x1) // 2, False)
+            # rounded towards the centre, so that the A and B labels stay images of each other
+            x = on_grid((track.x0 + track.x1) // 2, track.x0 + track.x1 < layout.right_edge)
             y = track.centre
         script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
         add(f"    label {net} c {layer}")
