@@ -42,6 +42,8 @@ MCON_M1_END = 60
 GATE_PAD_HALF_HEIGHT = 115
 LI_EDGE = 60
 LI_DIFF_OVERHANG = 20
+M1_EDGE = 30
+M1_SPACE = 140
 LMIN_FINGERS = 260
 
 # Tap ring kinds, as Magic's tap and tap-contact types
@@ -290,12 +292,16 @@ class PairLayout:
         device = self.device
         cover = Rect(LI_EDGE, GATE_EXTENSION - LI_DIFF_OVERHANG, device.width - LI_EDGE,
                      device.gate_centre + CONTACT // 2)
+        # met1 too, because a lone gate pad of a short gate is under the minimum met1 area
+        metal = Rect(M1_EDGE, GATE_EXTENSION, device.width - M1_EDGE, device.gate_bar.y1)
         self.dummy_covers = []
+        self.dummy_metal = []
         self.dummy_ties = []
         for row in range(self.rows):
             dummies = [unit for unit in self.units if unit.row == row and unit.group == "D"]
             for unit in dummies:
                 self.dummy_covers.append(self.local(unit, cover))
+                self.dummy_metal.append(self.local(unit, metal))
             middle = (self.diffusion(dummies[0]).y0 + self.diffusion(dummies[0]).y1) // 2
             y0, y1 = middle - TIE // 2, middle + TIE // 2
             left = [unit for unit in dummies if unit.x < self.right_edge // 2]
@@ -419,6 +425,14 @@ def tcl(params, gds_path):
         if track.vias:
             script.paint(Rect(track.x0, track.y0, track.x1, track.y1), "m2")
 
+    # With an odd finger count the sources of two rows land on one track a strip
+    # pitch apart, and their pads are joined to avoid a met1 notch.
+    for track in layout.tracks:
+        pads = sorted(track.vias)
+        for left, right in zip(pads, pads[1:]):
+            if 0 < right - left - PAD < M1_SPACE:
+                script.paint(Rect(left, track.y0 + VIA_M2_END, right, track.y1 - VIA_M2_END), "m1")
+
     add()
     add("    # lanes")
     for _, lane, tracks in layout.lanes:
@@ -430,6 +444,8 @@ def tcl(params, gds_path):
     add("    # dummies on the ring")
     for rect in layout.dummy_covers + layout.dummy_ties:
         script.paint(rect, "li")
+    for rect in layout.dummy_metal:
+        script.paint(rect, "m1")
 
     add()
     add("    # tap ring")
