@@ -69,8 +69,9 @@ def test_gds_path_kept_relative():
     assert text.rstrip().endswith("quit -noprompt")
 
 
-def test_coordinates_on_grid():
-    for value in re.findall(r"(-?\d+\.\d+)um", script(l=0.755)):
+@pytest.mark.parametrize("changes", [{"l": 0.755}, {"l": 0.755, "fingers": 1}, {"w": 1.005, "fingers": 3}])
+def test_coordinates_on_grid(changes):
+    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
         assert round(float(value) * 1000) % 5 == 0, value
 
 

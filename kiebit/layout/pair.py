@@ -1,13 +1,4 @@
-"""Magic script of the matched transistor pair.
-
-Units are placed in rows, every even row turned by 180 degrees, so the gate
-contacts face outwards and the sources of a row pair face a shared channel.
-Drains and sources are taken on met1 strips into that channel and collected on
-met2 tracks, gates on met1 stubs into a channel beyond the gate contacts.
-Tracks of one net in different rows meet on a met1 lane at one end of the
-array, A nets at the left and B nets at the right, so the whole drawing is its
-own image under a half turn about the array's centre with A and B exchanged.
-"""
+"""Magic script of the matched transistor pair."""
 
 from dataclasses import dataclass
 
@@ -111,6 +102,29 @@ def on_grid(value, up):
     return steps * GRID
 
 
+def tap_ring(inner):
+    """Outer edge, four sides and four contact strips of a closed ring around inner."""
+    outer = Rect(inner.x0 - RING_WIDTH, inner.y0 - RING_WIDTH, inner.x1 + RING_WIDTH, inner.y1 + RING_WIDTH)
+    sides = [
+        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+
+    # contact strips stop short of the corners to keep the cuts of two sides apart
+    low = RING_WIDTH // 2 - CONTACT // 2
+    high = RING_WIDTH // 2 + CONTACT // 2
+    inset = RING_CONTACT_INSET
+    contacts = [
+        Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
+        Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
+        Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
+        Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
+    ]
+    return outer, sides, contacts
+
+
 class Device:
     """Outline of one unit as the kit's generator draws it, from its lower-left corner."""
 
@@ -149,6 +163,12 @@ class Device:
 class PairLayout:
     """Placement and routing of one pair, in nm, before the ring's corner is moved to the origin."""
 
+    # Even rows are turned by a half turn, so gate contacts face outwards and the
+    # sources of a row pair face one shared channel. A nets meet on lanes at the
+    # left and B nets at the right, which makes the drawing its own image under a
+    # half turn about the centre with A and B exchanged, so both halves see the
+    # same source and drain resistance.
+
     def __init__(self, params):
         self.params = params
         self.device = Device(params)
@@ -170,7 +190,7 @@ class PairLayout:
                       for group, column, row in params.units]
         self._connect()
         self._lanes()
-        self._ring()
+        self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
         self._dummies()
 
     # channels and rows from the bottom up
@@ -249,7 +269,7 @@ class PairLayout:
             position = 0
             for net in nets:
                 tracks = [track for track in self.tracks if track.net == net and track.vias]
-                if len(tracks) < 2 or (net == "s" and side == "right" and not self._has_lane("s")):
+                if len(tracks) < 2:
                     continue
                 offset = SPACE + position * (LANE + SPACE)
                 x0 = -offset - LANE if side == "left" else self.right_edge + offset
@@ -262,30 +282,6 @@ class PairLayout:
         left = min([lane.x0 for _, lane, _ in self.lanes] + [0])
         right = max([lane.x1 for _, lane, _ in self.lanes] + [self.right_edge])
         self.inner = Rect(left - RING_GAP, -RING_GAP, right + RING_GAP, self.top + RING_GAP)
-
-    def _has_lane(self, net):
-        return any(name == net for name, _, _ in self.lanes)
-
-    # closed tap ring around everything
-    def _ring(self):
-        inner = self.inner
-        outer = Rect(inner.x0 - RING_WIDTH, inner.y0 - RING_WIDTH, inner.x1 + RING_WIDTH, inner.y1 + RING_WIDTH)
-        self.outer = outer
-        self.ring_sides = [
-            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-        ]
-        middle = RING_WIDTH // 2
-        low, high = middle - CONTACT // 2, middle + CONTACT // 2
-        inset = RING_CONTACT_INSET
-        self.ring_contacts = [
-            Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
-            Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
-            Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
-            Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
-        ]
 
     # dummies tied to the ring on li
     def _dummies(self):
@@ -302,15 +298,17 @@ class PairLayout:
             for unit in dummies:
                 self.dummy_covers.append(self.local(unit, cover))
                 self.dummy_metal.append(self.local(unit, metal))
-            middle = (self.diffusion(dummies[0]).y0 + self.diffusion(dummies[0]).y1) // 2
+            diffusion = self.diffusion(dummies[0])
+            middle = on_grid((diffusion.y0 + diffusion.y1) // 2, False)
             y0, y1 = middle - TIE // 2, middle + TIE // 2
+            half = on_grid(device.width // 2, False)
             left = [unit for unit in dummies if unit.x < self.right_edge // 2]
             right = [unit for unit in dummies if unit.x > self.right_edge // 2]
             if left:
-                inner = max(unit.x for unit in left) + device.width // 2
+                inner = max(unit.x for unit in left) + half
                 self.dummy_ties.append(Rect(self.inner.x0 - RING_WIDTH // 2, y0, inner, y1))
             if right:
-                inner = min(unit.x for unit in right) + device.width // 2
+                inner = min(unit.x for unit in right) + half
                 self.dummy_ties.append(Rect(inner, y0, self.inner.x1 + RING_WIDTH // 2, y1))
 
     # port shapes
