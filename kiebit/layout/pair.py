@@ -424,7 +424,8 @@ def tcl(params, gds_path):
             script.paint(Rect(track.x0, track.y0, track.x1, track.y1), "m2")
 
     # With an odd finger count the sources of two rows land on one track a strip
-    # pitch apart, and their pads are joined to avoid a met1 notch.
+    # pitch apart. Their pads are joined, because a gap under the met1 spacing
+    # fails DRC even within one net.
     for track in layout.tracks:
         pads = sorted(track.vias)
         for left, right in zip(pads, pads[1:]):
@@ -456,18 +457,19 @@ def tcl(params, gds_path):
 
     add()
     add("    # ports")
-    shapes = {net: (track, "m2") for net, track in layout.port_tracks().items()}
+    tracks = layout.port_tracks()
     left = layout.ring_sides[2]
     for index, net in enumerate(PORTS, start=1):
         if net == "b":
             x = (left.x0 + left.x1) // 2
-            y = (left.y0 + left.y1) // 2
+            y = on_grid((left.y0 + left.y1) // 2, False)
             layer = "m1"
         else:
-            track, layer = shapes[net]
+            track = tracks[net]
             # rounded towards the centre, so that the A and B labels stay images of each other
             x = on_grid((track.x0 + track.x1) // 2, track.x0 + track.x1 < layout.right_edge)
             y = track.centre
+            layer = "m2"
         script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
         add(f"    label {net} c {layer}")
         add(f"    port make {index}")
