@@ -82,29 +82,16 @@ def test_chain_through_li_met1_met2_is_traced(case):
     assert [group.gates for group in result.groups] == [2, 2]
 
 
-def test_broken_chain_leaves_group_without_gates(case):
-    with pytest.raises(CheckError, match="group A has no gates"):
-        check(case("chain_broken"))
-
-
-def test_unconnected_strap_leaves_group_without_gates(case):
-    with pytest.raises(CheckError, match="group B has no gates"):
-        check(case("b_unconnected"))
-
-
-def test_gate_on_both_group_nets_fails(case):
-    with pytest.raises(CheckError, match="is on both ga and gb"):
-        check(case("shorted"))
-
-
-def test_no_labelled_ports_fails(case):
-    with pytest.raises(CheckError, match="no labelled ports"):
-        check(case("no_ports"))
-
-
-def test_label_off_its_shape_fails(case):
-    with pytest.raises(CheckError, match="label ga on met1 lies on no met1 shape"):
-        check(case("loose_label"))
+@pytest.mark.parametrize("name, message", [
+    ("chain_broken", "group A has no gates"),
+    ("b_unconnected", "group B has no gates"),
+    ("shorted", "is on both ga and gb"),
+    ("no_ports", "no labelled ports"),
+    ("loose_label", "label ga on met1 lies on no met1 shape"),
+])
+def test_case_that_cannot_be_checked_fails(case, name, message):
+    with pytest.raises(CheckError, match=message):
+        check(case(name))
 
 
 def test_several_top_cells_need_a_name(case):

@@ -1,6 +1,7 @@
 """Magic script of the pair, written without running Magic."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,17 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY_CELL = ROOT / "primitives" / "pair_cc_nfet.toml"
 GDS = "build/gds/pair_cc_nfet.gds"
 
-SET = {
-    "name": "pair_cc_nfet",
-    "device": "nfet_01v8",
-    "w": 4.0,
-    "l": 1.0,
-    "fingers": 2,
-    "multiplicity": 4,
-    "pattern": "ABBA/BAAB",
-    "dummies": 1,
-    "guard": "pplus",
-}
+SET = tomllib.loads(LIBRARY_CELL.read_text())
 
 
 def script(**changes):

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,17 +11,7 @@ from kiebit.params.pair import centroid, validate_pair
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "params"
 
-GOOD = {
-    "name": "pair_test",
-    "device": "nfet_01v8",
-    "w": 4.0,
-    "l": 1.0,
-    "fingers": 2,
-    "multiplicity": 4,
-    "pattern": "ABBA/BAAB",
-    "dummies": 1,
-    "guard": "pplus",
-}
+GOOD = tomllib.loads((ROOT / "primitives" / "pair_cc_nfet.toml").read_text())
 
 
 def with_(**changes):
