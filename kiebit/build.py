@@ -1,26 +1,33 @@
 """Netlists and Magic scripts of every primitive instance under primitives/."""
 
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
 
-from kiebit.layout import pair as pair_layout
 from kiebit.netlist import render
-from kiebit.params import ParamError, load_pair
+from kiebit.params import ParamError, load
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# parameter-set class name to template and layout generator
+PRIMITIVES = {
+    "PairParams": ("pair.spice.j2", "kiebit.layout.pair"),
+    "MirrorParams": ("mirror.spice.j2", "kiebit.layout.mirror"),
+}
+
 
 def build(params_path, out):
-    params = load_pair(params_path)
+    params = load(params_path)
+    template, generator = PRIMITIVES[type(params).__name__]
     netlist = out / "netlist" / f"{params.name}.spice"
     script = out / "tcl" / f"{params.name}.tcl"
     gds = out / "gds" / f"{params.name}.gds"
     for folder in (netlist.parent, script.parent, gds.parent):
         folder.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(render("pair.spice.j2", params))
-    script.write_text(pair_layout.tcl(params, os.path.relpath(gds)))
+    netlist.write_text(render(template, params))
+    script.write_text(importlib.import_module(generator).tcl(params, os.path.relpath(gds)))
     return params.name
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from kiebit.params import ParamError, load_pair
-from kiebit.params.pair import centroid, validate_pair
+from kiebit.params.common import centroid
+from kiebit.params.pair import validate_pair
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "params"

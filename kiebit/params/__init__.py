@@ -1,6 +1,21 @@
 """Parameter sets of the primitives, checked against the kit's bounds."""
 
+from kiebit.params.common import load_table
 from kiebit.params.errors import ParamError
-from kiebit.params.pair import PairParams, load_pair
+from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
+from kiebit.params.pair import PairParams, load_pair, validate_pair
 
-__all__ = ["ParamError", "PairParams", "load_pair"]
+KINDS = {"pair": validate_pair, "mirror": validate_mirror}
+
+
+def load(path):
+    """The parameter set in a file, of the kind that its kind field names."""
+    data = load_table(path)
+    kind = data.get("kind")
+    if kind not in KINDS:
+        raise ParamError(str(data.get("name", path)), "kind", f"{kind!r} is not one of {', '.join(KINDS)}")
+    return KINDS[kind](data)
+
+
+__all__ = ["ParamError", "MirrorParams", "PairParams", "load", "load_mirror", "load_pair",
+           "validate_mirror", "validate_pair"]

@@ -1,4 +1,5 @@
 # l below the kit's minimum for nfet_01v8
+kind = "pair"
 name = "pair_bad_l"
 device = "nfet_01v8"
 w = 4.0

@@ -1,0 +1,111 @@
+"""Bounds and field checks shared by the transistor primitives."""
+
+import math
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+from kiebit.params.errors import ParamError
+
+# Bounds of the continuous models in the kit (ngspice finds no bin outside them)
+DEVICES = {
+    "nfet_01v8": {"lmin": 0.15, "ring": "pplus"},
+    "nfet_01v8_lvt": {"lmin": 0.15, "ring": "pplus"},
+    "pfet_01v8": {"lmin": 0.15, "ring": "nwell"},
+    "pfet_01v8_lvt": {"lmin": 0.35, "ring": "nwell"},
+}
+WMIN = 0.42
+WMAX = 100.0
+LMAX = 20.0
+GRID = 0.005
+FINGERS_MAX = 32
+DUMMIES_MAX = 4
+
+
+def number(cell, field, value, kind):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamError(cell, field, f"{value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParamError(cell, field, f"{value!r} is not finite")
+    if kind is int and not float(value).is_integer():
+        raise ParamError(cell, field, f"{value!r} is not a whole number")
+    return kind(value)
+
+
+def bounded(cell, field, value, low, high, unit=""):
+    if value < low:
+        raise ParamError(cell, field, f"{value}{unit} is below the minimum of {low}{unit}")
+    if value > high:
+        raise ParamError(cell, field, f"{value}{unit} is above the maximum of {high}{unit}")
+    return value
+
+
+def on_grid(cell, field, value):
+    steps = round(value / GRID)
+    if abs(steps * GRID - value) > 1e-9:
+        raise ParamError(cell, field, f"{value} um is off the {GRID} um grid")
+    return steps * GRID
+
+
+def centroid(pattern, group):
+    """Mean (column, row) of a group's units in a pattern, as exact fractions."""
+    spots = [(x, y) for y, row in enumerate(pattern.split("/"))
+             for x, letter in enumerate(row) if letter == group]
+    return (Fraction(sum(x for x, _ in spots), len(spots)),
+            Fraction(sum(y for _, y in spots), len(spots)))
+
+
+def pattern_rows(cell, pattern, letters):
+    """Rows of a pattern of equal length that uses only the given letters."""
+    if not isinstance(pattern, str) or not pattern:
+        raise ParamError(cell, "pattern", f"{pattern!r} is not a pattern of rows")
+    rows = pattern.split("/")
+    if any(set(row) - set(letters) or not row for row in rows):
+        raise ParamError(cell, "pattern", f"{pattern!r} holds a letter other than "
+                         f"{', '.join(letters)}, or an empty row")
+    if len({len(row) for row in rows}) != 1:
+        raise ParamError(cell, "pattern", f"{pattern!r} has rows of unequal length")
+    return rows
+
+
+def table(data, names, kind):
+    """The cell name of a parameter table, once every field is known and present."""
+    if not isinstance(data, dict):
+        raise ParamError("?", "(set)", "a parameter set must be a table of fields")
+    cell = data.get("name")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise ParamError(str(cell), "name", f"{cell!r} is not a cell name")
+    if data.get("kind", kind) != kind:
+        raise ParamError(cell, "kind", f"{data['kind']!r} is not {kind!r}")
+    for key in data:
+        if key != "kind" and key not in names:
+            raise ParamError(cell, key, "is not a field of this primitive")
+    for key in names:
+        if key not in data:
+            raise ParamError(cell, key, "is missing")
+    return cell
+
+
+def unit_device(cell, data):
+    """device, w, l, fingers, dummies and guard of a set of unit transistors."""
+    device = data["device"]
+    if device not in DEVICES:
+        raise ParamError(cell, "device", f"{device!r} is not one of {', '.join(DEVICES)}")
+    w = on_grid(cell, "w", bounded(cell, "w", number(cell, "w", data["w"], float), WMIN, WMAX, " um"))
+    lmin = DEVICES[device]["lmin"]
+    l = on_grid(cell, "l", bounded(cell, "l", number(cell, "l", data["l"], float), lmin, LMAX, " um"))
+    fingers = bounded(cell, "fingers", number(cell, "fingers", data["fingers"], int), 1, FINGERS_MAX)
+    dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
+    guard = data["guard"]
+    if guard != DEVICES[device]["ring"]:
+        raise ParamError(cell, "guard", f"{guard!r} does not suit {device}, which needs "
+                         f"{DEVICES[device]['ring']!r}")
+    return device, w, l, fingers, dummies, guard
+
+
+def load_table(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ParamError(path.stem, "(file)", f"cannot read {path}: {error}") from error
