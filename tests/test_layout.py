@@ -1,29 +1,58 @@
-"""Magic script of the pair, written without running Magic."""
+"""Magic scripts of the pair and the mirror, written without running Magic."""
 
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from kiebit.layout.pair import tcl
-from kiebit.params import ParamError, load_pair
+from kiebit.layout import mirror, pair
+from kiebit.layout.common import WELL_SURROUND
+from kiebit.params import ParamError, load_mirror, load_pair
+from kiebit.params.mirror import validate_mirror
 from kiebit.params.pair import validate_pair
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY_CELL = ROOT / "primitives" / "pair_cc_nfet.toml"
-GDS = "build/gds/pair_cc_nfet.gds"
+PRIMITIVES = ROOT / "primitives"
+GDS = "build/gds/cell.gds"
 
-SET = tomllib.loads(LIBRARY_CELL.read_text())
-
-
-def script(**changes):
-    return tcl(validate_pair({**SET, **changes}), GDS)
+PAIR = tomllib.loads((PRIMITIVES / "pair_cc_nfet.toml").read_text())
+MIRROR = tomllib.loads((PRIMITIVES / "mirror_nfet.toml").read_text())
+PFET = {"device": "pfet_01v8", "guard": "nwell"}
 
 
-def test_same_set_gives_same_script():
-    params = load_pair(LIBRARY_CELL)
-    assert tcl(params, GDS) == tcl(load_pair(LIBRARY_CELL), GDS)
+def pair_script(**changes):
+    return pair.tcl(validate_pair({**PAIR, **changes}), GDS)
+
+
+def mirror_script(**changes):
+    return mirror.tcl(validate_mirror({**MIRROR, **changes}), GDS)
+
+
+def drawn_units(text):
+    return re.findall(r"magic::gencell sky130::sky130_fd_pr__\w+ (\S+) ", text)
+
+
+def labels(text):
+    return [(name, layer, int(index))
+            for name, layer, index in re.findall(r"label (\S+) c (m1|m2)\n    port make (\d+)", text)]
+
+
+def painted(text, layer):
+    return len(re.findall(rf"\n    paint {layer}\n", text))
+
+
+# same set, same script; changed set, other script
+@pytest.mark.parametrize("generator, load, cell", [
+    (pair.tcl, load_pair, "pair_cc_nfet"),
+    (pair.tcl, load_pair, "pair_id_nfet"),
+    (mirror.tcl, load_mirror, "mirror_nfet"),
+    (mirror.tcl, load_mirror, "mirror_pfet"),
+])
+def test_same_set_gives_same_script(generator, load, cell):
+    path = PRIMITIVES / f"{cell}.toml"
+    assert generator(load(path), GDS) == generator(load(path), GDS)
 
 
 @pytest.mark.parametrize("changes", [
@@ -32,51 +61,170 @@ def test_same_set_gives_same_script():
     {"fingers": 4},
     {"multiplicity": 8},
     {"pattern": "BAAB/ABBA"},
+    {"pattern": "ABBA"},
     {"dummies": 2},
     {"device": "nfet_01v8_lvt"},
+    PFET,
 ])
-def test_changed_set_gives_other_script(changes):
-    assert script(**changes) != script()
+def test_changed_pair_gives_other_script(changes):
+    assert pair_script(**changes) != pair_script()
 
 
-def test_every_unit_drawn_once():
-    params = validate_pair(SET)
-    text = tcl(params, GDS)
-    drawn = re.findall(r"magic::gencell sky130::sky130_fd_pr__nfet_01v8 (\S+) ", text)
+@pytest.mark.parametrize("changes", [
+    {"w": 4.0},
+    {"l": 1.0},
+    {"fingers": 4},
+    {"pattern": "CBCRACBC/CBCARCBC"},
+    {"outputs": {"A": 2, "B": 4}, "pattern": "BARB/BRAB"},
+    {"dummies": 2},
+    {"device": "nfet_01v8_lvt"},
+    PFET,
+])
+def test_changed_mirror_gives_other_script(changes):
+    assert mirror_script(**changes) != mirror_script()
+
+
+# every unit drawn once
+@pytest.mark.parametrize("validate, base, changes, count", [
+    (validate_pair, PAIR, {}, 12),
+    (validate_pair, PAIR, {"pattern": "ABBA"}, 10),
+    (validate_pair, PAIR, {**PFET, "pattern": "ABBA"}, 10),
+    (validate_mirror, MIRROR, {}, 20),
+    (validate_mirror, MIRROR, PFET, 20),
+])
+def test_every_unit_drawn_once(validate, base, changes, count):
+    params = validate({**base, **changes})
+    generator = pair.tcl if validate is validate_pair else mirror.tcl
+    drawn = drawn_units(generator(params, GDS))
     assert sorted(drawn) == sorted(f"{group}_{column}_{row}" for group, column, row in params.units)
-    assert len(drawn) == 12
+    assert len(drawn) == count
 
 
-def test_every_port_labelled_and_made():
-    text = script()
-    labels = re.findall(r"label (\S+) c (m1|m2)\n    port make (\d)", text)
-    assert [(name, index) for name, _, index in labels] == [
-        ("da", "1"), ("db", "2"), ("ga", "3"), ("gb", "4"), ("s", "5"), ("b", "6")]
+# ports
+def test_every_pair_port_labelled_and_made():
+    assert labels(pair_script()) == [
+        ("da", "m2", 1), ("db", "m2", 2), ("ga", "m2", 3), ("gb", "m2", 4), ("s", "m2", 5), ("b", "m1", 6)]
+
+
+def test_every_mirror_port_labelled_and_made():
+    assert labels(mirror_script()) == [
+        ("ref", "m2", 1), ("da", "m2", 2), ("db", "m2", 3), ("dc", "m2", 4), ("s", "m2", 5), ("b", "m1", 6)]
+
+
+def test_mirror_ports_on_tracks_of_their_own_nets():
+    layout = mirror.MirrorLayout(validate_mirror(MIRROR))
+    tracks = layout.port_tracks()
+    assert sorted(tracks) == ["da", "db", "dc", "ref", "s"]
+    assert all(track.net == net for net, track in tracks.items())
+    # ref on the reference's drains, not on a gate track
+    assert tracks["ref"] is layout.drain_tracks[0]["ref"]
+
+
+def test_mirror_gates_joined_on_one_side():
+    layout = mirror.MirrorLayout(validate_mirror(MIRROR))
+    ref_lanes = [lane for net, lane, _ in layout.lanes if net == "ref"]
+    assert len(ref_lanes) == 1
+    assert ref_lanes[0].x1 < 0
+    assert {track.net for row in layout.gate_tracks.values() for track in row.values()} == {"ref"}
+
+
+def test_mirror_drains_on_their_group_tracks():
+    params = validate_mirror(MIRROR)
+    layout = mirror.MirrorLayout(params)
+    for row, tracks in layout.drain_tracks.items():
+        groups = {group for group, _, y in params.units if y == row and group != "D"}
+        assert sorted(tracks) == sorted(params.net(group) for group in groups)
 
 
 def test_gds_path_kept_relative():
+    for text in (pair_script(), mirror_script()):
+        assert "gds write {build/gds/cell.gds}" in text
+        assert text.rstrip().endswith("quit -noprompt")
+
+
+# tap rings
+@pytest.mark.parametrize("script", [pair_script, mirror_script])
+def test_pplus_ring_for_nfet(script):
     text = script()
-    assert "gds write {build/gds/pair_cc_nfet.gds}" in text
-    assert text.rstrip().endswith("quit -noprompt")
+    assert painted(text, "psd") == 4 and painted(text, "psc") == 4
+    assert painted(text, "nsd") == 0 and painted(text, "nwell") == 0
 
 
-@pytest.mark.parametrize("changes", [{"l": 0.755}, {"l": 0.755, "fingers": 1}, {"w": 1.005, "fingers": 3}])
+@pytest.mark.parametrize("script, changes", [
+    (pair_script, PFET),
+    (pair_script, {**PFET, "pattern": "ABBA"}),
+    (pair_script, {"device": "pfet_01v8_lvt", "guard": "nwell", "l": 0.35}),
+    (mirror_script, PFET),
+])
+def test_nwell_ring_for_pfet(script, changes):
+    text = script(**changes)
+    assert painted(text, "nsd") == 4 and painted(text, "nsc") == 4
+    assert painted(text, "nwell") == 1
+    assert painted(text, "psd") == 0 and painted(text, "psc") == 0
+
+    # the well reaches past the ring on every side
+    ring = re.findall(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    paint nsd", text)
+    well = re.search(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    paint nwell", text).groups()
+    x0, y0, x1, y1 = (float(value) for value in well)
+    assert x0 < min(float(side[0]) for side in ring) and y0 < min(float(side[1]) for side in ring)
+    assert x1 > max(float(side[2]) for side in ring) and y1 > max(float(side[3]) for side in ring)
+
+
+def test_pfet_unit_placed_by_its_well():
+    nfet = re.search(r"unit_at A_1_0 (\S+) (\S+) (\S+) (\S+)", pair_script()).groups()
+    pfet = re.search(r"unit_at A_1_0 (\S+) (\S+) (\S+) (\S+)", pair_script(**PFET)).groups()
+    nfet_width = float(nfet[2]) - float(nfet[0])
+    pfet_width = float(pfet[2]) - float(pfet[0])
+    assert round((pfet_width - nfet_width) * 1000) == 2 * WELL_SURROUND
+
+
+# one row
+def test_one_row_has_no_lanes():
+    layout = pair.PairLayout(validate_pair({**PAIR, "pattern": "ABBA"}))
+    assert layout.lanes == []
+    assert [track.net for track in layout.tracks] == ["gb", "ga", "db", "da", "s"]
+
+
+def test_one_row_source_wider_than_two_rows():
+    one = pair.PairLayout(validate_pair({**PAIR, "pattern": "ABBA"}))
+    two = pair.PairLayout(validate_pair(PAIR))
+    width = {name: layout.source_tracks[0].y1 - layout.source_tracks[0].y0
+             for name, layout in (("one", one), ("two", two))}
+    assert width["one"] > width["two"]
+
+
+# grid and refusals
+@pytest.mark.parametrize("changes", [{"l": 0.755}, {"l": 0.755, "fingers": 1}, {"w": 1.005, "fingers": 3},
+                                     {**PFET, "l": 0.755, "pattern": "ABBA"}])
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
+    for value in re.findall(r"(-?\d+\.\d+)um", pair_script(**changes)):
         assert round(float(value) * 1000) % 5 == 0, value
 
 
-def test_pfet_refused():
+def test_mirror_coordinates_on_grid():
+    for value in re.findall(r"(-?\d+\.\d+)um", mirror_script(l=0.755, w=1.005, **PFET)):
+        assert round(float(value) * 1000) % 5 == 0, value
+
+
+def test_device_without_outline_refused():
+    params = replace(validate_pair(PAIR), device="nfet_g5v0d10v5")
     with pytest.raises(ParamError) as error:
-        script(device="pfet_01v8", guard="nwell")
+        pair.tcl(params, GDS)
     assert error.value.field == "device"
+
+
+def test_ring_without_drawing_refused():
+    params = replace(validate_mirror(MIRROR), guard="deepnwell")
+    with pytest.raises(ParamError) as error:
+        mirror.tcl(params, GDS)
+    assert error.value.field == "guard"
 
 
 def test_short_multi_finger_gate_refused():
     with pytest.raises(ParamError) as error:
-        script(l=0.255)
+        pair_script(l=0.255)
     assert error.value.field == "l"
 
 
 def test_short_single_finger_gate_drawn():
-    assert "nf 1" in script(l=0.255, fingers=1)
+    assert "nf 1" in pair_script(l=0.255, fingers=1)

@@ -1,486 +1,56 @@
 """Magic script of the matched transistor pair."""
 
-from dataclasses import dataclass
-
-from kiebit.params.errors import ParamError
-
-# Routing, in nm on the 5 nm grid
-GRID = 5
-TRACK = 400
-SPACE = 300
-LANE = 400
-UNIT_GAP = 340
-EDGE_GAP = 200
-GATE_GAP = 100
-RING_GAP = 300
-STRIP = 230
-STRIP_OVERLAP = 200
-PAD = 360
-VIA_MIN = 260
-VIA_M2_END = 50
-TIE = 500
-LABEL = 200
-
-# Unit outline from the rules of the kit's Magic device generator (sky130A.tcl),
-# for a unit drawn with topc 1, botc 0 and guard 0
-DIFF_CONTACT_EDGE = 145
-GATE_EXTENSION = 130
-GATE_CONTACT_REACH = {"nfet_01v8": 275, "nfet_01v8_lvt": 275}
-POLY_CONTACT_HALF = 165
-POLY_SURROUND = 80
-CONTACT = 170
-MCON_M1_END = 60
-GATE_PAD_HALF_HEIGHT = 115
-LI_EDGE = 60
-LI_DIFF_OVERHANG = 20
-M1_EDGE = 30
-M1_SPACE = 140
-LMIN_FINGERS = 260
-
-# Tap ring kinds, as Magic's tap and tap-contact types
-RINGS = {"pplus": ("psd", "psc")}
-RING_WIDTH = 500
-RING_CONTACT_INSET = 100
+from kiebit.layout.common import TRACK, ArrayLayout, draw
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
-LEFT_NETS = ("s", "da", "ga")
-RIGHT_NETS = ("s", "db", "gb")
+ONE_ROW_SOURCE_TRACKS = 3
 
 
-def nm(value):
-    return round(value * 1000)
+class PairLayout(ArrayLayout):
+    """A nets meet on lanes at the left and B nets at the right.
 
-
-def um(value):
-    return f"{value / 1000:.3f}um"
-
-
-@dataclass(frozen=True)
-class Rect:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
-
-    def moved(self, dx, dy):
-        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-
-@dataclass
-class Track:
-    net: str
-    y0: int
-    y1: int
-    vias: list
-    ends: list
+    With two or more rows this makes the drawing its own image under a half
+    turn about the centre with A and B exchanged, so both halves see the same
+    source and drain resistance. One mirrored row (ABBA ABBA) is its own
+    mirror image with A and B kept, so each half's wiring is balanced about
+    the middle, and we put the A gate track and the B drain track next to the
+    row to even out the strip lengths of the two halves.
+    """
 
     @property
-    def centre(self):
-        return (self.y0 + self.y1) // 2
+    def source_width(self):
+        return TRACK * (ONE_ROW_SOURCE_TRACKS if self.rows == 1 else 1)
 
-    @property
-    def x0(self):
-        return min([x - PAD // 2 for x in self.vias] + self.ends)
+    def gate_net(self, group):
+        return f"g{group.lower()}"
 
-    @property
-    def x1(self):
-        return max([x + PAD // 2 for x in self.vias] + self.ends)
+    def drain_net(self, group):
+        return f"d{group.lower()}"
 
+    def gate_order(self, row):
+        if self.rows == 1 or row % 2 == 1:
+            return ["ga", "gb"]
+        return ["gb", "ga"]
 
-@dataclass
-class Unit:
-    group: str
-    column: int
-    row: int
-    x: int
-    y: int
-    turned: bool
+    def drain_order(self, row):
+        return ["db", "da"] if row % 2 == 0 else ["da", "db"]
 
+    def lane_nets(self):
+        return {"left": ["s", "da", "ga"], "right": ["s", "db", "gb"]}
 
-def on_grid(value, up):
-    steps = -(-value // GRID) if up else value // GRID
-    return steps * GRID
-
-
-def tap_ring(inner):
-    """Outer edge, four sides and four contact strips of a closed ring around inner."""
-    outer = Rect(inner.x0 - RING_WIDTH, inner.y0 - RING_WIDTH, inner.x1 + RING_WIDTH, inner.y1 + RING_WIDTH)
-    sides = [
-        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-    ]
-
-    # contact strips stop short of the corners to keep the cuts of two sides apart
-    low = RING_WIDTH // 2 - CONTACT // 2
-    high = RING_WIDTH // 2 + CONTACT // 2
-    inset = RING_CONTACT_INSET
-    contacts = [
-        Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
-        Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
-        Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
-        Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
-    ]
-    return outer, sides, contacts
-
-
-class Device:
-    """Outline of one unit as the kit's generator draws it, from its lower-left corner."""
-
-    def __init__(self, params):
-        if params.device not in GATE_CONTACT_REACH:
-            raise ParamError(params.name, "device",
-                             f"{params.device!r} has no unit outline in the layout generator")
-        self.model = params.model
-        self.w = nm(params.w)
-        self.l = nm(params.l)
-        self.fingers = params.fingers
-        if self.fingers > 1 and self.l < LMIN_FINGERS:
-            raise ParamError(params.name, "l", f"{params.l} um is below the {LMIN_FINGERS / 1000} um that "
-                             "keeps every gate contact of a multi-finger unit on one side")
-        self.pitch = self.l + 2 * DIFF_CONTACT_EDGE
-        self.width = self.fingers * self.pitch + 2 * DIFF_CONTACT_EDGE
-        self.gate_centre = GATE_EXTENSION + self.w + GATE_CONTACT_REACH[params.device]
-        self.height = self.gate_centre + POLY_CONTACT_HALF
-
-        # gate contacts of the first and last finger, met1 reach past the gate centre
-        reach = max(self.l - 2 * POLY_SURROUND, CONTACT) / 2 + MCON_M1_END
-        first = DIFF_CONTACT_EDGE + self.pitch / 2
-        last = self.width - first
-        self.gate_bar = Rect(on_grid(round(first - reach), False), self.gate_centre - GATE_PAD_HALF_HEIGHT,
-                             on_grid(round(last + reach), True), self.gate_centre + GATE_PAD_HALF_HEIGHT)
-
-    def strips(self):
-        """(x, is_source) of each diffusion contact strip, drains on the even ones."""
-        return [(DIFF_CONTACT_EDGE + index * self.pitch, index % 2 == 1) for index in range(self.fingers + 1)]
-
-    def gencell(self, name):
-        return (f"magic::gencell sky130::{self.model} {name} w {um(self.w)[:-2]} l {um(self.l)[:-2]} "
-                f"nf {self.fingers} m 1 guard 0 topc 1 botc 0")
-
-
-class PairLayout:
-    """Placement and routing of one pair, in nm, before the ring's corner is moved to the origin."""
-
-    # Even rows are turned by a half turn, so gate contacts face outwards and the
-    # sources of a row pair face one shared channel. A nets meet on lanes at the
-    # left and B nets at the right, which makes the drawing its own image under a
-    # half turn about the centre with A and B exchanged, so both halves see the
-    # same source and drain resistance.
-
-    def __init__(self, params):
-        self.params = params
-        self.device = Device(params)
-        if params.guard not in RINGS:
-            raise ParamError(params.name, "guard", f"{params.guard!r} has no ring in the layout generator")
-        self.tap, self.tap_contact = RINGS[params.guard]
-        self.rows = len(params.rows)
-        self.columns = max(column for _, column, _ in params.units) + 1
-        self.unit_pitch = self.device.width + UNIT_GAP
-        self.right_edge = (self.columns - 1) * self.unit_pitch + self.device.width
-
-        self.tracks = []
-        self.row_y = []
-        self.gate_tracks = {}
-        self.drain_tracks = {}
-        self.source_tracks = {}
-        self._stack()
-        self.units = [Unit(group, column, row, column * self.unit_pitch, self.row_y[row], row % 2 == 0)
-                      for group, column, row in params.units]
-        self._connect()
-        self._lanes()
-        self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
-        self._dummies()
-
-    # channels and rows from the bottom up
-    def _track(self, net, y):
-        track = Track(net, y, y + TRACK, [], [])
-        self.tracks.append(track)
-        return track
-
-    def _stack(self):
-        height = self.device.height
-        y = 0
-        for row in range(self.rows):
-            if row % 2 == 0:
-                far = self._track("ga", y)
-                near = self._track("gb", far.y1 + SPACE)
-                self.gate_tracks[row] = {"A": far, "B": near}
-                self.row_y.append(near.y1 + GATE_GAP)
-
-                near = self._track("db", self.row_y[row] + height - GATE_EXTENSION + EDGE_GAP)
-                far = self._track("da", near.y1 + SPACE)
-                self.drain_tracks[row] = {"A": far, "B": near}
-                source = self._track("s", far.y1 + SPACE)
-                self.source_tracks[row] = source
-                y = source.y1
-                if row + 1 < self.rows:
-                    far = self._track("db", source.y1 + SPACE)
-                    near = self._track("da", far.y1 + SPACE)
-                    self.drain_tracks[row + 1] = {"A": near, "B": far}
-                    self.source_tracks[row + 1] = source
-                    y = near.y1 + EDGE_GAP - GATE_EXTENSION
-            else:
-                self.row_y.append(y)
-                near = self._track("ga", y + height + GATE_GAP)
-                far = self._track("gb", near.y1 + SPACE)
-                self.gate_tracks[row] = {"A": near, "B": far}
-                y = far.y1 + SPACE
-        self.top = max(track.y1 for track in self.tracks)
-
-    # unit shapes in array coordinates
-    def outline(self, unit):
-        return Rect(unit.x, unit.y, unit.x + self.device.width, unit.y + self.device.height)
-
-    def local(self, unit, rect):
-        width, height = self.device.width, self.device.height
-        if unit.turned:
-            rect = Rect(width - rect.x1, height - rect.y1, width - rect.x0, height - rect.y0)
-        return rect.moved(unit.x, unit.y)
-
-    def diffusion(self, unit):
-        return self.local(unit, Rect(0, GATE_EXTENSION, self.device.width, GATE_EXTENSION + self.device.w))
-
-    # strips and stubs onto their tracks
-    def _connect(self):
-        self.strips = []
-        self.stubs = []
-        for unit in self.units:
-            if unit.group == "D":
-                continue
-            diffusion = self.diffusion(unit)
-            for x, is_source in self.device.strips():
-                if unit.turned:
-                    x = self.device.width - x
-                track = self.source_tracks[unit.row] if is_source else self.drain_tracks[unit.row][unit.group]
-                self.strips.append((unit.x + x, diffusion, track))
-                track.vias.append(unit.x + x)
-            bar = self.local(unit, self.device.gate_bar)
-            track = self.gate_tracks[unit.row][unit.group]
-            x = unit.x + on_grid(self.device.width // 2, False)
-            self.stubs.append((x, bar, track))
-            track.vias.append(x)
-
-    # lanes that join the tracks of one net across rows
-    def _lanes(self):
-        self.lanes = []
-        for side, nets in (("left", LEFT_NETS), ("right", RIGHT_NETS)):
-            position = 0
-            for net in nets:
-                tracks = [track for track in self.tracks if track.net == net and track.vias]
-                if len(tracks) < 2:
-                    continue
-                offset = SPACE + position * (LANE + SPACE)
-                x0 = -offset - LANE if side == "left" else self.right_edge + offset
-                lane = Rect(x0, min(t.y0 for t in tracks), x0 + LANE, max(t.y1 for t in tracks))
-                self.lanes.append((net, lane, tracks))
-                for track in tracks:
-                    track.vias.append(x0 + LANE // 2)
-                    track.ends.extend([lane.x0, lane.x1])
-                position += 1
-        left = min([lane.x0 for _, lane, _ in self.lanes] + [0])
-        right = max([lane.x1 for _, lane, _ in self.lanes] + [self.right_edge])
-        self.inner = Rect(left - RING_GAP, -RING_GAP, right + RING_GAP, self.top + RING_GAP)
-
-    # dummies tied to the ring on li
-    def _dummies(self):
-        device = self.device
-        cover = Rect(LI_EDGE, GATE_EXTENSION - LI_DIFF_OVERHANG, device.width - LI_EDGE,
-                     device.gate_centre + CONTACT // 2)
-        # met1 too, because a lone gate pad of a short gate is under the minimum met1 area
-        metal = Rect(M1_EDGE, GATE_EXTENSION, device.width - M1_EDGE, device.gate_bar.y1)
-        self.dummy_covers = []
-        self.dummy_metal = []
-        self.dummy_ties = []
-        for row in range(self.rows):
-            dummies = [unit for unit in self.units if unit.row == row and unit.group == "D"]
-            for unit in dummies:
-                self.dummy_covers.append(self.local(unit, cover))
-                self.dummy_metal.append(self.local(unit, metal))
-            diffusion = self.diffusion(dummies[0])
-            middle = on_grid((diffusion.y0 + diffusion.y1) // 2, False)
-            y0, y1 = middle - TIE // 2, middle + TIE // 2
-            half = on_grid(device.width // 2, False)
-            left = [unit for unit in dummies if unit.x < self.right_edge // 2]
-            right = [unit for unit in dummies if unit.x > self.right_edge // 2]
-            if left:
-                inner = max(unit.x for unit in left) + half
-                self.dummy_ties.append(Rect(self.inner.x0 - RING_WIDTH // 2, y0, inner, y1))
-            if right:
-                inner = min(unit.x for unit in right) + half
-                self.dummy_ties.append(Rect(inner, y0, self.inner.x1 + RING_WIDTH // 2, y1))
-
-    # port shapes
     def port_tracks(self):
-        def first(net, reverse=False):
-            tracks = [track for track in self.tracks if track.net == net and track.vias]
-            return tracks[-1] if reverse else tracks[0]
-
-        sources = [track for track in self.tracks if track.net == "s" and track.vias]
+        sources = self.net_tracks("s")
         return {
-            "da": first("da"),
-            "db": first("db", reverse=True),
-            "ga": first("ga"),
-            "gb": first("gb", reverse=True),
+            "da": self.net_tracks("da")[0],
+            "db": self.net_tracks("db")[-1],
+            "ga": self.net_tracks("ga")[0],
+            "gb": self.net_tracks("gb")[-1],
             "s": sources[len(sources) // 2],
         }
 
 
-class Script:
-    """Magic Tcl, every shape moved so that the ring's lower-left corner is the origin."""
-
-    def __init__(self, layout):
-        self.dx = -layout.outer.x0
-        self.dy = -layout.outer.y0
-        self.lines = []
-
-    def add(self, line=""):
-        self.lines.append(line)
-
-    def box(self, rect):
-        rect = rect.moved(self.dx, self.dy)
-        self.add(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
-
-    def paint(self, rect, layer):
-        self.box(rect)
-        self.add(f"    paint {layer}")
-
-    def via1(self, x, track):
-        """via1 at x on a met2 track, met1 widened across it for the end enclosure."""
-        y0, y1 = track.y0 + VIA_M2_END, track.y1 - VIA_M2_END
-        self.paint(Rect(x - VIA_MIN // 2, y0, x + VIA_MIN // 2, y1), "via1")
-        self.paint(Rect(x - PAD // 2, y0, x + PAD // 2, y1), "m1")
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
-
-
 def tcl(params, gds_path):
     """Magic script that draws the pair and writes its GDS to gds_path."""
-    layout = PairLayout(params)
-    device = layout.device
-    script = Script(layout)
-    add = script.add
-
-    add(f"# {params.name}: {params.device} pair {params.pattern}, {params.fingers} x {params.w:g}/{params.l:g} "
-        f"a unit, {params.multiplicity} units a side")
-    add()
-    add("proc pair_unit_at {name x0 y0 x1 y1} {")
-    add("    select cell $name")
-    add("    set placed [lmap value [box values] {magic::i2u $value}]")
-    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
-    add("        if {abs($got - $want) > 0.001} {")
-    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
-    add("        }")
-    add("    }")
-    add("}")
-    add()
-    add("proc pair_draw {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {params.name}")
-    add(f"    load {params.name}")
-
-    add()
-    add("    # units")
-    for unit in layout.units:
-        name = f"{unit.group}_{unit.column}_{unit.row}"
-        outline = layout.outline(unit)
-        script.box(Rect(outline.x0, outline.y0, outline.x0, outline.y0))
-        add(f"    {device.gencell(name)}")
-        if unit.turned:
-            add(f"    select cell {name}")
-            add("    clockwise 180")
-        moved = outline.moved(script.dx, script.dy)
-        add(f"    pair_unit_at {name} {um(moved.x0)[:-2]} {um(moved.y0)[:-2]} "
-            f"{um(moved.x1)[:-2]} {um(moved.y1)[:-2]}")
-    add("    select clear")
-
-    add()
-    add("    # drain and source strips")
-    for x, diffusion, track in layout.strips:
-        if track.y0 > diffusion.y1:
-            strip = Rect(x - STRIP // 2, diffusion.y1 - STRIP_OVERLAP, x + STRIP // 2, track.y1)
-        else:
-            strip = Rect(x - STRIP // 2, track.y0, x + STRIP // 2, diffusion.y0 + STRIP_OVERLAP)
-        script.paint(strip, "m1")
-        script.via1(x, track)
-
-    add()
-    add("    # gate bars and stubs")
-    for x, bar, track in layout.stubs:
-        script.paint(bar, "m1")
-        if track.y0 > bar.y1:
-            stub = Rect(x - PAD // 2, bar.y0, x + PAD // 2, track.y1)
-        else:
-            stub = Rect(x - PAD // 2, track.y0, x + PAD // 2, bar.y1)
-        script.paint(stub, "m1")
-        script.via1(x, track)
-
-    add()
-    add("    # tracks")
-    for track in layout.tracks:
-        if track.vias:
-            script.paint(Rect(track.x0, track.y0, track.x1, track.y1), "m2")
-
-    # With an odd finger count the sources of two rows land on one track a strip
-    # pitch apart. Their pads are joined, because a gap under the met1 spacing
-    # fails DRC even within one net.
-    for track in layout.tracks:
-        pads = sorted(track.vias)
-        for left, right in zip(pads, pads[1:]):
-            if 0 < right - left - PAD < M1_SPACE:
-                script.paint(Rect(left, track.y0 + VIA_M2_END, right, track.y1 - VIA_M2_END), "m1")
-
-    add()
-    add("    # lanes")
-    for _, lane, tracks in layout.lanes:
-        script.paint(lane, "m1")
-        for track in tracks:
-            script.via1((lane.x0 + lane.x1) // 2, track)
-
-    add()
-    add("    # dummies on the ring")
-    for rect in layout.dummy_covers + layout.dummy_ties:
-        script.paint(rect, "li")
-    for rect in layout.dummy_metal:
-        script.paint(rect, "m1")
-
-    add()
-    add("    # tap ring")
-    for rect in layout.ring_contacts:
-        script.paint(rect, "mcon")
-        script.paint(rect, layout.tap_contact)
-    for layer in (layout.tap, "li", "m1"):
-        for rect in layout.ring_sides:
-            script.paint(rect, layer)
-
-    add()
-    add("    # ports")
-    tracks = layout.port_tracks()
-    left = layout.ring_sides[2]
-    for index, net in enumerate(PORTS, start=1):
-        if net == "b":
-            x = (left.x0 + left.x1) // 2
-            y = on_grid((left.y0 + left.y1) // 2, False)
-            layer = "m1"
-        else:
-            track = tracks[net]
-            # rounded towards the centre, so that the A and B labels stay images of each other
-            x = on_grid((track.x0 + track.x1) // 2, track.x0 + track.x1 < layout.right_edge)
-            y = track.centre
-            layer = "m2"
-        script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
-        add(f"    label {net} c {layer}")
-        add(f"    port make {index}")
-
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch pair_draw message]} {")
-    add(f'    puts stderr "{params.name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    title = (f"{params.name}: {params.device} pair {params.pattern}, {params.fingers} x {params.w:g}/{params.l:g} "
+             f"a unit, {params.multiplicity} units a side")
+    return draw(PairLayout(params), title, PORTS, gds_path)

@@ -1,0 +1,552 @@
+"""Unit rows, routing tracks, tap rings and port labels of the transistor arrays."""
+
+from dataclasses import dataclass
+
+from kiebit.params.errors import ParamError
+
+# Routing, in nm on the 5 nm grid
+GRID = 5
+TRACK = 400
+SPACE = 300
+LANE = 400
+UNIT_GAP = 340
+EDGE_GAP = 200
+GATE_GAP = 100
+RING_GAP = 300
+STRIP = 230
+STRIP_OVERLAP = 200
+PAD = 360
+VIA_MIN = 260
+VIA_M2_END = 50
+TIE = 500
+LABEL = 200
+
+# Unit outline from the rules of the kit's Magic device generator (sky130A.tcl),
+# for a unit drawn with topc 1, botc 0 and guard 0
+DIFF_CONTACT_EDGE = 145
+GATE_EXTENSION = 130
+POLY_CONTACT_HALF = 165
+POLY_SURROUND = 80
+CONTACT = 170
+MCON_M1_END = 60
+GATE_PAD_HALF_HEIGHT = 115
+LI_EDGE = 60
+LI_DIFF_OVERHANG = 20
+M1_EDGE = 30
+M1_SPACE = 140
+LMIN_FINGERS = 260
+
+# Gate contact centre past the diffusion edge, and whether the generator
+# paints the unit's own N-well (180 nm around diffusion and poly)
+UNITS = {
+    "nfet_01v8": (275, False),
+    "nfet_01v8_lvt": (275, False),
+    "pfet_01v8": (320, True),
+    "pfet_01v8_lvt": (320, True),
+}
+WELL_SURROUND = 180
+
+
+@dataclass(frozen=True)
+class Ring:
+    tap: str
+    contact: str
+    well: str
+
+
+# Tap ring kinds, as Magic's tap, tap-contact and well types
+RINGS = {
+    "pplus": Ring("psd", "psc", ""),
+    "nwell": Ring("nsd", "nsc", "nwell"),
+}
+RING_WIDTH = 500
+RING_CONTACT_INSET = 100
+RING_WELL_SURROUND = 180
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def um(value):
+    return f"{value / 1000:.3f}um"
+
+
+def on_grid(value, up):
+    steps = -(-value // GRID) if up else value // GRID
+    return steps * GRID
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def grown(self, margin):
+        return Rect(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
+
+
+@dataclass
+class Track:
+    net: str
+    y0: int
+    y1: int
+    vias: list
+    ends: list
+
+    @property
+    def centre(self):
+        return (self.y0 + self.y1) // 2
+
+    @property
+    def x0(self):
+        return min([x - PAD // 2 for x in self.vias] + self.ends)
+
+    @property
+    def x1(self):
+        return max([x + PAD // 2 for x in self.vias] + self.ends)
+
+
+@dataclass
+class Unit:
+    group: str
+    column: int
+    row: int
+    x: int
+    y: int
+    turned: bool
+
+    @property
+    def name(self):
+        return f"{self.group}_{self.column}_{self.row}"
+
+
+def tap_ring(inner):
+    """Outer edge, four sides and four contact strips of a closed ring around inner."""
+    outer = inner.grown(RING_WIDTH)
+    sides = [
+        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+
+    # contact strips stop short of the corners to keep the cuts of two sides apart
+    low = RING_WIDTH // 2 - CONTACT // 2
+    high = RING_WIDTH // 2 + CONTACT // 2
+    inset = RING_CONTACT_INSET
+    contacts = [
+        Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
+        Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
+        Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
+        Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
+    ]
+    return outer, sides, contacts
+
+
+class Device:
+    """Outline of one unit as the kit's generator draws it, from its lower-left corner."""
+
+    def __init__(self, params):
+        if params.device not in UNITS:
+            raise ParamError(params.name, "device",
+                             f"{params.device!r} has no unit outline in the layout generator")
+        reach, self.has_well = UNITS[params.device]
+        self.model = params.model
+        self.w = nm(params.w)
+        self.l = nm(params.l)
+        self.fingers = params.fingers
+        if self.fingers > 1 and self.l < LMIN_FINGERS:
+            raise ParamError(params.name, "l", f"{params.l} um is below the {LMIN_FINGERS / 1000} um that "
+                             "keeps every gate contact of a multi-finger unit on one side")
+        self.pitch = self.l + 2 * DIFF_CONTACT_EDGE
+        self.width = self.fingers * self.pitch + 2 * DIFF_CONTACT_EDGE
+        self.gate_centre = GATE_EXTENSION + self.w + reach
+        self.height = self.gate_centre + POLY_CONTACT_HALF
+
+        # gate contacts of the first and last finger, met1 reach past the gate centre
+        reach = max(self.l - 2 * POLY_SURROUND, CONTACT) / 2 + MCON_M1_END
+        first = DIFF_CONTACT_EDGE + self.pitch / 2
+        last = self.width - first
+        self.gate_bar = Rect(on_grid(round(first - reach), False), self.gate_centre - GATE_PAD_HALF_HEIGHT,
+                             on_grid(round(last + reach), True), self.gate_centre + GATE_PAD_HALF_HEIGHT)
+
+    @property
+    def bounds(self):
+        """The cell's bounding box, which takes in the unit's own well."""
+        outline = Rect(0, 0, self.width, self.height)
+        if not self.has_well:
+            return outline
+        return Rect(-WELL_SURROUND, -WELL_SURROUND, self.width + WELL_SURROUND,
+                    self.gate_centre + max(WELL_SURROUND, POLY_CONTACT_HALF))
+
+    def strips(self):
+        """(x, is_source) of each diffusion contact strip, drains on the even ones."""
+        return [(DIFF_CONTACT_EDGE + index * self.pitch, index % 2 == 1) for index in range(self.fingers + 1)]
+
+    def gencell(self, name):
+        return (f"magic::gencell sky130::{self.model} {name} w {um(self.w)[:-2]} l {um(self.l)[:-2]} "
+                f"nf {self.fingers} m 1 guard 0 topc 1 botc 0")
+
+
+class ArrayLayout:
+    """Placement and routing of an array of units, in nm, before the ring's corner is moved to the origin.
+
+    Even rows are turned by a half turn, so gate contacts face outwards and the
+    sources of a row pair face one shared channel. A subclass names each
+    group's gate and drain nets, the order of a row's tracks outwards from the
+    row, the lanes on each side and the track of each port.
+    """
+
+    source_width = TRACK
+
+    def __init__(self, params):
+        self.params = params
+        self.device = Device(params)
+        if params.guard not in RINGS:
+            raise ParamError(params.name, "guard", f"{params.guard!r} has no ring in the layout generator")
+        self.ring = RINGS[params.guard]
+        self.rows = len(params.rows)
+        self.columns = max(column for _, column, _ in params.units) + 1
+        self.unit_pitch = self.device.width + UNIT_GAP
+        self.right_edge = (self.columns - 1) * self.unit_pitch + self.device.width
+
+        self.tracks = []
+        self.row_y = []
+        self.gate_tracks = {}
+        self.drain_tracks = {}
+        self.source_tracks = {}
+        self._stack()
+        self.units = [Unit(group, column, row, column * self.unit_pitch, self.row_y[row], row % 2 == 0)
+                      for group, column, row in params.units]
+        self._connect()
+        self._lanes()
+        self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
+        self.well = self.outer.grown(RING_WELL_SURROUND) if self.ring.well else None
+        self._dummies()
+
+    def gate_net(self, group):
+        raise NotImplementedError
+
+    def drain_net(self, group):
+        raise NotImplementedError
+
+    def gate_order(self, row):
+        raise NotImplementedError
+
+    def drain_order(self, row):
+        raise NotImplementedError
+
+    def lane_nets(self):
+        raise NotImplementedError
+
+    def port_tracks(self):
+        raise NotImplementedError
+
+    def row_groups(self, row):
+        return {group for group, _, y in self.params.units if y == row and group != "D"}
+
+    def net_tracks(self, net):
+        return [track for track in self.tracks if track.net == net and track.vias]
+
+    # channels and rows from the bottom up
+    def _track(self, net, y, width=TRACK):
+        track = Track(net, y, y + width, [], [])
+        self.tracks.append(track)
+        return track
+
+    def _run(self, nets, y):
+        """Tracks of nets stacked upwards from y, and the top of the last."""
+        run = {}
+        for net in nets:
+            run[net] = self._track(net, y)
+            y = run[net].y1 + SPACE
+        return run, y - SPACE
+
+    def _stack(self):
+        height = self.device.height
+        y = 0
+        for row in range(self.rows):
+            if row % 2 == 0:
+                self.gate_tracks[row], top = self._run(reversed(self.gate_order(row)), y)
+                self.row_y.append(top + GATE_GAP)
+                self.drain_tracks[row], top = self._run(
+                    self.drain_order(row), self.row_y[row] + height - GATE_EXTENSION + EDGE_GAP)
+                source = self._track("s", top + SPACE, self.source_width)
+                self.source_tracks[row] = source
+                y = source.y1
+                if row + 1 < self.rows:
+                    self.drain_tracks[row + 1], top = self._run(reversed(self.drain_order(row + 1)),
+                                                                source.y1 + SPACE)
+                    self.source_tracks[row + 1] = source
+                    y = top + EDGE_GAP - GATE_EXTENSION
+            else:
+                self.row_y.append(y)
+                self.gate_tracks[row], top = self._run(self.gate_order(row), y + height + GATE_GAP)
+                y = top + SPACE
+        self.top = max(track.y1 for track in self.tracks)
+
+    # unit shapes in array coordinates
+    def local(self, unit, rect):
+        width, height = self.device.width, self.device.height
+        if unit.turned:
+            rect = Rect(width - rect.x1, height - rect.y1, width - rect.x0, height - rect.y0)
+        return rect.moved(unit.x, unit.y)
+
+    def bounds(self, unit):
+        return self.local(unit, self.device.bounds)
+
+    def diffusion(self, unit):
+        return self.local(unit, Rect(0, GATE_EXTENSION, self.device.width, GATE_EXTENSION + self.device.w))
+
+    # strips and stubs onto their tracks
+    def _connect(self):
+        self.strips = []
+        self.stubs = []
+        for unit in self.units:
+            if unit.group == "D":
+                continue
+            diffusion = self.diffusion(unit)
+            for x, is_source in self.device.strips():
+                if unit.turned:
+                    x = self.device.width - x
+                if is_source:
+                    track = self.source_tracks[unit.row]
+                else:
+                    track = self.drain_tracks[unit.row][self.drain_net(unit.group)]
+                self.strips.append((unit.x + x, diffusion, track))
+                track.vias.append(unit.x + x)
+            bar = self.local(unit, self.device.gate_bar)
+            track = self.gate_tracks[unit.row][self.gate_net(unit.group)]
+            x = unit.x + on_grid(self.device.width // 2, False)
+            self.stubs.append((x, bar, track))
+            track.vias.append(x)
+
+    # lanes that join the tracks of one net across rows
+    def _lanes(self):
+        self.lanes = []
+        for side, nets in self.lane_nets().items():
+            position = 0
+            for net in nets:
+                tracks = self.net_tracks(net)
+                if len(tracks) < 2:
+                    continue
+                offset = SPACE + position * (LANE + SPACE)
+                x0 = -offset - LANE if side == "left" else self.right_edge + offset
+                lane = Rect(x0, min(t.y0 for t in tracks), x0 + LANE, max(t.y1 for t in tracks))
+                self.lanes.append((net, lane, tracks))
+                for track in tracks:
+                    track.vias.append(x0 + LANE // 2)
+                    track.ends.extend([lane.x0, lane.x1])
+                position += 1
+        left = min([lane.x0 for _, lane, _ in self.lanes] + [0])
+        right = max([lane.x1 for _, lane, _ in self.lanes] + [self.right_edge])
+        self.inner = Rect(left - RING_GAP, -RING_GAP, right + RING_GAP, self.top + RING_GAP)
+
+    # dummies tied to the ring on li
+    def _dummies(self):
+        device = self.device
+        cover = Rect(LI_EDGE, GATE_EXTENSION - LI_DIFF_OVERHANG, device.width - LI_EDGE,
+                     device.gate_centre + CONTACT // 2)
+        # met1 too, because a lone gate pad of a short gate is under the minimum met1 area
+        metal = Rect(M1_EDGE, GATE_EXTENSION, device.width - M1_EDGE, device.gate_bar.y1)
+        self.dummy_covers = []
+        self.dummy_metal = []
+        self.dummy_ties = []
+        for row in range(self.rows):
+            dummies = [unit for unit in self.units if unit.row == row and unit.group == "D"]
+            for unit in dummies:
+                self.dummy_covers.append(self.local(unit, cover))
+                self.dummy_metal.append(self.local(unit, metal))
+            diffusion = self.diffusion(dummies[0])
+            middle = on_grid((diffusion.y0 + diffusion.y1) // 2, False)
+            y0, y1 = middle - TIE // 2, middle + TIE // 2
+            half = on_grid(device.width // 2, False)
+            left = [unit for unit in dummies if unit.x < self.right_edge // 2]
+            right = [unit for unit in dummies if unit.x > self.right_edge // 2]
+            if left:
+                inner = max(unit.x for unit in left) + half
+                self.dummy_ties.append(Rect(self.inner.x0 - RING_WIDTH // 2, y0, inner, y1))
+            if right:
+                inner = min(unit.x for unit in right) + half
+                self.dummy_ties.append(Rect(inner, y0, self.inner.x1 + RING_WIDTH // 2, y1))
+
+
+class Script:
+    """Magic Tcl, every shape moved so that the ring's lower-left corner is the origin."""
+
+    def __init__(self, layout):
+        self.dx = -layout.outer.x0
+        self.dy = -layout.outer.y0
+        self.lines = []
+
+    def add(self, line=""):
+        self.lines.append(line)
+
+    def box(self, rect):
+        rect = rect.moved(self.dx, self.dy)
+        self.add(f"    box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+
+    def paint(self, rect, layer):
+        self.box(rect)
+        self.add(f"    paint {layer}")
+
+    def via1(self, x, track):
+        """via1 at x on a met2 track, met1 widened across it for the end enclosure."""
+        y0, y1 = track.y0 + VIA_M2_END, track.y1 - VIA_M2_END
+        self.paint(Rect(x - VIA_MIN // 2, y0, x + VIA_MIN // 2, y1), "via1")
+        self.paint(Rect(x - PAD // 2, y0, x + PAD // 2, y1), "m1")
+
+    def coordinates(self, rect):
+        rect = rect.moved(self.dx, self.dy)
+        return " ".join(um(value)[:-2] for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def _units(script, layout):
+    add = script.add
+    add("    # units")
+    for unit in layout.units:
+        bounds = layout.bounds(unit)
+        script.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
+        add(f"    {layout.device.gencell(unit.name)}")
+        if unit.turned:
+            add(f"    select cell {unit.name}")
+            add("    clockwise 180")
+        add(f"    unit_at {unit.name} {script.coordinates(bounds)}")
+    add("    select clear")
+
+
+def _wiring(script, layout):
+    add = script.add
+    add()
+    add("    # drain and source strips")
+    for x, diffusion, track in layout.strips:
+        if track.y0 > diffusion.y1:
+            strip = Rect(x - STRIP // 2, diffusion.y1 - STRIP_OVERLAP, x + STRIP // 2, track.y1)
+        else:
+            strip = Rect(x - STRIP // 2, track.y0, x + STRIP // 2, diffusion.y0 + STRIP_OVERLAP)
+        script.paint(strip, "m1")
+        script.via1(x, track)
+
+    add()
+    add("    # gate bars and stubs")
+    for x, bar, track in layout.stubs:
+        script.paint(bar, "m1")
+        if track.y0 > bar.y1:
+            stub = Rect(x - PAD // 2, bar.y0, x + PAD // 2, track.y1)
+        else:
+            stub = Rect(x - PAD // 2, track.y0, x + PAD // 2, bar.y1)
+        script.paint(stub, "m1")
+        script.via1(x, track)
+
+    add()
+    add("    # tracks")
+    for track in layout.tracks:
+        if track.vias:
+            script.paint(Rect(track.x0, track.y0, track.x1, track.y1), "m2")
+
+    # With an odd finger count the sources of two rows land on one track a strip
+    # pitch apart. Their pads are joined, because a gap under the met1 spacing
+    # fails DRC even within one net.
+    for track in layout.tracks:
+        pads = sorted(track.vias)
+        for left, right in zip(pads, pads[1:]):
+            if 0 < right - left - PAD < M1_SPACE:
+                script.paint(Rect(left, track.y0 + VIA_M2_END, right, track.y1 - VIA_M2_END), "m1")
+
+    add()
+    add("    # lanes")
+    for _, lane, tracks in layout.lanes:
+        script.paint(lane, "m1")
+        for track in tracks:
+            script.via1((lane.x0 + lane.x1) // 2, track)
+
+
+def _dummies_and_ring(script, layout):
+    add = script.add
+    add()
+    add("    # dummies on the ring")
+    for rect in layout.dummy_covers + layout.dummy_ties:
+        script.paint(rect, "li")
+    for rect in layout.dummy_metal:
+        script.paint(rect, "m1")
+
+    add()
+    add("    # tap ring")
+    for rect in layout.ring_contacts:
+        script.paint(rect, "mcon")
+        script.paint(rect, layout.ring.contact)
+    for layer in (layout.ring.tap, "li", "m1"):
+        for rect in layout.ring_sides:
+            script.paint(rect, layer)
+    if layout.well:
+        script.paint(layout.well, layout.ring.well)
+
+
+def _ports(script, layout, ports):
+    add = script.add
+    add()
+    add("    # ports")
+    tracks = layout.port_tracks()
+    left = layout.ring_sides[2]
+    for index, net in enumerate(ports, start=1):
+        if net == "b":
+            x = (left.x0 + left.x1) // 2
+            y = on_grid((left.y0 + left.y1) // 2, False)
+            layer = "m1"
+        else:
+            track = tracks[net]
+            # rounded towards the centre, so that labels of two images stay images of each other
+            x = on_grid((track.x0 + track.x1) // 2, track.x0 + track.x1 < layout.right_edge)
+            y = track.centre
+            layer = "m2"
+        script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
+        add(f"    label {net} c {layer}")
+        add(f"    port make {index}")
+
+
+def draw(layout, title, ports, gds_path):
+    """Magic script that draws the array with its ports and writes its GDS to gds_path."""
+    name = layout.params.name
+    script = Script(layout)
+    add = script.add
+
+    add(f"# {title}")
+    add()
+    add("proc unit_at {name x0 y0 x1 y1} {")
+    add("    select cell $name")
+    add("    set placed [lmap value [box values] {magic::i2u $value}]")
+    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
+    add("        if {abs($got - $want) > 0.001} {")
+    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
+    add("        }")
+    add("    }")
+    add("}")
+    add()
+    add("proc draw_cell {} {")
+    add("    drc off")
+    add(f"    cellname rename (UNNAMED) {name}")
+    add(f"    load {name}")
+    add()
+    _units(script, layout)
+    _wiring(script, layout)
+    _dummies_and_ring(script, layout)
+    _ports(script, layout, ports)
+    add()
+    add(f"    gds write {{{gds_path}}}")
+    add("}")
+    add()
+    add("if {[catch draw_cell message]} {")
+    add(f'    puts stderr "{name}: $message"')
+    add("    exit 1")
+    add("}")
+    add("quit -noprompt")
+    return script.text()

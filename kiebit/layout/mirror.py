@@ -1,0 +1,53 @@
+"""Magic script of the current-mirror array."""
+
+from kiebit.layout.common import TRACK, ArrayLayout, draw
+
+# The shared source track is this many ordinary tracks wide, to keep the drop
+# along it well under the 1 % ratio budget at 10 uA a unit
+SOURCE_TRACKS = 6
+
+
+class MirrorLayout(ArrayLayout):
+    """Every gate on ref, the reference's drains on ref, each output's drains on its own track.
+
+    The ref lanes are on the left only. The gate tracks then hang off the
+    reference's drain wiring at one point each and carry no current, so every
+    gate of a row sits at one voltage.
+    """
+
+    source_width = SOURCE_TRACKS * TRACK
+
+    def gate_net(self, group):
+        return "ref"
+
+    def drain_net(self, group):
+        return self.params.net(group)
+
+    def drain_nets(self):
+        return [self.params.net(letter) for letter in "R" + "".join(letter for letter, _ in self.params.outputs)]
+
+    def gate_order(self, row):
+        return ["ref"]
+
+    def drain_order(self, row):
+        present = {self.params.net(group) for group in self.row_groups(row)}
+        return [net for net in self.drain_nets() if net in present]
+
+    def lane_nets(self):
+        return {"left": ["s", "ref"], "right": ["s"] + self.drain_nets()[1:]}
+
+    def port_tracks(self):
+        sources = self.net_tracks("s")
+        tracks = {net: self.net_tracks(net)[0] for net in self.drain_nets()[1:]}
+        tracks["ref"] = next(self.drain_tracks[row]["ref"] for row in range(self.rows)
+                             if "ref" in self.drain_tracks[row])
+        tracks["s"] = sources[len(sources) // 2]
+        return tracks
+
+
+def tcl(params, gds_path):
+    """Magic script that draws the mirror and writes its GDS to gds_path."""
+    outputs = ", ".join(f"{letter} {units}" for letter, units in params.outputs)
+    title = (f"{params.name}: {params.device} mirror {params.pattern}, {params.fingers} x {params.w:g}/{params.l:g} "
+             f"a unit, reference {params.reference}, outputs {outputs}")
+    return draw(MirrorLayout(params), title, params.ports, gds_path)
