@@ -126,3 +126,9 @@ def test_build_stops_with_the_field_and_bound(tmp_path):
     assert result.returncode == 1
     assert "pair_bad_l: l: 0.145 um is below the minimum of 0.15 um" in result.stderr
     assert not (tmp_path / "netlist").exists() or not any((tmp_path / "netlist").iterdir())
+
+
+def test_one_row_needs_an_even_count_a_side():
+    validate_pair(with_(pattern="ABBA", multiplicity=2))
+    validate_pair(with_(pattern="ABABBABA", multiplicity=4))
+    assert "even" in refused("multiplicity", pattern="ABBA", multiplicity=3)

@@ -1,0 +1,3 @@
+# a primitive kind that does not exist
+kind = "inductor"
+name = "coil"
