@@ -7,6 +7,9 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
 | cell | what it is | sign-off row |
 | --- | --- | --- |
 | pair_cc_nfet | nfet_01v8 pair, 4 units of 2 fingers (w 4 um, l 1 um) a side, ABBA/BAAB over two rows, one dummy unit at each row end, P+ tap ring | pair_cc_offset |
+| pair_id_nfet | the same units interdigitated in one row, ABBAABBA | pair_id_offset |
+| mirror_nfet | nfet_01v8 mirror, units of 2 fingers (w 2 um, l 2 um), reference of 2 units and outputs of 2, 4 and 8, point-symmetric over two rows, P+ tap ring | mirror_nfet_ratio |
+| mirror_pfet | the same array of pfet_01v8 units (w 4 um) in an N-well with an N+ tap ring | mirror_pfet_ratio |
 
 ## Commands
 
