@@ -1,9 +1,15 @@
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 def build_case(source, target):
@@ -58,3 +64,19 @@ def case(tmp_path):
     def make(name):
         return build_case(CASES / "centroid" / f"{name}.txt", tmp_path / f"{name}.gds")
     return make
+
+
+def run_bench(bench, case, folder):
+    """Figures that a bench under benches/primitives prints at tt on a case netlist."""
+    body = (ROOT / "benches" / "primitives" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    deck = folder / f"{bench}.sp"
+    deck.write_text(
+        f"{bench} bench on {case}\n"
+        f".lib {LIBRARY} tt\n"
+        ".temp 27\n"
+        ".param vdd=1.8\n"
+        f".include {CASES / 'bench' / case}\n"
+        f"{body}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}

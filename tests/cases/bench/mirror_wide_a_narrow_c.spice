@@ -1,0 +1,14 @@
+* A 2 % wide and C 1 % narrow in the nfet mirror, A 2 % narrow and C 1 % wide in the pfet mirror
+* m scales a group's current exactly, so m=4.08 in place of 4 is 2 % more current
+.subckt mirror_nfet ref da db dc s b
+XR ref ref s b sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
+XA da ref s b sky130_fd_pr__nfet_01v8 w=2 l=2 m=4.08
+XB db ref s b sky130_fd_pr__nfet_01v8 w=2 l=2 m=8
+XC dc ref s b sky130_fd_pr__nfet_01v8 w=2 l=2 m=15.84
+.ends mirror_nfet
+.subckt mirror_pfet ref da db dc s b
+XR ref ref s b sky130_fd_pr__pfet_01v8 w=4 l=2 m=4
+XA da ref s b sky130_fd_pr__pfet_01v8 w=4 l=2 m=3.92
+XB db ref s b sky130_fd_pr__pfet_01v8 w=4 l=2 m=8
+XC dc ref s b sky130_fd_pr__pfet_01v8 w=4 l=2 m=16.16
+.ends mirror_pfet
