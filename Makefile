@@ -12,7 +12,8 @@ CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-PAIRS := $(filter pair_%,$(CELLS))
+# pairs and mirrors, whose groups must share one centroid
+MATCHED := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff clean
@@ -47,7 +48,7 @@ build/gds/%.gds: build/tcl/%.tcl
 layouts: $(LAYOUTS)
 
 checks: $(LAYOUTS)
-	$(PYTHON) -m kiebit.checks.centroid $(PAIRS:%=build/gds/%.gds)
+	$(PYTHON) -m kiebit.checks.centroid --primitives primitives $(MATCHED:%=build/gds/%.gds)
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

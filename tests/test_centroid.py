@@ -2,12 +2,16 @@ import random
 import subprocess
 import sys
 from fractions import Fraction
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from kiebit.checks import centroid
-from kiebit.checks.centroid import CheckError, check, main
+from kiebit.checks.centroid import CheckError, check, main, matched_set
+
+ROOT = Path(__file__).resolve().parent.parent
+MIRROR = {"R": "ref", "A": "da", "B": "db", "C": "dc"}
 
 
 def offset(result, group="B"):
@@ -130,6 +134,91 @@ def test_group_map_must_be_two_distinct_labels(case):
         check(path, {"A": "ga", "B": "ga"})
 
 
+# grouping by drain
+
+def test_mirror_groups_by_drain_pass(case):
+    result = check(case("mirror"), MIRROR, by="drain")
+    assert result.passed
+    assert [group.gates for group in result.groups] == [2, 2, 2, 2]
+    assert result.others == 2
+    assert all(result.offset_nm(group) == (0, 0) for group in result.groups)
+
+
+def test_mirror_by_gate_finds_no_output_group(case):
+    # every gate of the case is on ref
+    with pytest.raises(CheckError, match="group A has no gates on the net labelled da"):
+        check(case("mirror"), MIRROR, by="gate")
+
+
+@pytest.mark.parametrize("order, failing, offset_of_second", [
+    ("RABC", ["A"], (5, 0)),
+    ("ARBC", ["R", "B", "C"], (-5, 0)),
+    ("RBCA", ["A"], (0, 0)),
+])
+def test_output_moved_one_step_fails_wherever_it_is_listed(case, order, failing, offset_of_second):
+    result = check(case("mirror_a_moved"), {name: MIRROR[name] for name in order}, by="drain")
+    assert not result.passed
+    assert [group.name for group in result.failures] == failing
+    assert result.offset_nm(result.groups[1]) == offset_of_second
+
+
+def test_drain_that_reaches_no_label_fails(case):
+    with pytest.raises(CheckError, match=r"diffusion at \(15\.150, 2\.000\) um beside a gate reaches no port label"):
+        check(case("mirror_open_drain"), MIRROR, by="drain")
+
+
+def test_unknown_grouping_fails(case):
+    with pytest.raises(CheckError, match="not 'source'"):
+        check(case("mirror"), MIRROR, by="source")
+
+
+# groups from the parameter sets
+
+def test_pair_set_groups_by_gate():
+    assert matched_set(ROOT / "primitives" / "pair_cc_nfet.toml") == ({"A": "ga", "B": "gb"}, "gate")
+
+
+def test_mirror_set_groups_by_drain():
+    groups, by = matched_set(ROOT / "primitives" / "mirror_nfet.toml")
+    assert (list(groups.items()), by) == (list(MIRROR.items()), "drain")
+
+
+def test_missing_or_garbled_set_fails(tmp_path):
+    with pytest.raises(CheckError, match="cannot read"):
+        matched_set(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kind = \"mirror\"\nname = \n")
+    with pytest.raises(CheckError, match="cannot read"):
+        matched_set(garbled)
+    other = tmp_path / "other.toml"
+    other.write_text("kind = \"ring\"\nname = \"ring_pplus\"\n")
+    with pytest.raises(CheckError, match="'ring' is not one of"):
+        matched_set(other)
+
+
+def test_command_line_takes_groups_from_the_sets(case, tmp_path, capsys):
+    folder = tmp_path / "primitives"
+    folder.mkdir()
+    (folder / "mirror.toml").write_text((ROOT / "primitives" / "mirror_nfet.toml").read_text())
+    (folder / "mirror_a_moved.toml").write_text((ROOT / "primitives" / "mirror_nfet.toml").read_text())
+    (folder / "pair.toml").write_text((ROOT / "primitives" / "pair_cc_nfet.toml").read_text())
+    pair = case("centred").rename(tmp_path / "pair.gds")
+
+    assert main([str(case("mirror")), str(pair), "--primitives", str(folder)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4
+    assert lines[0].startswith("PASS mirror: centroid of A (da, 2 gates) minus R (ref, 2 gates)")
+    assert lines[3].startswith("PASS pair: centroid of B (gb, 2 gates) minus A (ga, 2 gates)")
+
+    assert main([str(case("mirror_a_moved")), "--primitives", str(folder)]) == 1
+    assert capsys.readouterr().out.startswith("FAIL mirror: centroid of A")
+
+    assert main([str(case("step_x")), "--primitives", str(folder)]) == 1
+    assert capsys.readouterr().out.startswith("ERROR")
+    with pytest.raises(SystemExit):
+        main([str(pair), "--primitives", str(folder), "--by", "drain"])
+
+
 # unreadable input
 
 def test_missing_file_fails(tmp_path):
@@ -218,6 +307,15 @@ def test_command_line_fails_on_any_error(case, tmp_path, capsys):
     assert main([str(case("centred")), str(missing)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[1] == f"ERROR {missing}: no such file"
+
+
+def test_command_line_by_option(case, capsys):
+    groups = [argument for name, label in MIRROR.items() for argument in ("--group", f"{name}={label}")]
+    assert main([str(case("mirror")), "--by", "drain", *groups]) == 0
+    assert main([str(case("mirror_a_moved")), "--by", "drain", *groups]) == 1
+    capsys.readouterr()
+    with pytest.raises(SystemExit):
+        main([str(case("mirror")), "--by", "source"])
 
 
 def test_command_line_group_option(case, capsys):

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kiebit.params import MirrorParams, PairParams, ParamError, load
+from kiebit.params.mirror import REFERENCE
+
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
 # point only when they are less than half a step apart on each axis. Exactly
 # half a step fails, because that is one unit of a two-unit group moved by a step.
@@ -15,6 +18,7 @@ GRID_NM = 5
 LIMIT_NM = Fraction(GRID_NM, 2)
 
 DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
+MODES = ("gate", "drain")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -197,8 +201,10 @@ def _moments(region):
     return area2, moment_x6, moment_y6
 
 
-def check(path, groups=None, cell_name=None):
+def check(path, groups=None, cell_name=None, by="gate"):
     groups = dict(groups or DEFAULT_GROUPS)
+    if by not in MODES:
+        raise CheckError(f"groups are found by {' or '.join(MODES)}, not {by!r}")
     if len(groups) < 2:
         raise CheckError("a matched set needs two groups or more")
     if len(set(groups.values())) != len(groups):
@@ -223,22 +229,37 @@ def check(path, groups=None, cell_name=None):
         if string in groups.values():
             raise CheckError(f"{cell.name}: label {string} on {conductor} lies on no {conductor} shape")
 
-    # gates of each group's net
+    # A unit whose drain is cut off would drop out of its group unseen, so by
+    # drain every diffusion beside a gate must reach some port label.
+    if by == "drain":
+        labelled = _trace([piece for pieces in attached.values() for piece in pieces], conductors, cuts)
+        stray = conductors["sd"].interacting(gates) - labelled["sd"]
+        if not stray.is_empty():
+            spot = _spot(stray, layout)
+            raise CheckError(f"{cell.name}: the diffusion at ({spot.x:.3f}, {spot.y:.3f}) um "
+                             f"beside a gate reaches no port label")
+
+    # A pair's groups are the gates on ga and gb. A mirror's gates all share
+    # ref's net, so its groups are the gates whose diffusion is on each drain port.
     members = {}
     for name, label in groups.items():
         if label not in attached:
             raise CheckError(f"{cell.name}: group {name} has no gates, no port is labelled {label}")
         net = _trace(attached[label], conductors, cuts)
-        members[name] = gates.overlapping(net["poly"])
+        if by == "gate":
+            members[name] = gates.overlapping(net["poly"])
+        else:
+            members[name] = gates.interacting(net["sd"])
         if members[name].is_empty():
-            raise CheckError(f"{cell.name}: group {name} has no gates on the net labelled {label}")
+            raise CheckError(f"{cell.name}: group {name} has no gates {'on' if by == 'gate' else 'beside'} "
+                             f"the net labelled {label}")
 
     names = list(groups)
     for index, first in enumerate(names):
         for second in names[index + 1:]:
             shared = members[first] & members[second]
             if not shared.is_empty():
-                spot = next(shared.each()).bbox().center().to_dtype(layout.dbu)
+                spot = _spot(shared, layout)
                 raise CheckError(f"{cell.name}: the gate at ({spot.x:.3f}, {spot.y:.3f}) um "
                                  f"is on both {groups[first]} and {groups[second]}")
 
@@ -251,6 +272,11 @@ def check(path, groups=None, cell_name=None):
     grouped = sum(group.gates for group in placed)
     dbu_nm = Fraction(str(layout.dbu)) * 1000
     return Result(cell.name, dbu_nm, placed, gates.count() - grouped)
+
+
+def _spot(region, layout):
+    """Centre of the first polygon of a region, in um."""
+    return next(region.each()).bbox().center().to_dtype(layout.dbu)
 
 
 def _nm(value):
@@ -270,6 +296,20 @@ def report(result):
     return lines
 
 
+def matched_set(params_path):
+    """Groups and grouping of a primitive, from its parameter set's kind and ports."""
+    try:
+        params = load(params_path)
+    except ParamError as error:
+        raise CheckError(str(error)) from error
+    if isinstance(params, PairParams):
+        return dict(DEFAULT_GROUPS), "gate"
+    if isinstance(params, MirrorParams):
+        letters = [REFERENCE] + [letter for letter, _ in params.outputs]
+        return {letter: params.net(letter) for letter in letters}, "drain"
+    raise CheckError(f"{params.name}: no matched set is known for {type(params).__name__}")
+
+
 def _group_map(text):
     name, sep, label = text.partition("=")
     if not sep or not name or not label:
@@ -282,9 +322,15 @@ def main(argv=None):
                                      description="Gate centroids of matched groups in a GDS.")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--group", action="append", type=_group_map, metavar="GROUP=LABEL",
-                        help="a group and the port label of its gates (default A=ga B=gb)")
+                        help="a group and the port label of its gates or drains (default A=ga B=gb)")
+    parser.add_argument("--by", choices=MODES, default="gate",
+                        help="group the gates on each label's net, or those whose diffusion is on it")
+    parser.add_argument("--primitives", type=Path, metavar="FOLDER",
+                        help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
+    if args.primitives and (args.group or args.by != "gate"):
+        parser.error("--primitives takes the groups from the parameter sets, so --group and --by go without it")
 
     groups = DEFAULT_GROUPS
     if args.group:
@@ -297,7 +343,11 @@ def main(argv=None):
     status = 0
     for path in args.gds:
         try:
-            result = check(path, groups, args.cell)
+            if args.primitives:
+                groups, by = matched_set(args.primitives / f"{path.stem}.toml")
+            else:
+                by = args.by
+            result = check(path, groups, args.cell, by)
         except CheckError as error:
             print(f"ERROR {path}: {error}")
             status = 1
