@@ -1,13 +1,13 @@
 mirror: output current ratios of the nfet and pfet current mirrors
 
-* 10 uA a unit. Source wiring resistance R adds about gm R to a ratio error, and
-* gm grows with the current, so the bench runs at the high end of the units' range.
+* 10 uA a unit. Source wiring resistance R adds about gm R to an output's ratio
+* error and gm grows with the current, so a high current is the harder case.
 .param iunit = 10u
 .param ireference = {2 * iunit}
 
 vsupply vdd 0 {vdd}
 
-* nfet mirror, reference current from vdd into ref
+* nfet mirror, reference current from vdd into ref, drains held at v(ref)
 vnr vdd nrs 0
 in nrs nref {ireference}
 xnmirror nref nda ndb ndc 0 0 mirror_nfet
@@ -18,7 +18,7 @@ vna nha nda 0
 vnb nhb ndb 0
 vnc nhc ndc 0
 
-* pfet mirror, reference current from ref to ground
+* pfet mirror, reference current from ref to ground, drains held at v(ref)
 vpr prs 0 0
 ip pref prs {ireference}
 xpmirror pref pda pdb pdc vdd vdd mirror_pfet
