@@ -22,6 +22,27 @@ FINGERS_MAX = 32
 DUMMIES_MAX = 4
 
 
+class UnitArray:
+    """Units of one transistor on one pitch, with dummy units at each row end."""
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+    @property
+    def units(self):
+        """(group, column, row) of every unit, dummies included."""
+        placed = []
+        for y, row in enumerate(self.rows):
+            line = "D" * self.dummies + row + "D" * self.dummies
+            placed.extend((group, x, y) for x, group in enumerate(line))
+        return placed
+
+    @property
+    def dummy_count(self):
+        return 2 * self.dummies * len(self.rows)
+
+
 def number(cell, field, value, kind):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParamError(cell, field, f"{value!r} is not a number")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table, unit_device
+from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table, unit_device
 from kiebit.params.errors import ParamError
 
 UNITS_MAX = 64
@@ -11,7 +11,7 @@ OUTPUT_LETTERS = "ABCEFGHJKLMNPQSTUVWXYZ"
 
 
 @dataclass(frozen=True)
-class MirrorParams:
+class MirrorParams(UnitArray):
     name: str
     device: str
     w: float
@@ -24,25 +24,8 @@ class MirrorParams:
     guard: str
 
     @property
-    def model(self):
-        return f"sky130_fd_pr__{self.device}"
-
-    @property
     def rows(self):
         return self.pattern.split("/")
-
-    @property
-    def units(self):
-        """(group, column, row) of every unit, dummies included, on one pitch."""
-        placed = []
-        for y, row in enumerate(self.rows):
-            line = "D" * self.dummies + row + "D" * self.dummies
-            placed.extend((group, x, y) for x, group in enumerate(line))
-        return placed
-
-    @property
-    def dummy_count(self):
-        return 2 * self.dummies * len(self.rows)
 
     @property
     def ports(self):

@@ -2,14 +2,14 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table, unit_device
+from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table, unit_device
 from kiebit.params.errors import ParamError
 
 MULTIPLICITY_MAX = 64
 
 
 @dataclass(frozen=True)
-class PairParams:
+class PairParams(UnitArray):
     name: str
     device: str
     w: float
@@ -21,29 +21,12 @@ class PairParams:
     guard: str
 
     @property
-    def model(self):
-        return f"sky130_fd_pr__{self.device}"
-
-    @property
     def rows(self):
         """Unit rows, the tile repeated across until each side has its units."""
         tile = self.pattern.split("/")
         per_tile = sum(row.count("A") for row in tile)
         repeat = self.multiplicity // per_tile
         return [row * repeat for row in tile]
-
-    @property
-    def units(self):
-        """(group, column, row) of every unit, dummies included, on one pitch."""
-        placed = []
-        for y, row in enumerate(self.rows):
-            line = "D" * self.dummies + row + "D" * self.dummies
-            placed.extend((group, x, y) for x, group in enumerate(line))
-        return placed
-
-    @property
-    def dummy_count(self):
-        return 2 * self.dummies * len(self.rows)
 
 
 def _check_pattern(cell, pattern, multiplicity):
