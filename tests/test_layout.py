@@ -55,7 +55,7 @@ def test_same_set_gives_same_script(generator, load, cell):
     assert generator(load(path), GDS) == generator(load(path), GDS)
 
 
-@pytest.mark.parametrize("changes", [
+PAIR_CHANGES = [
     {"w": 2.0},
     {"l": 0.5},
     {"fingers": 4},
@@ -65,12 +65,8 @@ def test_same_set_gives_same_script(generator, load, cell):
     {"dummies": 2},
     {"device": "nfet_01v8_lvt"},
     PFET,
-])
-def test_changed_pair_gives_other_script(changes):
-    assert pair_script(**changes) != pair_script()
-
-
-@pytest.mark.parametrize("changes", [
+]
+MIRROR_CHANGES = [
     {"w": 4.0},
     {"l": 1.0},
     {"fingers": 4},
@@ -79,9 +75,13 @@ def test_changed_pair_gives_other_script(changes):
     {"dummies": 2},
     {"device": "nfet_01v8_lvt"},
     PFET,
-])
-def test_changed_mirror_gives_other_script(changes):
-    assert mirror_script(**changes) != mirror_script()
+]
+
+
+@pytest.mark.parametrize("script, changes", [(pair_script, changes) for changes in PAIR_CHANGES]
+                         + [(mirror_script, changes) for changes in MIRROR_CHANGES])
+def test_changed_set_gives_other_script(script, changes):
+    assert script(**changes) != script()
 
 
 # every unit drawn once

@@ -3,6 +3,10 @@
 from kiebit.layout.common import TRACK, ArrayLayout, draw
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
+
+# One row has no image with A and B exchanged, so the drop along the shared
+# source track is left as an offset. We draw that track three tracks wide,
+# which took pair_id_nfet from about 6 uV to 2 uV at 20 uA a side.
 ONE_ROW_SOURCE_TRACKS = 3
 
 
@@ -13,8 +17,8 @@ class PairLayout(ArrayLayout):
     turn about the centre with A and B exchanged, so both halves see the same
     source and drain resistance. One mirrored row (ABBA ABBA) is its own
     mirror image with A and B kept, so each half's wiring is balanced about
-    the middle, and we put the A gate track and the B drain track next to the
-    row to even out the strip lengths of the two halves.
+    the middle. There the A gate track and the B drain track are placed next
+    to the row, so that each half has one near track and one far one.
     """
 
     @property
