@@ -33,10 +33,10 @@ Findings
        pattern whose group centroids differ.
      - A unit test of the validator with ABAB refused, and the centroid check
        on the built interdigitated pair (pair_id_nfet).
-     - The validator's unit test refuses ABAB, AB/AB and AABB, and the
-       centroid check runs on every built pair in ``make test``. The
-       interdigitated pair itself is not built yet
-       (primitives:spec:pair_id_offset*).
+     - Closed. The validator's unit test refuses ABAB, AB/AB and AABB. The
+       interdigitated pair pair_id_nfet is drawn ABBAABBA, the centroid check
+       in ``make test`` finds its A and B centroids 0.0 nm apart, and the row
+       pair_id_offset is met at all three corners.
    * - R2
      - high
      - The survey's .noise drove +1 on inp and -1 on inn and so printed half
