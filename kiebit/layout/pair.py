@@ -5,8 +5,8 @@ from kiebit.layout.common import TRACK, ArrayLayout, draw
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 
 # One row has no image with A and B exchanged, so the drop along the shared
-# source track is left as an offset. We draw that track three tracks wide,
-# which took pair_id_nfet from about 6 uV to 2 uV at 20 uA a side.
+# source track is left as an offset. We draw that track three tracks wide
+# to keep the drop small.
 ONE_ROW_SOURCE_TRACKS = 3
 
 

@@ -1,0 +1,129 @@
+Primitive library
+=================
+
+Every device of the front end is drawn by one of our primitive generators. A
+primitive is a parameter set (kiebit/params), a Jinja2 template that renders
+its subcircuit (templates) and a generator that writes a Magic Tcl script
+(kiebit/layout). Magic runs the script with the kit's device generators for
+the unit devices, and we route the units, draw the tap ring and label the
+ports ourselves. The netlist and the layout come from the same parameter set,
+so LVS compares two views of one description. A parameter set that breaks a
+kit bound or cannot be drawn stops ``make`` with the cell, the field and the
+bound.
+
+The library ships one characterised instance of each kind. Their sets are in
+primitives/, and signoff/primitives.toml signs them off at tt, ss_cold and
+ff_hot on the netlist that Magic extracts with R and C.
+
+Transistor arrays
+-----------------
+
+Units are drawn by ``magic::gencell`` with their own guard ring off and
+placed on one pitch. Each row has a dummy unit at both ends, with gate, source
+and drain on the body net. Drains and sources leave each unit on met1 strips
+into a channel between the rows, where they meet met2 tracks, and tracks of
+one net in different rows are joined by met1 lanes at the array's sides. One
+tap ring (P+ for nfet units, N+ in an N-well for pfet units) surrounds the
+array on the body net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 28
+
+   * - Cell
+     - Units
+     - Ports
+     - Layout
+   * - pair_cc_nfet
+     - nfet_01v8, 2 fingers of w 4 um, l 1 um a unit, 4 units a side
+     - da db ga gb s b
+     - ABBA/BAAB over two rows, one dummy unit at each row end
+   * - pair_id_nfet
+     - the same units
+     - da db ga gb s b
+     - ABBAABBA in one row, one dummy unit at each end
+   * - mirror_nfet
+     - nfet_01v8, 2 fingers of w 2 um, l 2 um a unit, reference 2 units,
+       outputs A 2, B 4 and C 8 units (ratios 1, 2 and 4)
+     - ref da db dc s b
+     - CBCARCBC/CBCRACBC, every group point-symmetric about the middle
+   * - mirror_pfet
+     - pfet_01v8, 2 fingers of w 4 um, l 2 um a unit, the same groups
+     - ref da db dc s b
+     - the same pattern in an N-well
+
+In a pair with two or more rows the A nets meet on lanes at the left and the
+B nets at the right. The drawing is then its own image under a half turn
+about the centre with A and B exchanged, so both halves see the same source
+and drain resistance and the extracted offset is nil to the solver's
+precision. One row cannot be drawn that way, so the interdigitated pair keeps
+a small offset from the drop along the shared source track. We draw that
+track three tracks wide to keep the drop small. In a mirror every gate is on ref and the gate tracks hang off
+the reference's drain wiring at one point each, so they carry no current. The
+shared source track of a mirror is six tracks wide, because its drop is what
+moves one group's sources against another's.
+
+The parameter set refuses a pattern whose group centroids differ (a plain
+ABAB row puts them one unit pitch apart), an odd count a side in one row, a
+pattern that names a group with no units, and an array with no dummies.
+
+Benches and figures
+-------------------
+
+The pair bench diode-connects both halves of each pair and feeds each half
+20 uA from vdd. At 32/1 a side that is moderate inversion (gm/ID near 19 /V at
+tt), and 1 Ohm of unequal source wiring shows as about 25 uV. The mirror bench
+feeds the reference 20 uA (10 uA a unit) and holds every output drain at the
+reference's voltage. The figures below are from ``signoff run
+signoff/primitives.toml`` in .ci/run on a clean clone, on the extracted
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 16 16 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Area (um2)
+   * - cc_offset_uv (pair_cc_nfet)
+     - 100 uV
+     - 1.5e-6
+     - 1.1e-6
+     - 6.9e-7
+     - 394.33
+   * - id_offset_uv (pair_id_nfet)
+     - 100 uV
+     - 2.093
+     - 2.096
+     - 2.093
+     - 345.85
+   * - nfet_ratio_err_pct (mirror_nfet)
+     - 1 %
+     - 0.032
+     - 0.037
+     - 0.030
+     - 909.89
+   * - pfet_ratio_err_pct (mirror_pfet)
+     - 1 %
+     - 0.024
+     - 0.027
+     - 0.022
+     - 1149.1
+
+Both benches are checked under plain ngspice on case netlists in
+tests/cases/bench. For the pair, 1 Ohm in either half's source reads 24.7 uV,
+which is 20 uV times 1 + gmb/(gm + gds) at tt. For the mirrors, one finger
+added to or removed from an output group reads 6.25 % and 12.5 %, the
+fraction of the group that the finger is.
+
+Layout checks
+-------------
+
+``make test`` runs the centroid invariant on every built array. It reads the
+GDS, traces each gate's connectivity from the labelled ports, and groups the
+gates by gate net for a pair (ga, gb) or by drain net for a mirror (ref, da,
+db, dc). The groups' area-weighted centroids must agree within half a 5 nm
+grid step on each axis. Every built cell passes at 0.0 nm.
