@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kiebit.checks import centroid
+from kiebit.checks import centroid, gds
 from kiebit.checks.centroid import CheckError, check, main, matched_set
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -242,7 +242,7 @@ def test_garbage_bytes_fail(tmp_path):
 
 def test_garbage_after_header_fails(tmp_path):
     path = tmp_path / "garbled.gds"
-    path.write_bytes(centroid.GDS_HEADER + random.Random(11).randbytes(4096))
+    path.write_bytes(gds.GDS_HEADER + random.Random(11).randbytes(4096))
     with pytest.raises(CheckError, match="unreadable GDS"):
         check(path)
 

@@ -1,4 +1,4 @@
-"""Gate centroids of the matched groups in a built GDS."""
+"""Centroids of the matched groups in a built GDS."""
 
 import argparse
 import sys
@@ -6,9 +6,9 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-import klayout.db as db
-
+from kiebit.checks.gds import CheckError, Shapes, read_top, spot
 from kiebit.params import MirrorParams, PairParams, ParamError, load
+from kiebit.params.common import load_table
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -18,51 +18,14 @@ GRID_NM = 5
 LIMIT_NM = Fraction(GRID_NM, 2)
 
 DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
-MODES = ("gate", "drain")
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-# sky130 drawing layers (layer, datatype)
-DIFF = (65, 20)
-POLY = (66, 20)
-DRAWN = {
-    "tap": (65, 44),
-    "li": (67, 20),
-    "met1": (68, 20),
-    "met2": (69, 20),
-    "met3": (70, 20),
-    "met4": (71, 20),
-    "met5": (72, 20),
+# resistor bodies by the ends they reach, MIM units by their top plate
+PASSIVES = {
+    "resarray": ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
+    "caparray": ({"A": "ta", "B": "tb"}, "plate"),
 }
-
-# cuts and the conductors each one joins
-VIAS = [
-    ((66, 44), ("poly", "sd", "tap", "li")),
-    ((67, 44), ("li", "met1")),
-    ((68, 44), ("met1", "met2")),
-    ((69, 44), ("met2", "met3")),
-    ((70, 44), ("met3", "met4")),
-    ((71, 44), ("met4", "met5")),
-]
-
-# Magic writes a label's text on the text purpose (N/5, diff 65/6) and a port's
-# box on the pin purpose (N/16); the tap's pin text goes on the tap layer itself.
-# Text on the drawing purpose is read as well, as other writers put it there.
-LABELS = {
-    "sd": [(65, 6), (65, 16), (65, 20)],
-    "tap": [(65, 5), (65, 44)],
-    "poly": [(66, 5), (66, 16), (66, 20)],
-    "li": [(67, 5), (67, 16), (67, 20)],
-    "met1": [(68, 5), (68, 16), (68, 20)],
-    "met2": [(69, 5), (69, 16), (69, 20)],
-    "met3": [(70, 5), (70, 16), (70, 20)],
-    "met4": [(71, 5), (71, 16), (71, 20)],
-    "met5": [(72, 5), (72, 16), (72, 20)],
-}
-
-
-class CheckError(Exception):
-    """The check could not be made on this input."""
+MODES = ("gate", "drain", "resistor", "plate")
+NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates"}
 
 
 @dataclass
@@ -81,6 +44,7 @@ class Result:
     dbu_nm: Fraction
     groups: list
     others: int
+    noun: str = "gates"
 
     def offset_nm(self, group):
         """(dx, dy) of a group's centroid from the first group's, in nm."""
@@ -95,88 +59,6 @@ class Result:
     @property
     def passed(self):
         return not self.failures
-
-
-def read_top(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError("no such file")
-    with path.open("rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if not head:
-        raise CheckError("empty file")
-    if head != GDS_HEADER:
-        raise CheckError("not a GDS stream (no HEADER record at the start)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"unreadable GDS: {error}") from error
-
-    if cell_name is not None:
-        if not layout.has_cell(cell_name):
-            raise CheckError(f"no cell named {cell_name}")
-        return layout, layout.cell(cell_name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"several top cells ({names}), name one with --cell")
-    return layout, tops[0]
-
-
-def _flat(layout, cell, spec, kind=db.Region):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kind()
-    return kind(cell.begin_shapes_rec(index))
-
-
-def _conductors(layout, cell):
-    diff = _flat(layout, cell, DIFF).merged()
-    poly = _flat(layout, cell, POLY).merged()
-    conductors = {"poly": poly, "sd": (diff - poly).merged()}
-    for name, spec in DRAWN.items():
-        conductors[name] = _flat(layout, cell, spec).merged()
-    gates = (diff & poly).merged()
-    return conductors, gates
-
-
-def _labels(layout, cell):
-    """(text, conductor, Texts of one) for every label in the flattened cell."""
-    found = []
-    for conductor, specs in LABELS.items():
-        for spec in specs:
-            for text in _flat(layout, cell, spec, db.Texts).each():
-                found.append((text.string, conductor, db.Texts([text])))
-    return found
-
-
-def _trace(start, conductors, cuts):
-    """Every conductor polygon joined to the start polygons, layer by layer."""
-    net = {name: db.Region() for name in conductors}
-    for name, region in start:
-        net[name] += region
-    size = sum(region.area() for region in net.values())
-
-    # Each round adds at least one polygon, so the polygon count bounds the rounds
-    rounds = sum(region.count() for region in conductors.values()) + 1
-    for _ in range(rounds):
-        for cut, names in cuts:
-            hit = db.Region()
-            for name in names:
-                hit += cut.overlapping(net[name])
-            if hit.is_empty():
-                continue
-            for name in names:
-                net[name] = (net[name] + conductors[name].overlapping(hit)).merged()
-        grown = sum(region.area() for region in net.values())
-        if grown == size:
-            return net
-        size = grown
-    raise CheckError("net tracing did not settle")
 
 
 def _moments(region):
@@ -204,63 +86,70 @@ def _moments(region):
 def check(path, groups=None, cell_name=None, by="gate"):
     groups = dict(groups or DEFAULT_GROUPS)
     if by not in MODES:
-        raise CheckError(f"groups are found by {' or '.join(MODES)}, not {by!r}")
+        raise CheckError(f"groups are found by {', '.join(MODES)}, not {by!r}")
     if len(groups) < 2:
         raise CheckError("a matched set needs two groups or more")
-    if len(set(groups.values())) != len(groups):
+    named = [label for value in groups.values() for label in value.split("/")]
+    if len(set(named)) != len(named):
         raise CheckError("two groups name the same label")
+    noun = NOUNS[by]
+    single = noun[:-1] if noun != "bodies" else "body"
 
     layout, cell = read_top(path, cell_name)
-    conductors, gates = _conductors(layout, cell)
-    cuts = [(_flat(layout, cell, spec).merged(), names) for spec, names in VIAS]
+    shapes = Shapes(layout, cell, through_resistors=by == "resistor")
+    conductors = shapes.conductors
+    units = {"gate": shapes.gates, "drain": shapes.gates,
+             "resistor": shapes.resistors, "plate": shapes.plates}[by]
 
     # ports and labels on drawn shapes
-    attached = {}
-    loose = []
-    for string, conductor, text in _labels(layout, cell):
-        under = conductors[conductor].interacting(text)
-        if under.is_empty():
-            loose.append((string, conductor))
-            continue
-        attached.setdefault(string, []).append((conductor, under))
+    attached, loose = shapes.labels()
     if not attached:
         raise CheckError(f"{cell.name}: no labelled ports on drawn shapes")
     for string, conductor in loose:
-        if string in groups.values():
+        if string in named:
             raise CheckError(f"{cell.name}: label {string} on {conductor} lies on no {conductor} shape")
 
     # A unit whose drain is cut off would drop out of its group unseen, so by
     # drain every diffusion beside a gate must reach some port label.
     if by == "drain":
-        labelled = _trace([piece for pieces in attached.values() for piece in pieces], conductors, cuts)
-        stray = conductors["sd"].interacting(gates) - labelled["sd"]
+        labelled = shapes.trace([piece for pieces in attached.values() for piece in pieces])
+        stray = conductors["sd"].interacting(shapes.gates) - labelled["sd"]
         if not stray.is_empty():
-            spot = _spot(stray, layout)
-            raise CheckError(f"{cell.name}: the diffusion at ({spot.x:.3f}, {spot.y:.3f}) um "
+            where = spot(stray, layout)
+            raise CheckError(f"{cell.name}: the diffusion at ({where.x:.3f}, {where.y:.3f}) um "
                              f"beside a gate reaches no port label")
 
     # A pair's groups are the gates on ga and gb. A mirror's gates all share
-    # ref's net, so its groups are the gates whose diffusion is on each drain port.
+    # ref's net, so its groups are the gates whose diffusion is on each drain
+    # port. Resistors are traced through their bodies, so the inner bodies of a
+    # series chain join the group of its ends.
     members = {}
-    for name, label in groups.items():
-        if label not in attached:
-            raise CheckError(f"{cell.name}: group {name} has no gates, no port is labelled {label}")
-        net = _trace(attached[label], conductors, cuts)
+    for name, value in groups.items():
+        start = []
+        for label in value.split("/"):
+            if label not in attached:
+                raise CheckError(f"{cell.name}: group {name} has no {noun}, no port is labelled {label}")
+            start += attached[label]
+        net = shapes.trace(start)
         if by == "gate":
-            members[name] = gates.overlapping(net["poly"])
+            members[name] = units.overlapping(net["poly"])
+        elif by == "drain":
+            members[name] = units.interacting(net["sd"])
+        elif by == "resistor":
+            members[name] = units.overlapping(net["poly"])
         else:
-            members[name] = gates.interacting(net["sd"])
+            members[name] = units.overlapping(net["capm"])
         if members[name].is_empty():
-            raise CheckError(f"{cell.name}: group {name} has no gates {'on' if by == 'gate' else 'beside'} "
-                             f"the net labelled {label}")
+            where = "beside" if by == "drain" else "on"
+            raise CheckError(f"{cell.name}: group {name} has no {noun} {where} the net labelled {value}")
 
     names = list(groups)
     for index, first in enumerate(names):
         for second in names[index + 1:]:
             shared = members[first] & members[second]
             if not shared.is_empty():
-                spot = _spot(shared, layout)
-                raise CheckError(f"{cell.name}: the gate at ({spot.x:.3f}, {spot.y:.3f}) um "
+                where = spot(shared, layout)
+                raise CheckError(f"{cell.name}: the {single} at ({where.x:.3f}, {where.y:.3f}) um "
                                  f"is on both {groups[first]} and {groups[second]}")
 
     # exact centroids
@@ -271,12 +160,7 @@ def check(path, groups=None, cell_name=None, by="gate"):
                             Fraction(moment_x6, 3 * area2), Fraction(moment_y6, 3 * area2)))
     grouped = sum(group.gates for group in placed)
     dbu_nm = Fraction(str(layout.dbu)) * 1000
-    return Result(cell.name, dbu_nm, placed, gates.count() - grouped)
-
-
-def _spot(region, layout):
-    """Centre of the first polygon of a region, in um."""
-    return next(region.each()).bbox().center().to_dtype(layout.dbu)
+    return Result(cell.name, dbu_nm, placed, units.count() - grouped, noun)
 
 
 def _nm(value):
@@ -290,8 +174,8 @@ def report(result):
     for group in result.groups[1:]:
         dx, dy = result.offset_nm(group)
         verdict = "FAIL" if group in result.failures else "PASS"
-        lines.append(f"{verdict} {result.cell}: centroid of {group.name} ({group.label}, {group.gates} gates) "
-                     f"minus {first.name} ({first.label}, {first.gates} gates) is "
+        lines.append(f"{verdict} {result.cell}: centroid of {group.name} ({group.label}, {group.gates} {result.noun}) "
+                     f"minus {first.name} ({first.label}, {first.gates} {result.noun}) is "
                      f"dx {_nm(dx)} nm, dy {_nm(dy)} nm, limit under {float(LIMIT_NM)} nm an axis")
     return lines
 
@@ -299,6 +183,10 @@ def report(result):
 def matched_set(params_path):
     """Groups and grouping of a primitive, from its parameter set's kind and ports."""
     try:
+        kind = load_table(params_path).get("kind")
+        if kind in PASSIVES:
+            groups, by = PASSIVES[kind]
+            return dict(groups), by
         params = load(params_path)
     except ParamError as error:
         raise CheckError(str(error)) from error
@@ -319,12 +207,14 @@ def _group_map(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiebit.checks.centroid",
-                                     description="Gate centroids of matched groups in a GDS.")
+                                     description="Centroids of matched groups in a GDS.")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--group", action="append", type=_group_map, metavar="GROUP=LABEL",
-                        help="a group and the port label of its gates or drains (default A=ga B=gb)")
+                        help="a group and the port label of its units, several joined by / "
+                             "(default A=ga B=gb)")
     parser.add_argument("--by", choices=MODES, default="gate",
-                        help="group the gates on each label's net, or those whose diffusion is on it")
+                        help="group the gates on each label's net or those whose diffusion is on it, "
+                             "the resistor bodies that reach it, or the MIM units whose top plate is on it")
     parser.add_argument("--primitives", type=Path, metavar="FOLDER",
                         help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")

@@ -1,0 +1,164 @@
+"""GDS reading, port labels and connectivity shared by the layout checks."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# sky130 drawing layers (layer, datatype)
+DIFF = (65, 20)
+POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
+CAPM = (89, 44)
+VIA3 = (70, 44)
+DRAWN = {
+    "tap": (65, 44),
+    "li": (67, 20),
+    "met1": (68, 20),
+    "met2": (69, 20),
+    "met3": (70, 20),
+    "met4": (71, 20),
+    "met5": (72, 20),
+}
+
+# cuts and the conductors each one joins; via3 is split at the MIM plate below
+VIAS = [
+    ((66, 44), ("poly", "sd", "tap", "li")),
+    ((67, 44), ("li", "met1")),
+    ((68, 44), ("met1", "met2")),
+    ((69, 44), ("met2", "met3")),
+    ((71, 44), ("met4", "met5")),
+]
+
+# Magic writes a label's text on the text purpose (N/5, diff 65/6) and a port's
+# box on the pin purpose (N/16); the tap's pin text goes on the tap layer itself.
+# Text on the drawing purpose is read as well, as other writers put it there.
+LABELS = {
+    "sd": [(65, 6), (65, 16), (65, 20)],
+    "tap": [(65, 5), (65, 44)],
+    "poly": [(66, 5), (66, 16), (66, 20)],
+    "li": [(67, 5), (67, 16), (67, 20)],
+    "met1": [(68, 5), (68, 16), (68, 20)],
+    "met2": [(69, 5), (69, 16), (69, 20)],
+    "met3": [(70, 5), (70, 16), (70, 20)],
+    "met4": [(71, 5), (71, 16), (71, 20)],
+    "met5": [(72, 5), (72, 16), (72, 20)],
+}
+
+
+class CheckError(Exception):
+    """The check could not be made on this input."""
+
+
+def read_top(path, cell_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError("no such file")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if not head:
+        raise CheckError("empty file")
+    if head != GDS_HEADER:
+        raise CheckError("not a GDS stream (no HEADER record at the start)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"unreadable GDS: {error}") from error
+
+    if cell_name is not None:
+        if not layout.has_cell(cell_name):
+            raise CheckError(f"no cell named {cell_name}")
+        return layout, layout.cell(cell_name)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError("holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"several top cells ({names}), name one with --cell")
+    return layout, tops[0]
+
+
+def flat(layout, cell, spec, kind=db.Region):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return kind()
+    return kind(cell.begin_shapes_rec(index))
+
+
+def spot(region, layout):
+    """Centre of the first polygon of a region, in um."""
+    return next(region.each()).bbox().center().to_dtype(layout.dbu)
+
+
+class Shapes:
+    """Conductors, cuts and device bodies of a flattened cell.
+
+    A res_high_po body is cut out of poly, so each end of a resistor is a net of
+    its own, unless through_resistors joins the ends (as grouping a series chain
+    needs). A MIM plate (capm) is a conductor that only via3 cuts on it reach.
+    """
+
+    def __init__(self, layout, cell, through_resistors=False):
+        self.layout = layout
+        self.cell = cell
+        diff = flat(layout, cell, DIFF).merged()
+        poly = flat(layout, cell, POLY).merged()
+        marker = flat(layout, cell, POLY_RESISTOR).merged()
+        self.gates = (diff & poly).merged()
+        self.diffusion = diff
+        self.resistors = (poly & marker).merged()
+        self.plates = flat(layout, cell, CAPM).merged()
+
+        self.conductors = {
+            "poly": poly if through_resistors else (poly - marker).merged(),
+            "sd": (diff - poly).merged(),
+            "capm": self.plates,
+        }
+        for name, spec in DRAWN.items():
+            self.conductors[name] = flat(layout, cell, spec).merged()
+
+        self.cuts = [(flat(layout, cell, spec).merged(), names) for spec, names in VIAS]
+        via3 = flat(layout, cell, VIA3).merged()
+        self.cuts.append(((via3 & self.plates).merged(), ("capm", "met4")))
+        self.cuts.append(((via3 - self.plates).merged(), ("met3", "met4")))
+
+    def labels(self):
+        """Labels on drawn shapes as {text: [(conductor, shapes under it)]}, and loose (text, conductor)."""
+        attached = {}
+        loose = []
+        for conductor, specs in LABELS.items():
+            for spec in specs:
+                for text in flat(self.layout, self.cell, spec, db.Texts).each():
+                    under = self.conductors[conductor].interacting(db.Texts([text]))
+                    if under.is_empty():
+                        loose.append((text.string, conductor))
+                    else:
+                        attached.setdefault(text.string, []).append((conductor, under))
+        return attached, loose
+
+    def trace(self, start):
+        """Every conductor polygon joined to the start polygons, layer by layer."""
+        net = {name: db.Region() for name in self.conductors}
+        for name, region in start:
+            net[name] += region
+        size = sum(region.area() for region in net.values())
+
+        # Each round adds at least one polygon, so the polygon count bounds the rounds
+        rounds = sum(region.count() for region in self.conductors.values()) + 1
+        for _ in range(rounds):
+            for cut, names in self.cuts:
+                hit = db.Region()
+                for name in names:
+                    hit += cut.overlapping(net[name])
+                if hit.is_empty():
+                    continue
+                for name in names:
+                    net[name] = (net[name] + self.conductors[name].overlapping(hit)).merged()
+            grown = sum(region.area() for region in net.values())
+            if grown == size:
+                return net
+            size = grown
+        raise CheckError("net tracing did not settle")
