@@ -12,8 +12,8 @@ CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-# pairs and mirrors, whose groups must share one centroid
-MATCHED := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror)"' primitives/*.toml)))
+# unit arrays, whose groups must share one centroid and whose rows end in dummies
+ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|caparray)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff clean
@@ -48,7 +48,8 @@ build/gds/%.gds: build/tcl/%.tcl
 layouts: $(LAYOUTS)
 
 checks: $(LAYOUTS)
-	$(PYTHON) -m kiebit.checks.centroid --primitives primitives $(MATCHED:%=build/gds/%.gds)
+	$(PYTHON) -m kiebit.checks.centroid --primitives primitives $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) -m kiebit.checks.dummies --primitives primitives $(ARRAYS:%=build/gds/%.gds)
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

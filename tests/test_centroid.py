@@ -332,3 +332,75 @@ def test_module_runs(case):
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 1
     assert run.stdout.startswith("FAIL pair:")
+
+
+# resistor bodies and MIM plates
+
+RESISTORS = {"A": "pa/na", "B": "pb/nb"}
+CAPACITORS = {"A": "ta", "B": "tb"}
+
+
+def test_resistor_groups_pass(case):
+    # A is two bodies in series, found through the bodies from pa and na
+    result = check(case("resistors"), RESISTORS, by="resistor")
+    assert result.passed
+    assert [group.gates for group in result.groups] == [2, 2]
+    assert result.others == 2
+
+
+@pytest.mark.parametrize("groups, moved", [
+    (RESISTORS, (-5, 0)),
+    ({"A": "pb/nb", "B": "pa/na"}, (5, 0)),
+])
+def test_resistor_group_one_step_off_fails(case, groups, moved):
+    result = check(case("resistors_a_moved"), groups, by="resistor")
+    assert not result.passed
+    assert result.offset_nm(result.groups[1]) == moved
+
+
+def test_resistor_group_needs_both_labels(case):
+    with pytest.raises(CheckError, match="group A has no bodies, no port is labelled qa"):
+        check(case("resistors"), {"A": "pa/qa", "B": "pb/nb"}, by="resistor")
+    with pytest.raises(CheckError, match="same label"):
+        check(case("resistors"), {"A": "pa/na", "B": "na/nb"}, by="resistor")
+
+
+def test_capacitor_groups_pass(case):
+    result = check(case("caps"), CAPACITORS, by="plate")
+    assert result.passed
+    assert [group.gates for group in result.groups] == [2, 2]
+    assert result.others == 12
+
+
+@pytest.mark.parametrize("groups, moved", [
+    (CAPACITORS, (-5, 0)),
+    ({"A": "tb", "B": "ta"}, (5, 0)),
+])
+def test_capacitor_group_one_step_off_fails(case, groups, moved):
+    result = check(case("caps_a_moved"), groups, by="plate")
+    assert not result.passed
+    assert result.offset_nm(result.groups[1]) == moved
+
+
+def test_bottom_plate_is_not_a_top_plate(case):
+    # via3 on a plate reaches the plate and never the met3 below it
+    with pytest.raises(CheckError, match="group B has no plates on the net labelled bot"):
+        check(case("caps"), {"A": "ta", "B": "bot"}, by="plate")
+
+
+@pytest.mark.parametrize("kind, groups, by", [
+    ("resarray", RESISTORS, "resistor"),
+    ("caparray", CAPACITORS, "plate"),
+])
+def test_passive_sets_group_by_kind(tmp_path, kind, groups, by):
+    path = tmp_path / "array.toml"
+    path.write_text(f"kind = \"{kind}\"\nname = \"array\"\n")
+    assert matched_set(path) == (groups, by)
+
+
+def test_command_line_reports_passive_groups(case, capsys):
+    assert main([str(case("caps_a_moved")), "--by", "plate", "--group", "A=ta", "--group", "B=tb"]) == 1
+    assert capsys.readouterr().out.startswith("FAIL caps: centroid of B (tb, 2 plates) minus A (ta, 2 plates) "
+                                              "is dx -5.0000 nm")
+    assert main([str(case("resistors")), "--by", "resistor", "--group", "A=pa/na", "--group", "B=pb/nb"]) == 0
+    assert "(pb/nb, 2 bodies)" in capsys.readouterr().out

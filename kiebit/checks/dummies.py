@@ -1,0 +1,268 @@
+"""End dummies of the unit arrays in a built GDS.
+
+Unit bodies are found in the layout (a diffusion with its gates, a res_high_po
+body, a MIM plate) and sorted into rows, and into columns for the capacitor
+grid. Rows count from the bottom and columns from the left. The outermost body
+at each end must be a dummy of the units' size with every terminal on the
+array's dummy net and on no other labelled net.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from kiebit.checks.gds import CheckError, Shapes, read_top
+from kiebit.params import ParamError
+from kiebit.params.common import load_table
+
+# dummy net and whether the units also form columns, by kind of parameter set
+ARRAYS = {
+    "pair": ("b", False),
+    "mirror": ("b", False),
+    "resarray": ("sub", False),
+    "caparray": ("sub", True),
+}
+
+
+@dataclass(frozen=True)
+class Terminal:
+    name: str
+    x: float
+    y: float
+    nets: frozenset
+
+
+@dataclass
+class Body:
+    box: db.Box
+    size: tuple
+    text: str
+    terminals: list
+
+
+@dataclass
+class End:
+    line: str
+    side: str
+    body: Body
+    problems: list
+
+
+@dataclass
+class Result:
+    cell: str
+    dummy_net: str
+    unit: str
+    rows: int
+    columns: int
+    ends: list
+
+    @property
+    def failures(self):
+        return [end for end in self.ends if end.problems]
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+def _um(layout, value):
+    return f"{value * layout.dbu:.3f}"
+
+
+def _size_text(layout, box, gates=None):
+    text = f"{_um(layout, box.width())} x {_um(layout, box.height())} um"
+    if gates is not None:
+        text += f" with {gates} gate{'s' if gates != 1 else ''}"
+    return text
+
+
+def _terminal(layout, name, polygon, nets):
+    centre = polygon.bbox().center().to_dtype(layout.dbu)
+    region = db.Region(polygon)
+    reached = frozenset(label for label, net in nets.items() if not region.overlapping(net[name[1]]).is_empty())
+    return Terminal(name[0], centre.x, centre.y, reached)
+
+
+def _bodies(shapes, kind, nets):
+    layout = shapes.layout
+    conductors = shapes.conductors
+    bodies = []
+    if kind in ("pair", "mirror"):
+        for piece in shapes.diffusion.each():
+            region = db.Region(piece)
+            gates = shapes.gates.interacting(region)
+            if gates.is_empty():
+                continue
+            box = piece.bbox()
+            terminals = [_terminal(layout, ("gate", "poly"), poly, nets)
+                         for poly in conductors["poly"].overlapping(gates).each()]
+            terminals += [_terminal(layout, ("diffusion", "sd"), sd, nets)
+                          for sd in conductors["sd"].inside(region).each()]
+            size = (box.width(), box.height(), gates.count())
+            bodies.append(Body(box, size, _size_text(layout, box, gates.count()), terminals))
+    elif kind == "resarray":
+        for piece in shapes.resistors.each():
+            box = piece.bbox()
+            terminals = [_terminal(layout, ("end", "poly"), end, nets)
+                         for end in conductors["poly"].interacting(db.Region(piece)).each()]
+            bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
+    else:
+        for piece in shapes.plates.each():
+            box = piece.bbox()
+            terminals = [_terminal(layout, ("top plate", "capm"), piece, nets)]
+            terminals += [_terminal(layout, ("bottom plate", "met3"), plate, nets)
+                          for plate in conductors["met3"].overlapping(db.Region(piece)).each()]
+            bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
+    return bodies
+
+
+def _lines(bodies, axis):
+    """Bodies in rows (axis "y") or columns (axis "x"): runs of overlapping extents."""
+    def extent(body):
+        return (body.box.bottom, body.box.top) if axis == "y" else (body.box.left, body.box.right)
+
+    lines = []
+    reach = None
+    for body in sorted(bodies, key=extent):
+        low, high = extent(body)
+        if reach is None or low >= reach:
+            lines.append([])
+            reach = high
+        lines[-1].append(body)
+        reach = max(reach, high)
+    across = (lambda body: body.box.center().x) if axis == "y" else (lambda body: body.box.center().y)
+    return [sorted(line, key=across) for line in lines]
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'s' if number != 1 else ''}"
+
+
+def _names(items):
+    items = sorted(items)
+    if len(items) == 1:
+        return items[0]
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def _problems(layout, body, dummy_net, unit_size, unit_text):
+    centre = body.box.center().to_dtype(layout.dbu)
+    where = f"({centre.x:.3f}, {centre.y:.3f}) um"
+    problems = []
+
+    if not body.terminals:
+        return [f"the body at {where} has no terminal"]
+    if all(terminal.nets and dummy_net not in terminal.nets for terminal in body.terminals):
+        nets = set().union(*(terminal.nets for terminal in body.terminals))
+        problems.append(f"no dummy, the outermost body at {where} is a unit on {_names(nets)}")
+    else:
+        tied = {}
+        for terminal in body.terminals:
+            if not terminal.nets:
+                problems.append(f"the dummy at {where} has its {terminal.name} at "
+                                f"({terminal.x:.3f}, {terminal.y:.3f}) um on no port label")
+            elif terminal.nets != {dummy_net}:
+                tied.setdefault(terminal.nets, set()).add(terminal.name)
+        for nets, names in tied.items():
+            problems.append(f"the dummy at {where} has its {_names(names)} on {_names(nets)}")
+    if body.size != unit_size:
+        problems.append(f"the body at {where} is {body.text}, the units are {unit_text}")
+    return problems
+
+
+def check(path, kind, cell_name=None):
+    if kind not in ARRAYS:
+        raise CheckError(f"no end dummies are known for kind {kind!r}")
+    dummy_net, grid = ARRAYS[kind]
+
+    layout, cell = read_top(path, cell_name)
+    shapes = Shapes(layout, cell)
+    attached, _ = shapes.labels()
+    if not attached:
+        raise CheckError(f"{cell.name}: no labelled ports on drawn shapes")
+    if dummy_net not in attached:
+        raise CheckError(f"{cell.name}: no port is labelled {dummy_net}, the dummy net")
+    nets = {label: shapes.trace(pieces) for label, pieces in attached.items()}
+
+    bodies = _bodies(shapes, kind, nets)
+    if not bodies:
+        raise CheckError(f"{cell.name}: no unit bodies found for a {kind} array")
+
+    # the units' size is the one size of every body on a signal net
+    sizes = {}
+    for body in bodies:
+        if any(terminal.nets - {dummy_net} for terminal in body.terminals):
+            sizes.setdefault(body.size, body.text)
+    if not sizes:
+        raise CheckError(f"{cell.name}: no body is on a signal net, so the units' size is not known")
+    if len(sizes) > 1:
+        raise CheckError(f"{cell.name}: the bodies on signal nets are of {len(sizes)} sizes "
+                         f"({'; '.join(sorted(sizes.values()))})")
+    (unit_size, unit_text), = sizes.items()
+
+    ends = []
+    lines = [("row", _lines(bodies, "y"), ("left", "right"))]
+    if grid:
+        lines.append(("column", _lines(bodies, "x"), ("bottom", "top")))
+    for word, found, sides in lines:
+        for index, line in enumerate(found):
+            for side, body in zip(sides, (line[0], line[-1])):
+                ends.append(End(f"{word} {index}", side, body,
+                                _problems(layout, body, dummy_net, unit_size, unit_text)))
+    columns = len(lines[1][1]) if grid else 0
+    return Result(cell.name, dummy_net, unit_text, len(lines[0][1]), columns, ends)
+
+
+def report(result):
+    """The lines printed for one checked cell."""
+    if result.passed:
+        lines = _count(result.rows, "row") + (f" and {_count(result.columns, 'column')}" if result.columns else "")
+        return [f"PASS {result.cell}: {lines}, every end a dummy of the units' size "
+                f"({result.unit}) with every terminal on {result.dummy_net} alone"]
+    return [f"FAIL {result.cell}: {end.line}, {end.side} end: {problem}"
+            for end in result.failures for problem in end.problems]
+
+
+def array_kind(params_path):
+    try:
+        kind = load_table(params_path).get("kind")
+    except ParamError as error:
+        raise CheckError(str(error)) from error
+    if kind not in ARRAYS:
+        raise CheckError(f"{Path(params_path).stem}: no end dummies are known for kind {kind!r}")
+    return kind
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kiebit.checks.dummies",
+                                     description="End dummies of unit arrays in a GDS.")
+    parser.add_argument("gds", nargs="+", type=Path)
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--primitives", type=Path, metavar="FOLDER",
+                        help="take the kind of each NAME.gds from FOLDER/NAME.toml")
+    source.add_argument("--kind", choices=ARRAYS, help="the kind of every array given")
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.gds:
+        try:
+            kind = array_kind(args.primitives / f"{path.stem}.toml") if args.primitives else args.kind
+            result = check(path, kind, args.cell)
+        except CheckError as error:
+            print(f"ERROR {path}: {error}")
+            status = 1
+            continue
+        for line in report(result):
+            print(line)
+        if not result.passed:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
