@@ -140,6 +140,15 @@ def test_short_dummy_at_either_end_fails(tmp_path, axis, side, x):
                         "the units are 1.600 x 4.000 um with 1 gate")]
 
 
+def test_dummy_one_grid_step_short_fails(tmp_path):
+    case = tmp_path / "row_end_5nm_short.txt"
+    case.write_text((CASES / "row_end_short.txt").read_text().replace("1300 3000", "1300 3995"))
+    path = build_case(case, tmp_path / "row_end_5nm_short.gds")
+    assert failures(check(path, "pair")) == [
+        ("row 0", "right", "the body at (8.500, 1.998) um is 1.600 x 3.995 um with 1 gate, "
+                           "the units are 1.600 x 4.000 um with 1 gate")]
+
+
 @pytest.mark.parametrize("axis, side, x, terminal", [
     (None, "right", "8.500", "9.150"),
     ("x", "left", "-8.500", "-9.150"),
@@ -191,6 +200,13 @@ def test_no_unit_on_a_signal_net_fails(tmp_path):
 def test_dummy_net_must_be_labelled(tmp_path):
     with pytest.raises(CheckError, match="no port is labelled sub, the dummy net"):
         check(drawn("row", tmp_path), "resarray")
+
+
+def test_dummy_label_off_its_shape_fails(tmp_path):
+    case = tmp_path / "row_label_off.txt"
+    case.write_text((CASES / "row.txt").read_text().replace("text 67/5 b 3500 -915", "text 67/5 b 3500 -2000"))
+    with pytest.raises(CheckError, match="label b on li lies on no li shape"):
+        check(build_case(case, tmp_path / "row_label_off.gds"), "pair")
 
 
 def test_unknown_kind_fails(tmp_path):

@@ -81,7 +81,7 @@ def _size_text(layout, box, gates=None):
 
 
 def _terminal(layout, name, polygon, nets):
-    centre = polygon.bbox().center().to_dtype(layout.dbu)
+    centre = polygon.bbox().to_dtype(layout.dbu).center()
     region = db.Region(polygon)
     reached = frozenset(label for label, net in nets.items() if not region.overlapping(net[name[1]]).is_empty())
     return Terminal(name[0], centre.x, centre.y, reached)
@@ -150,7 +150,7 @@ def _names(items):
 
 
 def _problems(layout, body, dummy_net, unit_size, unit_text):
-    centre = body.box.center().to_dtype(layout.dbu)
+    centre = body.box.to_dtype(layout.dbu).center()
     where = f"({centre.x:.3f}, {centre.y:.3f}) um"
     problems = []
 
@@ -181,9 +181,12 @@ def check(path, kind, cell_name=None):
 
     layout, cell = read_top(path, cell_name)
     shapes = Shapes(layout, cell)
-    attached, _ = shapes.labels()
+    attached, loose = shapes.labels()
     if not attached:
         raise CheckError(f"{cell.name}: no labelled ports on drawn shapes")
+    for string, conductor in loose:
+        if string == dummy_net:
+            raise CheckError(f"{cell.name}: label {string} on {conductor} lies on no {conductor} shape")
     if dummy_net not in attached:
         raise CheckError(f"{cell.name}: no port is labelled {dummy_net}, the dummy net")
     nets = {label: shapes.trace(pieces) for label, pieces in attached.items()}
