@@ -1,11 +1,12 @@
 """Parameter sets of the primitives, checked against the kit's bounds."""
 
+from kiebit.params.caparray import CapArrayParams, load_caparray, validate_caparray
 from kiebit.params.common import load_table
 from kiebit.params.errors import ParamError
 from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
 from kiebit.params.pair import PairParams, load_pair, validate_pair
 
-KINDS = {"pair": validate_pair, "mirror": validate_mirror}
+KINDS = {"pair": validate_pair, "mirror": validate_mirror, "caparray": validate_caparray}
 
 
 def load(path):
@@ -17,5 +18,5 @@ def load(path):
     return KINDS[kind](data)
 
 
-__all__ = ["ParamError", "MirrorParams", "PairParams", "load", "load_mirror", "load_pair",
-           "validate_mirror", "validate_pair"]
+__all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "load", "load_caparray", "load_mirror",
+           "load_pair", "validate_caparray", "validate_mirror", "validate_pair"]

@@ -1,0 +1,120 @@
+"""Parameter set of the cap_mim_m3_1 unit array."""
+
+from dataclasses import dataclass, fields
+
+from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.errors import ParamError
+
+# Bounds of Magic's cap_mim_m3_1 generator (wmin, lmin, wmax, lmax of sky130A.tcl)
+SIZE_MIN = 2.0
+SIZE_MAX = 30.0
+
+# The generator centres the plate on its origin, so half a side must land on
+# the 5 nm grid; an odd multiple of 5 nm comes out 5 nm larger than asked.
+SIZE_GRID = 0.01
+
+UNITS_MAX = 256
+DUMMIES_MAX = 4
+GROUPS = ("A", "B")
+
+
+@dataclass(frozen=True)
+class CapArrayParams:
+    name: str
+    w: float
+    l: float
+    groups: tuple
+    pattern: str
+    dummies: int
+
+    model = "sky130_fd_pr__cap_mim_m3_1"
+    ports = ("ta", "tb", "bot", "sub")
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def columns(self):
+        return len(self.rows[0]) + 2 * self.dummies
+
+    @property
+    def row_count(self):
+        return len(self.rows) + 2 * self.dummies
+
+    @property
+    def units(self):
+        """(group, column, row) of every unit, the dummy ring ('D') included."""
+        placed = []
+        for y in range(self.row_count):
+            for x in range(self.columns):
+                inner_x, inner_y = x - self.dummies, y - self.dummies
+                inside = 0 <= inner_y < len(self.rows) and 0 <= inner_x < len(self.rows[0])
+                placed.append((self.rows[inner_y][inner_x] if inside else "D", x, y))
+        return placed
+
+    @property
+    def dummy_count(self):
+        return self.columns * self.row_count - sum(count for _, count in self.groups)
+
+    def net(self, group):
+        """Top-plate net of a group ('D' for the dummies)."""
+        return "sub" if group == "D" else f"t{group.lower()}"
+
+    def count(self, group):
+        return dict(self.groups)[group]
+
+    @property
+    def ratio(self):
+        """Drawn capacitance ratio of group A over group B."""
+        return self.count("A") / self.count("B")
+
+
+def _size(cell, field, value):
+    value = bounded(cell, field, number(cell, field, value, float), SIZE_MIN, SIZE_MAX, " um")
+    steps = round(value / SIZE_GRID)
+    if abs(steps * SIZE_GRID - value) > 1e-9:
+        raise ParamError(cell, field, f"{value} um is off the {SIZE_GRID} um grid, on which "
+                         "the generator can centre the plate")
+    return round(steps * SIZE_GRID, 3)
+
+
+def _check_groups(cell, groups):
+    if not isinstance(groups, dict):
+        raise ParamError(cell, "groups", f"{groups!r} is not a table of group letters to unit counts")
+    if sorted(groups) != list(GROUPS):
+        raise ParamError(cell, "groups", f"{', '.join(sorted(groups)) or 'nothing'} is not exactly "
+                         f"the groups {' and '.join(GROUPS)}, one for each top-plate port")
+    return tuple((letter, bounded(cell, f"groups.{letter}",
+                                  number(cell, f"groups.{letter}", groups[letter], int), 1, UNITS_MAX))
+                 for letter in GROUPS)
+
+
+def _check_pattern(cell, pattern, groups):
+    rows = pattern_rows(cell, pattern, "".join(GROUPS))
+    for letter, units in groups:
+        if pattern.count(letter) != units:
+            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
+                             f"{letter}, which has {units}")
+    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
+    for letter, _ in groups:
+        x, y = centroid(pattern, letter)
+        if (x, y) != middle:
+            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
+                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
+    return pattern
+
+
+def validate_caparray(data):
+    """A CapArrayParams from a mapping, or a ParamError naming the field and the bound."""
+    cell = table(data, [f.name for f in fields(CapArrayParams)], "caparray")
+    w = _size(cell, "w", data["w"])
+    l = _size(cell, "l", data["l"])
+    groups = _check_groups(cell, data["groups"])
+    pattern = _check_pattern(cell, data["pattern"], groups)
+    dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
+    return CapArrayParams(cell, w, l, groups, pattern, dummies)
+
+
+def load_caparray(path):
+    return validate_caparray(load_table(path))
