@@ -1,0 +1,119 @@
+"""Magic script of the capacitor array, written without running Magic."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kiebit.layout import caparray
+from kiebit.params import load_caparray
+from kiebit.params.caparray import validate_caparray
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = "build/gds/cell.gds"
+GOOD = tomllib.loads((ROOT / "primitives" / "cap_array.toml").read_text())
+
+
+def params(**changes):
+    return validate_caparray({**GOOD, **changes})
+
+
+def script(**changes):
+    return caparray.tcl(params(**changes), GDS)
+
+
+def painted(text, layer):
+    return [tuple(round(float(value) * 1000) for value in found)
+            for found in re.findall(rf"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    paint {layer}\n", text)]
+
+
+def test_same_set_gives_same_script():
+    path = ROOT / "primitives" / "cap_array.toml"
+    assert caparray.tcl(load_caparray(path), GDS) == caparray.tcl(load_caparray(path), GDS)
+
+
+@pytest.mark.parametrize("changes", [
+    {"w": 12.0},
+    {"l": 8.0},
+    {"dummies": 2},
+    {"pattern": "BBBB/BBBB/BAAB/BAAB/BBBB/BBBB", "groups": {"A": 4, "B": 20}},
+    {"pattern": "ABBA/BAAB/BAAB/ABBA", "groups": {"A": 8, "B": 8}},
+])
+def test_changed_set_gives_other_script(changes):
+    assert script(**changes) != script()
+
+
+OTHER_SETS = [
+    {},
+    {"dummies": 2},
+    {"w": 2.0, "l": 2.0},
+    {"w": 30.0, "l": 7.5},
+    {"pattern": "B/A/B", "groups": {"A": 1, "B": 2}},
+    {"pattern": "BAB", "groups": {"A": 1, "B": 2}},
+    {"pattern": "ABBA/BAAB/BAAB/ABBA", "groups": {"A": 8, "B": 8}},
+]
+
+
+@pytest.mark.parametrize("changes", OTHER_SETS)
+def test_every_unit_drawn_once(changes):
+    cell = params(**changes)
+    text = caparray.tcl(cell, GDS)
+    drawn = re.findall(r"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 (\S+) ", text)
+    assert sorted(drawn) == sorted(f"{group}_{column}_{row}" for group, column, row in cell.units)
+    assert len(drawn) == cell.columns * cell.row_count
+
+
+@pytest.mark.parametrize("changes", OTHER_SETS)
+def test_one_stub_a_unit_and_one_net_a_track(changes):
+    layout = caparray.CapArrayLayout(params(**changes))
+    stubbed = [unit.name for unit, _ in layout.stubs]
+    assert sorted(stubbed) == sorted(unit.name for unit in layout.units if unit.group != "D")
+    spans = [(track.rect.y0, track.rect.y1) for track in layout.tracks]
+    assert len(spans) == len(set(spans))
+    for unit, stub in layout.stubs:
+        track = next(track for track in layout.tracks if track.rect.y0 <= stub.y0 < track.rect.y1
+                     or track.rect.y0 < stub.y1 <= track.rect.y1)
+        assert track.net == ("ta" if unit.group == "A" else "tb")
+
+
+def test_every_port_labelled_and_made():
+    found = re.findall(r"label (\S+) c (m3|m4)\n    port make (\d+)", script())
+    assert found == [("ta", "m4", "1"), ("tb", "m4", "2"), ("bot", "m3", "3"), ("sub", "m3", "4")]
+
+
+def test_port_labels_sit_on_their_own_metal():
+    layout = caparray.CapArrayLayout(params())
+    shapes = {
+        "ta": [layout.lanes["ta"]],
+        "tb": [layout.lanes["tb"]],
+        "bot": [layout.spine],
+        "sub": layout.straps,
+    }
+    for net, box, _ in layout.port_boxes():
+        assert any(rect.x0 <= box.x0 and box.x1 <= rect.x1 and rect.y0 <= box.y0 and box.y1 <= rect.y1
+                   for rect in shapes[net]), net
+
+
+def test_met4_of_stubs_tracks_lanes_and_dummy_ties():
+    cell = params()
+    text = caparray.tcl(cell, GDS)
+    assert len(painted(text, "m4")) == 16 + len(caparray.CapArrayLayout(cell).tracks) + 2 + cell.dummy_count
+
+
+def test_spine_clears_the_capm_of_the_next_unit():
+    layout = caparray.CapArrayLayout(params())
+    right_unit = (layout.spine_gap + 1) * layout.pitch_x
+    assert right_unit + caparray.PLATE_SURROUND - layout.spine.x1 == caparray.CAPM_TO_MET3
+
+
+@pytest.mark.parametrize("changes", OTHER_SETS)
+def test_coordinates_on_grid(changes):
+    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
+        assert round(float(value) * 1000) % 5 == 0, value
+
+
+def test_gds_path_kept_relative():
+    text = script()
+    assert "gds write {build/gds/cell.gds}" in text
+    assert text.rstrip().endswith("quit -noprompt")
