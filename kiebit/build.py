@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PRIMITIVES = {
     "PairParams": ("pair.spice.j2", "kiebit.layout.pair"),
     "MirrorParams": ("mirror.spice.j2", "kiebit.layout.mirror"),
+    "ResArrayParams": ("resarray.spice.j2", "kiebit.layout.resarray"),
 }
 
 

@@ -4,8 +4,9 @@ from kiebit.params.common import load_table
 from kiebit.params.errors import ParamError
 from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
 from kiebit.params.pair import PairParams, load_pair, validate_pair
+from kiebit.params.resarray import ResArrayParams, load_resarray, validate_resarray
 
-KINDS = {"pair": validate_pair, "mirror": validate_mirror}
+KINDS = {"pair": validate_pair, "mirror": validate_mirror, "resarray": validate_resarray}
 
 
 def load(path):
@@ -17,5 +18,5 @@ def load(path):
     return KINDS[kind](data)
 
 
-__all__ = ["ParamError", "MirrorParams", "PairParams", "load", "load_mirror", "load_pair",
-           "validate_mirror", "validate_pair"]
+__all__ = ["ParamError", "MirrorParams", "PairParams", "ResArrayParams", "load", "load_mirror", "load_pair",
+           "load_resarray", "validate_mirror", "validate_pair", "validate_resarray"]

@@ -1,0 +1,142 @@
+"""Parameter set of the res_high_po resistor array."""
+
+from dataclasses import dataclass, fields
+
+from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.errors import ParamError
+
+# Magic's generator draws res_high_po in these widths only (sky130_fd_pr__res_high_po_0p35
+# and its kin), and the kit models each as sky130_fd_pr__res_high_po at that width.
+WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+LMIN = 0.5
+# The kit sets no longest body. This bound is ours and keeps an array of 64 units
+# within about a millimetre.
+LMAX = 100.0
+# half the body is drawn each side of its centre, so the length keeps to twice the grid
+LENGTH_GRID = 0.01
+UNITS_MAX = 64
+DUMMIES_MAX = 4
+CONNECTIONS = ("series", "parallel")
+GROUP_LETTERS = "ABCEFGHJKLMNPQRSTUVWXYZ"
+
+
+@dataclass(frozen=True)
+class ResArrayParams(UnitArray):
+    name: str
+    w: float
+    l: float
+    groups: tuple
+    connection: str
+    pattern: str
+    dummies: int
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__res_high_po_{self.w:.2f}".replace(".", "p")
+
+    @property
+    def ports(self):
+        return [f"{end}{letter.lower()}" for letter, _ in self.groups for end in "pn"] + ["sub"]
+
+    def ratio(self, letter, other):
+        """Drawn resistance of one group over another's."""
+        units = dict(self.groups)
+        if self.connection == "series":
+            return units[letter] / units[other]
+        return units[other] / units[letter]
+
+    @property
+    def bodies(self):
+        """(group, column, row, top net, bottom net) of every body, dummies on sub.
+
+        In series a group's units are joined in the order of the pattern, row by
+        row from the left, and each link joins two ends on the same side, so the
+        ends a unit enters by alternate between top and bottom.
+        """
+        placed = []
+        order = {letter: 0 for letter, _ in self.groups}
+        units = dict(self.groups)
+        for group, column, row in self.units:
+            if group == "D":
+                placed.append((group, column, row, "sub", "sub"))
+                continue
+            first, last = f"p{group.lower()}", f"n{group.lower()}"
+            if self.connection == "parallel":
+                placed.append((group, column, row, first, last))
+                continue
+            index = order[group]
+            order[group] += 1
+            enter = first if index == 0 else f"{group.lower()}{index}"
+            leave = last if index == units[group] - 1 else f"{group.lower()}{index + 1}"
+            top, bottom = (enter, leave) if index % 2 == 0 else (leave, enter)
+            placed.append((group, column, row, top, bottom))
+        return placed
+
+
+def _check_groups(cell, groups):
+    if not isinstance(groups, dict) or not groups:
+        raise ParamError(cell, "groups", f"{groups!r} is not a table of groups")
+    checked = []
+    for letter in sorted(groups):
+        if len(letter) != 1 or letter not in GROUP_LETTERS:
+            raise ParamError(cell, "groups", f"{letter!r} is not a group letter (one of {GROUP_LETTERS})")
+        field = f"groups.{letter}"
+        checked.append((letter, bounded(cell, field, number(cell, field, groups[letter], int), 1, UNITS_MAX)))
+    return tuple(checked)
+
+
+def _check_pattern(cell, pattern, groups):
+    units = dict(groups)
+    rows = pattern_rows(cell, pattern, "".join(units))
+    for letter, count in groups:
+        if pattern.count(letter) != count:
+            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
+                             f"{letter}, which has {count}")
+    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
+    for letter in units:
+        x, y = centroid(pattern, letter)
+        if (x, y) != middle:
+            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
+                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
+    return pattern
+
+
+def _check_width(cell, value):
+    w = number(cell, "w", value, float)
+    bounded(cell, "w", w, WIDTHS[0], WIDTHS[-1], " um")
+    for width in WIDTHS:
+        if abs(w - width) < 1e-9:
+            return width
+    raise ParamError(cell, "w", f"{w} um is not a width that the generator draws "
+                     f"({', '.join(f'{width:g}' for width in WIDTHS)} um)")
+
+
+def _check_length(cell, value):
+    l = bounded(cell, "l", number(cell, "l", value, float), LMIN, LMAX, " um")
+    steps = round(l / LENGTH_GRID)
+    if abs(steps * LENGTH_GRID - l) > 1e-9:
+        raise ParamError(cell, "l", f"{l} um is off the {LENGTH_GRID} um grid that keeps the body's "
+                         "ends on the 0.005 um grid")
+    return round(steps * LENGTH_GRID, 3)
+
+
+def validate_resarray(data):
+    """A ResArrayParams from a mapping, or a ParamError naming the field and the bound."""
+    cell = table(data, [f.name for f in fields(ResArrayParams)], "resarray")
+    w = _check_width(cell, data["w"])
+    l = _check_length(cell, data["l"])
+    groups = _check_groups(cell, data["groups"])
+    connection = data["connection"]
+    if connection not in CONNECTIONS:
+        raise ParamError(cell, "connection", f"{connection!r} is not one of {', '.join(CONNECTIONS)}")
+    pattern = _check_pattern(cell, data["pattern"], groups)
+    dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
+    return ResArrayParams(cell, w, l, groups, connection, pattern, dummies)
+
+
+def load_resarray(path):
+    return validate_resarray(load_table(path))
