@@ -36,7 +36,7 @@ def test_library_array_loads():
 @pytest.mark.parametrize("field, inside, outside, bound", [
     ("w", 0.35, 0.345, "minimum of 0.35"),
     ("w", 5.73, 5.735, "maximum of 5.73"),
-    ("l", 0.5, 0.49, "minimum of 0.5"),
+    ("l", 0.51, 0.5, "minimum of 0.51"),
     ("l", 100.0, 100.01, "maximum of 100.0"),
     ("dummies", 1, 0, "minimum of 1"),
     ("dummies", 4, 5, "maximum of 4"),

@@ -8,7 +8,9 @@ from kiebit.params.errors import ParamError
 # Magic's generator draws res_high_po in these widths only (sky130_fd_pr__res_high_po_0p35
 # and its kin), and the kit models each as sky130_fd_pr__res_high_po at that width.
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-LMIN = 0.5
+# The generator takes 0.5 um, but it draws the xhrpoly 0.16 um shorter than l,
+# and below 0.51 um that is under the 0.35 um minimum width (P+ poly.1a).
+LMIN = 0.51
 # The kit sets no longest body. This bound is ours and keeps an array of 64 units
 # within about a millimetre.
 LMAX = 100.0
