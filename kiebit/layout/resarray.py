@@ -19,8 +19,8 @@ PAD_INSET = 100
 LI_REACH = 2160
 TRACK_PITCH = TRACK + SPACE
 ROW_GAP = 600
-# poly of the resistor to the tap is at least 0.48 um (poly.9); the implants of
-# the body and of the ring stay 0.38 um apart with this gap
+# From the body's implant to the ring, which puts the poly 0.7 um from the tap,
+# past the 0.48 um that the generator keeps to its own ring
 RING_GAP = 500
 
 

@@ -11,8 +11,7 @@ WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 # The generator takes 0.5 um, but it draws the xhrpoly 0.16 um shorter than l,
 # and below 0.51 um that is under the 0.35 um minimum width (P+ poly.1a).
 LMIN = 0.51
-# The kit sets no longest body. This bound is ours and keeps an array of 64 units
-# within about a millimetre.
+# the kit sets no longest body, so this one is our own
 LMAX = 100.0
 # half the body is drawn each side of its centre, so the length keeps to twice the grid
 LENGTH_GRID = 0.01
