@@ -16,6 +16,7 @@ PRIMITIVES = {
     "PairParams": ("pair.spice.j2", "kiebit.layout.pair"),
     "MirrorParams": ("mirror.spice.j2", "kiebit.layout.mirror"),
     "CapArrayParams": ("caparray.spice.j2", "kiebit.layout.caparray"),
+    "ResArrayParams": ("resarray.spice.j2", "kiebit.layout.resarray"),
 }
 
 
