@@ -67,6 +67,41 @@ The parameter set refuses a pattern whose group centroids differ (a plain
 ABAB row puts them one unit pitch apart), an odd count a side in one row, a
 pattern that names a group with no units, and an array with no dummies.
 
+Passive arrays
+--------------
+
+The resistor array draws every body with the kit's res_high_po generator,
+parallel bodies on one pitch in rows, a dummy body of the unit's size at each
+row end with both ends on sub, and a P+ tap ring on sub. The units of a group
+are linked in series (or in parallel) on met2 tracks, so both groups see the
+same kind of wiring. Magic's generator draws only the kit's five widths
+(0.35, 0.69, 1.41, 2.85 and 5.73 um), so the parameter set takes only those,
+and it refuses a body shorter than 0.51 um, where the generator's poly fails
+the kit's rules.
+
+The capacitor array draws every unit with the kit's cap_mim_m3_1 generator on
+one pitch, the inner grid inside a ring of dummy units whose plates are both
+on sub. Top plates are wired to ta and tb on met4 lanes at the array's left
+and right edges, and the bottom plates to bot on a met3 spine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 28
+
+   * - Cell
+     - Units
+     - Ports
+     - Layout
+   * - res_array
+     - res_high_po, w 1.41 um, l 14.1 um, A 2 units and B 6 units in series
+       (B is three times A, as R2 is against 2R1 at a stage gain of 7)
+     - pa na pb nb sub
+     - BBABBABB in one row, one dummy body at each end
+   * - cap_array
+     - cap_mim_m3_1, 10 um by 10 um, A 4 units and B 12 units
+     - ta tb bot sub
+     - BBBB/BAAB/BAAB/BBBB inside one ring of dummy units (6 by 6 units)
+
 Benches and figures
 -------------------
 
@@ -74,7 +109,11 @@ The pair bench diode-connects both halves of each pair and feeds each half
 20 uA from vdd. At 32/1 a side that is moderate inversion (gm/ID near 19 /V at
 tt), and 1 Ohm of unequal source wiring shows as about 25 uV. The mirror bench
 feeds the reference 20 uA (10 uA a unit) and holds every output drain at the
-reference's voltage. The figures below are from ``signoff run
+reference's voltage. The resistor bench runs each group from vdd to ground
+through its own ammeter, so the current ratio is the inverse of the
+resistance ratio with the wiring included. The capacitor bench reads each
+group's capacitance from the AC current into its top plate, with the other
+nets at AC ground, so its wiring to every other net counts. The figures below are from ``signoff run
 signoff/primitives.toml`` in .ci/run on a clean clone, on the extracted
 netlists.
 
@@ -112,12 +151,35 @@ netlists.
      - 0.027
      - 0.022
      - 1149.1
+   * - ratio_err_pct (res_array)
+     - 0.5 %
+     - 0.0043
+     - 0.0044
+     - 0.0041
+     - 440.57
+   * - ratio_err_pct (cap_array)
+     - 2 %
+     - 1.136
+     - 1.136
+     - 1.136
+     - 6747.6
+
+The library's corners set neither res nor cap, so the passive figures are at
+typical resistors and capacitors. The plate areas alone give the capacitor
+groups exactly 1 to 3 (206.045 fF a unit from the kit's model), so all of its
+1.14 % is wiring, and its largest part is the 10.6 fF between the ta and tb
+lanes, which is 1.3 % of A but 0.4 % of B. Routing the rows so that no
+channel holds both an A and a B track would remove most of it.
 
 Both benches are checked under plain ngspice on case netlists in
 tests/cases/bench. For the pair, 1 Ohm in either half's source reads 24.7 uV,
 which is 20 uV times 1 + gmb/(gm + gds) at tt. For the mirrors, one finger
 added to or removed from an output group reads 6.25 % and 12.5 %, the
-fraction of the group that the finger is.
+fraction of the group that the finger is. For the resistors, B drawn at
+l 14.3 um against A's 14.1 um reads 1.3066 %, against 1.3068 % from 325 Ohm a
+square plus the head resistance of 345.8/(w + 0.156) Ohm. For the
+capacitors, B units drawn 10.5 um long read 4.6948 %, as the plate areas
+give.
 
 Layout checks
 -------------

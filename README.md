@@ -10,6 +10,8 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
 | pair_id_nfet | the same units interdigitated in one row, ABBAABBA | pair_id_offset |
 | mirror_nfet | nfet_01v8 mirror, units of 2 fingers (w 2 um, l 2 um), reference of 2 units and outputs of 2, 4 and 8, point-symmetric over two rows, P+ tap ring | mirror_nfet_ratio |
 | mirror_pfet | the same array of pfet_01v8 units (w 4 um) in an N-well with an N+ tap ring | mirror_pfet_ratio |
+| res_array | res_high_po bodies of w 1.41 um, l 14.1 um, A 2 and B 6 in series, BBABBABB with a dummy body at each end, P+ tap ring | res_ratio |
+| cap_array | cap_mim_m3_1 units of 10 um by 10 um, A the middle 2 x 2 of a 4 x 4 grid and B the 12 around it, one ring of dummy units | cap_ratio |
 
 ## Commands
 
