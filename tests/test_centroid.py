@@ -388,14 +388,12 @@ def test_bottom_plate_is_not_a_top_plate(case):
         check(case("caps"), {"A": "ta", "B": "bot"}, by="plate")
 
 
-@pytest.mark.parametrize("kind, groups, by", [
-    ("resarray", RESISTORS, "resistor"),
-    ("caparray", CAPACITORS, "plate"),
+@pytest.mark.parametrize("cell, groups, by", [
+    ("res_array", RESISTORS, "resistor"),
+    ("cap_array", CAPACITORS, "plate"),
 ])
-def test_passive_sets_group_by_kind(tmp_path, kind, groups, by):
-    path = tmp_path / "array.toml"
-    path.write_text(f"kind = \"{kind}\"\nname = \"array\"\n")
-    assert matched_set(path) == (groups, by)
+def test_passive_sets_group_by_kind(cell, groups, by):
+    assert matched_set(ROOT / "primitives" / f"{cell}.toml") == (groups, by)
 
 
 def test_command_line_reports_passive_groups(case, capsys):

@@ -98,11 +98,26 @@ def test_built_array_passes(cell):
     ("pair_cc_nfet_right_gone", "row 0", "right", "(16.475, 4.440)", "da, ga and s"),
     ("mirror_nfet_left_gone", "row 1", "left", "(9.145, 13.140)", "dc, ref and s"),
     ("mirror_nfet_right_gone", "row 0", "right", "(45.615, 2.740)", "dc, ref and s"),
+    ("res_array_left_gone", "row 0", "left", "(3.795, 10.330)", "pb"),
+    ("res_array_right_gone", "row 0", "right", "(17.025, 10.330)", "nb"),
+    ("cap_array_left_gone", "row 2", "left", "(21.600, 32.360)", "bot and tb"),
+    ("cap_array_right_gone", "row 2", "right", "(64.800, 32.360)", "bot and tb"),
+    ("cap_array_column_bottom_gone", "column 2", "bottom", "(36.000, 19.280)", "bot and tb"),
 ])
 def test_removed_end_dummy_fails(tmp_path, name, line, side, position, nets):
-    cell = name.rsplit("_", 2)[0]
-    result = check(edited(name, tmp_path), array_kind(PRIMITIVES / f"{cell}.toml"))
+    path = edited(name, tmp_path)
+    result = check(path, array_kind(PRIMITIVES / f"{path.stem}.toml"))
     assert failures(result) == [(line, side, f"no dummy, the outermost body at {position} um is a unit on {nets}")]
+
+
+def test_dummies_cut_off_from_sub_fail(tmp_path):
+    # the top row's dummies reach sub through one another
+    found = failures(check(edited("cap_array_column_top_gone", tmp_path), "caparray"))
+    gone = ("column 2", "top", "no dummy, the outermost body at (36.000, 58.520) um is a unit on bot and tb")
+    assert gone in found
+    cut = [problem for line, side, problem in found if (line, side, problem) != gone]
+    assert len(cut) == 24
+    assert all(problem.endswith("on no port label") for problem in cut)
 
 
 def test_dummy_tied_to_gate_net_fails(tmp_path):

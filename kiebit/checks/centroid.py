@@ -7,8 +7,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from kiebit.checks.gds import CheckError, Shapes, read_top, spot
-from kiebit.params import MirrorParams, PairParams, ParamError, load
-from kiebit.params.common import load_table
+from kiebit.params import CapArrayParams, MirrorParams, PairParams, ParamError, ResArrayParams, load
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -21,8 +20,8 @@ DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
 
 # resistor bodies by the ends they reach, MIM units by their top plate
 PASSIVES = {
-    "resarray": ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
-    "caparray": ({"A": "ta", "B": "tb"}, "plate"),
+    ResArrayParams: ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
+    CapArrayParams: ({"A": "ta", "B": "tb"}, "plate"),
 }
 MODES = ("gate", "drain", "resistor", "plate")
 NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates"}
@@ -183,13 +182,12 @@ def report(result):
 def matched_set(params_path):
     """Groups and grouping of a primitive, from its parameter set's kind and ports."""
     try:
-        kind = load_table(params_path).get("kind")
-        if kind in PASSIVES:
-            groups, by = PASSIVES[kind]
-            return dict(groups), by
         params = load(params_path)
     except ParamError as error:
         raise CheckError(str(error)) from error
+    for kind, (groups, by) in PASSIVES.items():
+        if isinstance(params, kind):
+            return dict(groups), by
     if isinstance(params, PairParams):
         return dict(DEFAULT_GROUPS), "gate"
     if isinstance(params, MirrorParams):

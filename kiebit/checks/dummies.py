@@ -156,8 +156,10 @@ def _problems(layout, body, dummy_net, unit_size, unit_text):
 
     if not body.terminals:
         return [f"the body at {where} has no terminal"]
-    if all(terminal.nets and dummy_net not in terminal.nets for terminal in body.terminals):
-        nets = set().union(*(terminal.nets for terminal in body.terminals))
+    # An inner end of a series chain reaches no port, so one signal net and
+    # no dummy net is enough to make a body a unit.
+    nets = set().union(*(terminal.nets for terminal in body.terminals))
+    if nets and dummy_net not in nets:
         problems.append(f"no dummy, the outermost body at {where} is a unit on {_names(nets)}")
     else:
         tied = {}
