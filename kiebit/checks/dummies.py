@@ -1,11 +1,4 @@
-"""End dummies of the unit arrays in a built GDS.
-
-Unit bodies are found in the layout (a diffusion with its gates, a res_high_po
-body, a MIM plate) and sorted into rows, and into columns for the capacitor
-grid. Rows count from the bottom and columns from the left. The outermost body
-at each end must be a dummy of the units' size with every terminal on the
-array's dummy net and on no other labelled net.
-"""
+"""End dummies of the unit arrays in a built GDS."""
 
 import argparse
 import sys
@@ -121,7 +114,7 @@ def _bodies(shapes, kind, nets):
 
 
 def _lines(bodies, axis):
-    """Bodies in rows (axis "y") or columns (axis "x"): runs of overlapping extents."""
+    """Rows from the bottom (axis "y") or columns from the left (axis "x"), each a run of overlapping extents."""
     def extent(body):
         return (body.box.bottom, body.box.top) if axis == "y" else (body.box.left, body.box.right)
 
