@@ -184,8 +184,20 @@ give.
 Layout checks
 -------------
 
-``make test`` runs the centroid invariant on every built array. It reads the
-GDS, traces each gate's connectivity from the labelled ports, and groups the
-gates by gate net for a pair (ga, gb) or by drain net for a mirror (ref, da,
-db, dc). The groups' area-weighted centroids must agree within half a 5 nm
-grid step on each axis. Every built cell passes at 0.0 nm.
+``make test`` runs two invariants of our own on every built array. Both read
+the GDS and trace the layout's connectivity from the labelled ports, never the
+parameter set, so a layout edit is caught.
+
+The centroid check groups gates by gate net for a pair (ga, gb) and by drain
+net for a mirror (ref, da, db, dc), resistor bodies by the ends they reach
+(pa and na, pb and nb) and capacitor units by their top plate (ta, tb). The
+groups' area-weighted centroids must agree within half a 5 nm grid step on
+each axis. Every built cell passes at 0.0 nm.
+
+The dummy check sorts the unit bodies into rows (and columns, for the
+capacitor grid) and requires the outermost body at each end to have the
+units' size and every terminal on the dummy net (b for the transistor arrays,
+sub for the passive ones) and on no other labelled net. LVS drops shorted
+dummies, so this is the only check that sees a missing one. Deleting an end
+dummy of any built array, or joining a dummy's gate to a signal net, makes it
+fail.
