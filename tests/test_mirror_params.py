@@ -47,11 +47,11 @@ def test_output_units_upper_bound():
 
 
 @pytest.mark.parametrize("outputs, words", [
-    ({}, "table of output groups"),
-    ("A=2", "table of output groups"),
-    ({"R": 2}, "output letter"),
-    ({"a": 2}, "output letter"),
-    ({"AB": 2}, "output letter"),
+    ({}, "table of group letters"),
+    ("A=2", "table of group letters"),
+    ({"R": 2}, "group letter"),
+    ({"a": 2}, "group letter"),
+    ({"AB": 2}, "group letter"),
 ])
 def test_malformed_outputs_refused(outputs, words):
     assert words in refused("outputs", outputs=outputs)

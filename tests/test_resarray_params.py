@@ -108,8 +108,8 @@ def test_two_rows_share_one_middle():
     ("l", float("inf"), "not finite"),
     ("dummies", 1.5, "whole number"),
     ("connection", "serial", "one of series, parallel"),
-    ("groups", "A=2", "table of groups"),
-    ("groups", {}, "table of groups"),
+    ("groups", "A=2", "table of group letters"),
+    ("groups", {}, "table of group letters"),
     ("groups", {"D": 2, "B": 6}, "group letter"),
     ("groups", {"a": 2, "B": 6}, "group letter"),
 ])

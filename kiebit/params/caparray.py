@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.common import bounded, centred_pattern, load_table, number, table
 from kiebit.params.errors import ParamError
 
 # Bounds of Magic's cap_mim_m3_1 generator (wmin, lmin, wmax, lmax of sky130A.tcl)
@@ -90,28 +90,13 @@ def _check_groups(cell, groups):
                  for letter in GROUPS)
 
 
-def _check_pattern(cell, pattern, groups):
-    rows = pattern_rows(cell, pattern, "".join(GROUPS))
-    for letter, units in groups:
-        if pattern.count(letter) != units:
-            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
-                             f"{letter}, which has {units}")
-    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
-    for letter, _ in groups:
-        x, y = centroid(pattern, letter)
-        if (x, y) != middle:
-            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
-                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
-    return pattern
-
-
 def validate_caparray(data):
     """A CapArrayParams from a mapping, or a ParamError naming the field and the bound."""
     cell = table(data, [f.name for f in fields(CapArrayParams)], "caparray")
     w = _size(cell, "w", data["w"])
     l = _size(cell, "l", data["l"])
     groups = _check_groups(cell, data["groups"])
-    pattern = _check_pattern(cell, data["pattern"], groups)
+    pattern = centred_pattern(cell, data["pattern"], groups)
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
     return CapArrayParams(cell, w, l, groups, pattern, dummies)
 

@@ -89,6 +89,35 @@ def pattern_rows(cell, pattern, letters):
     return rows
 
 
+def group_units(cell, field, groups, letters, most):
+    """(letter, units) of a table of group letters, each with 1 to most units."""
+    if not isinstance(groups, dict) or not groups:
+        raise ParamError(cell, field, f"{groups!r} is not a table of group letters to unit counts")
+    checked = []
+    for letter in sorted(groups):
+        if len(letter) != 1 or letter not in letters:
+            raise ParamError(cell, field, f"{letter!r} is not a group letter (one of {letters})")
+        name = f"{field}.{letter}"
+        checked.append((letter, bounded(cell, name, number(cell, name, groups[letter], int), 1, most)))
+    return tuple(checked)
+
+
+def centred_pattern(cell, pattern, groups):
+    """A pattern that holds each group's units and puts every group's centroid at its middle."""
+    rows = pattern_rows(cell, pattern, "".join(letter for letter, _ in groups))
+    for letter, units in groups:
+        if pattern.count(letter) != units:
+            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
+                             f"{letter}, which has {units}")
+    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
+    for letter, _ in groups:
+        x, y = centroid(pattern, letter)
+        if (x, y) != middle:
+            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
+                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
+    return pattern
+
+
 def table(data, names, kind):
     """The cell name of a parameter table, once every field is known and present."""
     if not isinstance(data, dict):

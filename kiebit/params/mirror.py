@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table, unit_device
-from kiebit.params.errors import ParamError
+from kiebit.params.common import (UnitArray, bounded, centred_pattern, group_units, load_table, number, table,
+                                  unit_device)
 
 UNITS_MAX = 64
 REFERENCE = "R"
@@ -43,41 +43,13 @@ def _units(cell, field, value):
     return bounded(cell, field, number(cell, field, value, int), 1, UNITS_MAX)
 
 
-def _check_outputs(cell, outputs):
-    if not isinstance(outputs, dict) or not outputs:
-        raise ParamError(cell, "outputs", f"{outputs!r} is not a table of output groups")
-    checked = []
-    for letter in sorted(outputs):
-        if len(letter) != 1 or letter not in OUTPUT_LETTERS:
-            raise ParamError(cell, "outputs", f"{letter!r} is not an output letter "
-                             f"(one of {OUTPUT_LETTERS})")
-        checked.append((letter, _units(cell, f"outputs.{letter}", outputs[letter])))
-    return tuple(checked)
-
-
-def _check_pattern(cell, pattern, reference, outputs):
-    groups = {REFERENCE: reference, **dict(outputs)}
-    rows = pattern_rows(cell, pattern, "".join(groups))
-    for letter, units in groups.items():
-        if pattern.count(letter) != units:
-            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
-                             f"{letter}, which has {units}")
-    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
-    for letter in groups:
-        x, y = centroid(pattern, letter)
-        if (x, y) != middle:
-            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
-                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
-    return pattern
-
-
 def validate_mirror(data):
     """A MirrorParams from a mapping, or a ParamError naming the field and the bound."""
     cell = table(data, [f.name for f in fields(MirrorParams)], "mirror")
     device, w, l, fingers, dummies, guard = unit_device(cell, data)
     reference = _units(cell, "reference", data["reference"])
-    outputs = _check_outputs(cell, data["outputs"])
-    pattern = _check_pattern(cell, data["pattern"], reference, outputs)
+    outputs = group_units(cell, "outputs", data["outputs"], OUTPUT_LETTERS, UNITS_MAX)
+    pattern = centred_pattern(cell, data["pattern"], ((REFERENCE, reference),) + outputs)
     return MirrorParams(cell, device, w, l, fingers, reference, outputs, pattern, dummies, guard)
 
 

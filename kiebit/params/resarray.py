@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.common import UnitArray, bounded, centred_pattern, group_units, load_table, number, table
 from kiebit.params.errors import ParamError
 
 # Magic's generator draws res_high_po in these widths only (sky130_fd_pr__res_high_po_0p35
@@ -78,34 +78,6 @@ class ResArrayParams(UnitArray):
         return placed
 
 
-def _check_groups(cell, groups):
-    if not isinstance(groups, dict) or not groups:
-        raise ParamError(cell, "groups", f"{groups!r} is not a table of groups")
-    checked = []
-    for letter in sorted(groups):
-        if len(letter) != 1 or letter not in GROUP_LETTERS:
-            raise ParamError(cell, "groups", f"{letter!r} is not a group letter (one of {GROUP_LETTERS})")
-        field = f"groups.{letter}"
-        checked.append((letter, bounded(cell, field, number(cell, field, groups[letter], int), 1, UNITS_MAX)))
-    return tuple(checked)
-
-
-def _check_pattern(cell, pattern, groups):
-    units = dict(groups)
-    rows = pattern_rows(cell, pattern, "".join(units))
-    for letter, count in groups:
-        if pattern.count(letter) != count:
-            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
-                             f"{letter}, which has {count}")
-    middle = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
-    for letter in units:
-        x, y = centroid(pattern, letter)
-        if (x, y) != middle:
-            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
-                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
-    return pattern
-
-
 def _check_width(cell, value):
     w = number(cell, "w", value, float)
     bounded(cell, "w", w, WIDTHS[0], WIDTHS[-1], " um")
@@ -130,11 +102,11 @@ def validate_resarray(data):
     cell = table(data, [f.name for f in fields(ResArrayParams)], "resarray")
     w = _check_width(cell, data["w"])
     l = _check_length(cell, data["l"])
-    groups = _check_groups(cell, data["groups"])
+    groups = group_units(cell, "groups", data["groups"], GROUP_LETTERS, UNITS_MAX)
     connection = data["connection"]
     if connection not in CONNECTIONS:
         raise ParamError(cell, "connection", f"{connection!r} is not one of {', '.join(CONNECTIONS)}")
-    pattern = _check_pattern(cell, data["pattern"], groups)
+    pattern = centred_pattern(cell, data["pattern"], groups)
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
     return ResArrayParams(cell, w, l, groups, connection, pattern, dummies)
 
