@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from kiebit.checks.gds import CheckError, Shapes, read_top, spot
+from kiebit.checks.gds import CheckError, Shapes, read_top, run_each, spot
 from kiebit.params import CapArrayParams, MirrorParams, PairParams, ParamError, ResArrayParams, load
 from kiebit.params.mirror import REFERENCE
 
@@ -228,24 +228,13 @@ def main(argv=None):
                 parser.error(f"group {name} named twice")
             groups[name] = label
 
-    status = 0
-    for path in args.gds:
-        try:
-            if args.primitives:
-                groups, by = matched_set(args.primitives / f"{path.stem}.toml")
-            else:
-                by = args.by
-            result = check(path, groups, args.cell, by)
-        except CheckError as error:
-            print(f"ERROR {path}: {error}")
-            status = 1
-            continue
-        for line in report(result):
-            print(line)
-        if not result.passed:
-            status = 1
-    return status
+    def check_one(path):
+        if args.primitives:
+            groups, by = matched_set(args.primitives / f"{path.stem}.toml")
+            return check(path, groups, args.cell, by)
+        return check(path, groups, args.cell, args.by)
 
+    return run_each(args.gds, check_one, report)
 
 if __name__ == "__main__":
     sys.exit(main())

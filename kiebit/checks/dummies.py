@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CheckError, Shapes, read_top
+from kiebit.checks.gds import CheckError, Shapes, read_top, run_each
 from kiebit.params import ParamError
 from kiebit.params.common import load_table
 
@@ -246,21 +246,11 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
 
-    status = 0
-    for path in args.gds:
-        try:
-            kind = array_kind(args.primitives / f"{path.stem}.toml") if args.primitives else args.kind
-            result = check(path, kind, args.cell)
-        except CheckError as error:
-            print(f"ERROR {path}: {error}")
-            status = 1
-            continue
-        for line in report(result):
-            print(line)
-        if not result.passed:
-            status = 1
-    return status
+    def check_one(path):
+        kind = array_kind(args.primitives / f"{path.stem}.toml") if args.primitives else args.kind
+        return check(path, kind, args.cell)
 
+    return run_each(args.gds, check_one, report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -162,3 +162,20 @@ class Shapes:
                 return net
             size = grown
         raise CheckError("net tracing did not settle")
+
+
+def run_each(paths, check_one, report):
+    """Check every file and print its report; 1 when any file fails or cannot be checked."""
+    status = 0
+    for path in paths:
+        try:
+            result = check_one(path)
+        except CheckError as error:
+            print(f"ERROR {path}: {error}")
+            status = 1
+            continue
+        for line in report(result):
+            print(line)
+        if not result.passed:
+            status = 1
+    return status
