@@ -230,8 +230,8 @@ def main(argv=None):
 
     def check_one(path):
         if args.primitives:
-            groups, by = matched_set(args.primitives / f"{path.stem}.toml")
-            return check(path, groups, args.cell, by)
+            own_groups, by = matched_set(args.primitives / f"{path.stem}.toml")
+            return check(path, own_groups, args.cell, by)
         return check(path, groups, args.cell, args.by)
 
     return run_each(args.gds, check_one, report)
