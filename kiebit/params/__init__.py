@@ -5,10 +5,11 @@ from kiebit.params.common import load_table
 from kiebit.params.errors import ParamError
 from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
 from kiebit.params.pair import PairParams, load_pair, validate_pair
+from kiebit.params.pnparray import PnpArrayParams, load_pnparray, validate_pnparray
 from kiebit.params.resarray import ResArrayParams, load_resarray, validate_resarray
 
 KINDS = {"pair": validate_pair, "mirror": validate_mirror, "resarray": validate_resarray,
-         "caparray": validate_caparray}
+         "caparray": validate_caparray, "pnparray": validate_pnparray}
 
 
 def load(path):
@@ -20,6 +21,6 @@ def load(path):
     return KINDS[kind](data)
 
 
-__all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "ResArrayParams", "load",
-           "load_caparray", "load_mirror", "load_pair", "load_resarray", "validate_caparray",
-           "validate_mirror", "validate_pair", "validate_resarray"]
+__all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "PnpArrayParams", "ResArrayParams",
+           "load", "load_caparray", "load_mirror", "load_pair", "load_pnparray", "load_resarray",
+           "validate_caparray", "validate_mirror", "validate_pair", "validate_pnparray", "validate_resarray"]

@@ -1,0 +1,263 @@
+"""Magic script of the pnp_05v5 centroid array."""
+
+from dataclasses import dataclass
+
+from kiebit.layout.common import CONTACT, LABEL, RING_GAP, RING_WIDTH, RINGS, Rect, Script, tap_ring
+
+# Outline of the kit's fixed W3p40L3p40 cell (sky130_fd_pr__rf_pnp_05v5_W3p40L3p40),
+# in nm from its lower-left corner. Magic steps arrays of it at 6.44 um, where
+# the collector taps of two neighbours abut and the N-wells keep their 1.27 um.
+PITCH = 6440
+SIZE = 6700
+COLLECTOR = (130, 6570)
+BASE_OUTER = (945, 5755)
+BASE_INNER = (1305, 5395)
+EMITTER_M1 = (1825, 4875)
+
+# Every signal unit gets the same via1 field on its emitter pad, so the single
+# unit and the eight see one emitter contact
+VIA_INSET = 300
+STRAP = 600
+TRACK = 400
+CONTACT_INSET = 100
+TIE = 500
+
+
+@dataclass(frozen=True)
+class Unit:
+    group: str
+    column: int
+    row: int
+    x: int
+    y: int
+
+    @property
+    def name(self):
+        return f"{self.group}_{self.column}_{self.row}"
+
+
+class PnpArrayLayout:
+    """Units on the kit's pitch, bases on met1 and emitters on met2, dummies shorted to the collector on li.
+
+    Every signal unit has a met1 ring with contacts on its base ring and a via1
+    field with a met2 pad on its emitter. The bases are strapped on met1 across
+    every channel of the inner grid. The eight emitters are strapped on met2
+    round the single unit, with one link left out, and the single unit's track
+    leaves through that gap in the channel to its right and runs up past the
+    dummies. Each dummy is covered in li, which joins its emitter and base to
+    the collector taps, and the collector taps are tied on li to the ring.
+    """
+
+    def __init__(self, params):
+        self.params = params
+        self.ring = RINGS["pplus"]
+        self.columns = params.columns
+        self.rows = params.row_count
+        self.units = [Unit(group, column, row, column * PITCH, row * PITCH)
+                      for group, column, row in params.units]
+        self.grid = {(unit.column, unit.row): unit for unit in self.units}
+        self.signal = [unit for unit in self.units if unit.group != "D"]
+        self.single = next(unit for unit in self.units if unit.group == "S")
+
+        self._bases()
+        self._emitters()
+        self._dummies()
+
+        self.array = Rect(COLLECTOR[0], COLLECTOR[0], (self.columns - 1) * PITCH + COLLECTOR[1],
+                          (self.rows - 1) * PITCH + COLLECTOR[1])
+        self.inner = self.array.grown(RING_GAP)
+        self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
+        self._collector_ties()
+
+    def local(self, unit, x0, y0, x1, y1):
+        return Rect(unit.x + x0, unit.y + y0, unit.x + x1, unit.y + y1)
+
+    def centre(self, unit):
+        return unit.x + SIZE // 2, unit.y + SIZE // 2
+
+    def bounds(self, unit):
+        return self.local(unit, 0, 0, SIZE, SIZE)
+
+    # bases: a met1 ring on each signal unit's base ring, straps across the channels
+    def base_ring(self, unit):
+        (low, high), (inner_low, inner_high) = BASE_OUTER, BASE_INNER
+        return [self.local(unit, low, low, high, inner_low), self.local(unit, low, inner_high, high, high),
+                self.local(unit, low, inner_low, inner_low, inner_high),
+                self.local(unit, inner_high, inner_low, high, inner_high)]
+
+    def base_contacts(self, unit):
+        middle = (BASE_OUTER[0] + BASE_INNER[0]) // 2
+        far = BASE_OUTER[0] + BASE_OUTER[1] - middle
+        low, high = BASE_INNER[0] + CONTACT_INSET, BASE_INNER[1] - CONTACT_INSET
+        half = CONTACT // 2
+        return [self.local(unit, low, middle - half, high, middle + half),
+                self.local(unit, low, far - half, high, far + half),
+                self.local(unit, middle - half, low, middle + half, high),
+                self.local(unit, far - half, low, far + half, high)]
+
+    def _bases(self):
+        self.base_straps = []
+        half = STRAP // 2
+        for unit in self.signal:
+            x, y = self.centre(unit)
+            right = self.grid.get((unit.column + 1, unit.row))
+            if right is not None and right.group != "D":
+                self.base_straps.append(Rect(unit.x + BASE_OUTER[1], y - half, right.x + BASE_OUTER[0], y + half))
+            above = self.grid.get((unit.column, unit.row + 1))
+            if above is not None and above.group != "D":
+                self.base_straps.append(Rect(x - half, unit.y + BASE_OUTER[1], x + half, above.y + BASE_OUTER[0]))
+
+    # emitters: a via1 field and met2 pad on each, the eight strapped, the single unit's track
+    def emitter_pad(self, unit):
+        return self.local(unit, EMITTER_M1[0], EMITTER_M1[0], EMITTER_M1[1], EMITTER_M1[1])
+
+    def emitter_vias(self, unit):
+        return self.emitter_pad(unit).grown(-VIA_INSET)
+
+    def _emitters(self):
+        single = self.single
+        # the eight in order round the single unit, from the one above it, so
+        # the link left out is the one between the last and the first
+        steps = [(0, 1), (-1, 1), (-1, 0), (-1, -1), (0, -1), (1, -1), (1, 0), (1, 1)]
+        ring = [self.grid[single.column + dx, single.row + dy] for dx, dy in steps]
+        half = STRAP // 2
+        self.emitter_straps = []
+        for first, second in zip(ring, ring[1:]):
+            low, high = sorted([first, second], key=lambda unit: (unit.row, unit.column))
+            x, y = self.centre(low)
+            if low.row == high.row:
+                self.emitter_straps.append(Rect(low.x + EMITTER_M1[1], y - half, high.x + EMITTER_M1[0], y + half))
+            else:
+                self.emitter_straps.append(Rect(x - half, low.y + EMITTER_M1[1], x + half, high.y + EMITTER_M1[0]))
+
+        # up the channel right of the single unit, to the top of the array
+        x, y = self.centre(single)
+        channel = single.x + PITCH + COLLECTOR[0]
+        top = (self.rows - 1) * PITCH + COLLECTOR[1]
+        self.single_track = [Rect(single.x + EMITTER_M1[1], y - TRACK // 2, channel + TRACK // 2, y + TRACK // 2),
+                             Rect(channel - TRACK // 2, y - TRACK // 2, channel + TRACK // 2, top)]
+
+    # dummies: emitter, base and collector joined on li over the whole unit
+    def _dummies(self):
+        self.dummy_covers = [self.local(unit, COLLECTOR[0], COLLECTOR[0], COLLECTOR[1], COLLECTOR[1])
+                             for unit in self.units if unit.group == "D"]
+
+    # collector taps tied to the ring on li, one tie at the middle of every edge unit
+    def _collector_ties(self):
+        self.collector_ties = []
+        ring_middle = RING_WIDTH // 2
+        half = TIE // 2
+        for unit in self.units:
+            x, y = self.centre(unit)
+            if unit.row == 0:
+                self.collector_ties.append(Rect(x - half, self.inner.y0 - ring_middle, x + half, self.array.y0 + 200))
+            if unit.row == self.rows - 1:
+                self.collector_ties.append(Rect(x - half, self.array.y1 - 200, x + half, self.inner.y1 + ring_middle))
+            if unit.column == 0:
+                self.collector_ties.append(Rect(self.inner.x0 - ring_middle, y - half, self.array.x0 + 200, y + half))
+            if unit.column == self.columns - 1:
+                self.collector_ties.append(Rect(self.array.x1 - 200, y - half, self.inner.x1 + ring_middle, y + half))
+
+    def port_boxes(self):
+        """Label box and layer of every port, in port order."""
+        def box(x, y):
+            return Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2)
+
+        def middle(rect):
+            return (rect.x0 + rect.x1) // 2 // 5 * 5, (rect.y0 + rect.y1) // 2 // 5 * 5
+
+        track = self.single_track[1]
+        left = self.ring_sides[2]
+        return [
+            ("e1", box(middle(track)[0], track.y1 - LABEL), "m2"),
+            ("e8", box(*middle(self.emitter_straps[0])), "m2"),
+            ("b", box(*middle(self.base_straps[0])), "m1"),
+            ("c", box(*middle(left)), "m1"),
+        ]
+
+
+def tcl(params, gds_path):
+    """Magic script that draws the pnp array and writes its GDS to gds_path."""
+    layout = PnpArrayLayout(params)
+    script = Script(layout)
+    add = script.add
+
+    add(f"# {params.name}: pnp_05v5 {params.unit} array {params.pattern}, "
+        f"{params.dummies} ring{'s' if params.dummies > 1 else ''} of dummies")
+    add()
+    add("proc unit_at {name x0 y0 x1 y1} {")
+    add("    select cell $name")
+    add("    set placed [lmap value [box values] {magic::i2u $value}]")
+    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
+    add("        if {abs($got - $want) > 0.001} {")
+    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
+    add("        }")
+    add("    }")
+    add("}")
+    add()
+    add("proc draw_cell {} {")
+    add("    drc off")
+    add(f"    cellname rename (UNNAMED) {params.name}")
+    add(f"    load {params.name}")
+    add()
+    add("    # units")
+    for unit in layout.units:
+        bounds = layout.bounds(unit)
+        script.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
+        add(f"    magic::gencell sky130::{params.model} {unit.name} nx 1 ny 1")
+        add(f"    unit_at {unit.name} {script.coordinates(bounds)}")
+    add("    select clear")
+
+    add()
+    add("    # bases")
+    for unit in layout.signal:
+        for rect in layout.base_contacts(unit):
+            script.paint(rect, "mcon")
+        for rect in layout.base_ring(unit):
+            script.paint(rect, "m1")
+    for strap in layout.base_straps:
+        script.paint(strap, "m1")
+
+    add()
+    add("    # emitters")
+    for unit in layout.signal:
+        script.paint(layout.emitter_vias(unit), "via1")
+        script.paint(layout.emitter_pad(unit), "m2")
+    for strap in layout.emitter_straps:
+        script.paint(strap, "m2")
+    for rect in layout.single_track:
+        script.paint(rect, "m2")
+
+    add()
+    add("    # dummies on the collector")
+    for rect in layout.dummy_covers:
+        script.paint(rect, "li")
+
+    add()
+    add("    # tap ring")
+    for rect in layout.ring_contacts:
+        script.paint(rect, "mcon")
+        script.paint(rect, layout.ring.contact)
+    for layer in (layout.ring.tap, "li", "m1"):
+        for rect in layout.ring_sides:
+            script.paint(rect, layer)
+    for rect in layout.collector_ties:
+        script.paint(rect, "li")
+
+    add()
+    add("    # ports")
+    for index, (net, box, layer) in enumerate(layout.port_boxes(), start=1):
+        script.box(box)
+        add(f"    label {net} c {layer}")
+        add(f"    port make {index}")
+
+    add()
+    add(f"    gds write {{{gds_path}}}")
+    add("}")
+    add()
+    add("if {[catch draw_cell message]} {")
+    add(f'    puts stderr "{params.name}: $message"')
+    add("    exit 1")
+    add("}")
+    add("quit -noprompt")
+    return script.text()

@@ -1,0 +1,102 @@
+"""Parameter set of the 1:8 pnp_05v5 centroid array."""
+
+from dataclasses import dataclass, fields
+
+from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.errors import ParamError
+
+# Kit units that Magic draws as fixed cells. Only the large one is accepted,
+# because the small one's emitter resistance and ideality put delta-VBE 4 to
+# 13 % over (kT/q) ln 8 at 0.1 to 5 uA, past the 3 % of the pnp row.
+UNITS = {"W3p40L3p40": None,
+         "W0p68L0p68": "its delta-VBE lies 4 to 13 % over (kT/q) ln 8 at 0.1 to 5 uA, "
+                       "past the 3 % that the pnp row allows; use W3p40L3p40"}
+GROUPS = (("S", 1), ("E", 8))
+SIDE = 3
+DUMMIES_MAX = 4
+
+
+@dataclass(frozen=True)
+class PnpArrayParams:
+    name: str
+    unit: str
+    pattern: str
+    dummies: int
+
+    groups = GROUPS
+    ports = ("e1", "e8", "b", "c")
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__pnp_05v5_{self.unit}"
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def columns(self):
+        return len(self.rows[0]) + 2 * self.dummies
+
+    @property
+    def row_count(self):
+        return len(self.rows) + 2 * self.dummies
+
+    @property
+    def units(self):
+        """(group, column, row) of every unit, the dummy ring ('D') included."""
+        placed = []
+        for y in range(self.row_count):
+            for x in range(self.columns):
+                inner_x, inner_y = x - self.dummies, y - self.dummies
+                inside = 0 <= inner_y < len(self.rows) and 0 <= inner_x < len(self.rows[0])
+                placed.append((self.rows[inner_y][inner_x] if inside else "D", x, y))
+        return placed
+
+    @property
+    def dummy_count(self):
+        return self.columns * self.row_count - sum(count for _, count in self.groups)
+
+    def net(self, group):
+        """Emitter net of a group. Dummies have every terminal on c, the collector,
+        because the collector is the substrate and cannot be tied elsewhere."""
+        return {"S": "e1", "E": "e8", "D": "c"}[group]
+
+
+def _check_unit(cell, unit):
+    if unit not in UNITS:
+        raise ParamError(cell, "unit", f"{unit!r} is not a pnp_05v5 unit of the kit "
+                         f"({', '.join(UNITS)})")
+    if UNITS[unit]:
+        raise ParamError(cell, "unit", f"{unit} is refused: {UNITS[unit]}")
+    return unit
+
+
+def _check_pattern(cell, pattern):
+    rows = pattern_rows(cell, pattern, "".join(letter for letter, _ in GROUPS))
+    if len(rows) != SIDE or len(rows[0]) != SIDE:
+        raise ParamError(cell, "pattern", f"{pattern!r} is not a grid of {SIDE} rows of {SIDE} units")
+    for letter, count in GROUPS:
+        if pattern.count(letter) != count:
+            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
+                             f"{letter}, which has {count}")
+    middle = ((SIDE - 1) / 2, (SIDE - 1) / 2)
+    for letter, _ in GROUPS:
+        x, y = centroid(pattern, letter)
+        if (x, y) != middle:
+            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
+                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
+    return pattern
+
+
+def validate_pnparray(data):
+    """A PnpArrayParams from a mapping, or a ParamError naming the field and the bound."""
+    cell = table(data, [f.name for f in fields(PnpArrayParams)], "pnparray")
+    unit = _check_unit(cell, data["unit"])
+    pattern = _check_pattern(cell, data["pattern"])
+    dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
+    return PnpArrayParams(cell, unit, pattern, dummies)
+
+
+def load_pnparray(path):
+    return validate_pnparray(load_table(path))
