@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # unit arrays, whose groups must share one centroid and whose rows end in dummies
-ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|caparray)"' primitives/*.toml)))
+ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|caparray|pnparray)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff clean

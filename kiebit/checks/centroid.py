@@ -7,7 +7,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from kiebit.checks.gds import CheckError, Shapes, read_top, spot
-from kiebit.params import CapArrayParams, MirrorParams, PairParams, ParamError, ResArrayParams, load
+from kiebit.params import CapArrayParams, MirrorParams, PairParams, ParamError, PnpArrayParams, ResArrayParams, load
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -18,13 +18,14 @@ LIMIT_NM = Fraction(GRID_NM, 2)
 
 DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
 
-# resistor bodies by the ends they reach, MIM units by their top plate
+# resistor bodies by the ends they reach, MIM units by their top plate, pnp units by their emitter
 PASSIVES = {
     ResArrayParams: ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
     CapArrayParams: ({"A": "ta", "B": "tb"}, "plate"),
+    PnpArrayParams: ({"S": "e1", "E": "e8"}, "emitter"),
 }
-MODES = ("gate", "drain", "resistor", "plate")
-NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates"}
+MODES = ("gate", "drain", "resistor", "plate", "emitter")
+NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates", "emitter": "emitters"}
 
 
 @dataclass
@@ -97,8 +98,8 @@ def check(path, groups=None, cell_name=None, by="gate"):
     layout, cell = read_top(path, cell_name)
     shapes = Shapes(layout, cell, through_resistors=by == "resistor")
     conductors = shapes.conductors
-    units = {"gate": shapes.gates, "drain": shapes.gates,
-             "resistor": shapes.resistors, "plate": shapes.plates}[by]
+    units = {"gate": shapes.gates, "drain": shapes.gates, "resistor": shapes.resistors,
+             "plate": shapes.plates, "emitter": shapes.emitters}[by]
 
     # ports and labels on drawn shapes
     attached, loose = shapes.labels()
@@ -136,6 +137,8 @@ def check(path, groups=None, cell_name=None, by="gate"):
             members[name] = units.interacting(net["sd"])
         elif by == "resistor":
             members[name] = units.overlapping(net["poly"])
+        elif by == "emitter":
+            members[name] = units.overlapping(net["sd"])
         else:
             members[name] = units.overlapping(net["capm"])
         if members[name].is_empty():
@@ -212,7 +215,8 @@ def main(argv=None):
                              "(default A=ga B=gb)")
     parser.add_argument("--by", choices=MODES, default="gate",
                         help="group the gates on each label's net or those whose diffusion is on it, "
-                             "the resistor bodies that reach it, or the MIM units whose top plate is on it")
+                             "the resistor bodies that reach it, the MIM units whose top plate is on it, "
+                             "or the pnp units whose emitter is on it")
     parser.add_argument("--primitives", type=Path, metavar="FOLDER",
                         help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")

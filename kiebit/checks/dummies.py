@@ -11,12 +11,16 @@ from kiebit.checks.gds import CheckError, Shapes, read_top
 from kiebit.params import ParamError
 from kiebit.params.common import load_table
 
+# how far past a pnp's well its collector tap is looked for, in database units
+COLLECTOR_REACH = 1000
+
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
     "pair": ("b", False),
     "mirror": ("b", False),
     "resarray": ("sub", False),
     "caparray": ("sub", True),
+    "pnparray": ("c", True),
 }
 
 
@@ -102,6 +106,18 @@ def _bodies(shapes, kind, nets):
             box = piece.bbox()
             terminals = [_terminal(layout, ("end", "poly"), end, nets)
                          for end in conductors["poly"].interacting(db.Region(piece)).each()]
+            bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
+    elif kind == "pnparray":
+        # the collector is every tap outside the wells within reach of the unit's well
+        outside = conductors["tap"] - shapes.wells
+        for piece in shapes.emitters.each():
+            box = piece.bbox()
+            well = shapes.wells.interacting(db.Region(piece))
+            terminals = [_terminal(layout, ("emitter", "sd"), piece, nets)]
+            terminals += [_terminal(layout, ("base", "tap"), tap, nets)
+                          for tap in conductors["tap"].inside(well).each()]
+            terminals += [_terminal(layout, ("collector", "tap"), tap, nets)
+                          for tap in outside.interacting(well.sized(COLLECTOR_REACH)).each()]
             bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
     else:
         for piece in shapes.plates.each():

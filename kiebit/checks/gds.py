@@ -11,6 +11,8 @@ DIFF = (65, 20)
 POLY = (66, 20)
 POLY_RESISTOR = (66, 13)
 CAPM = (89, 44)
+NWELL = (64, 20)
+PNP_MARKER = (82, 44)
 VIA3 = (70, 44)
 DRAWN = {
     "tap": (65, 44),
@@ -45,6 +47,10 @@ LABELS = {
     "met4": [(71, 5), (71, 16), (71, 20)],
     "met5": [(72, 5), (72, 16), (72, 20)],
 }
+
+
+# name prefix of the kit's own cells
+KIT_CELLS = "sky130_fd_pr__"
 
 
 class CheckError(Exception):
@@ -88,6 +94,25 @@ def flat(layout, cell, spec, kind=db.Region):
     return kind(cell.begin_shapes_rec(index))
 
 
+def texts(layout, cell, spec):
+    """Texts of a layer, flattened, leaving out those inside the kit's fixed device cells.
+
+    Such a cell (the pnp's, for one) carries the names of its own terminals
+    (Emitter, Base, Collector), which name no net of the array.
+    """
+    found = db.Texts()
+    index = layout.find_layer(*spec)
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text() and not layout.cell(shapes.cell_index()).name.startswith(KIT_CELLS):
+            found.insert(shape.text.transformed(shapes.trans()))
+        shapes.next()
+    return found
+
+
 def spot(region, layout):
     """Centre of the first polygon of a region, in um."""
     return next(region.each()).bbox().center().to_dtype(layout.dbu)
@@ -99,6 +124,8 @@ class Shapes:
     A res_high_po body is cut out of poly, so each end of a resistor is a net of
     its own, unless through_resistors joins the ends (as grouping a series chain
     needs). A MIM plate (capm) is a conductor that only via3 cuts on it reach.
+    A pnp's emitter is the diffusion in an N-well under the pnp marker, and its
+    base the taps in that well.
     """
 
     def __init__(self, layout, cell, through_resistors=False):
@@ -111,6 +138,9 @@ class Shapes:
         self.diffusion = diff
         self.resistors = (poly & marker).merged()
         self.plates = flat(layout, cell, CAPM).merged()
+        self.wells = flat(layout, cell, NWELL).merged()
+        marker = flat(layout, cell, PNP_MARKER).merged()
+        self.emitters = diff.inside(self.wells).inside(marker).not_interacting(poly)
 
         self.conductors = {
             "poly": poly if through_resistors else (poly - marker).merged(),
@@ -131,7 +161,7 @@ class Shapes:
         loose = []
         for conductor, specs in LABELS.items():
             for spec in specs:
-                for text in flat(self.layout, self.cell, spec, db.Texts).each():
+                for text in texts(self.layout, self.cell, spec).each():
                     under = self.conductors[conductor].interacting(db.Texts([text]))
                     if under.is_empty():
                         loose.append((text.string, conductor))
