@@ -66,14 +66,14 @@ def case(tmp_path):
     return make
 
 
-def run_bench(bench, case, folder):
+def run_bench(bench, case, folder, temp=27):
     """Figures that a bench under benches/primitives prints at tt on a case netlist."""
     body = (ROOT / "benches" / "primitives" / f"{bench}.sp").read_text().split("\n", 1)[1]
     deck = folder / f"{bench}.sp"
     deck.write_text(
         f"{bench} bench on {case}\n"
         f".lib {LIBRARY} tt\n"
-        ".temp 27\n"
+        f".temp {temp}\n"
         ".param vdd=1.8\n"
         f".include {CASES / 'bench' / case}\n"
         f"{body}")

@@ -1,0 +1,7 @@
+* pnp_array stand-in: base-emitter diodes of emission coefficient 0.969, the eight
+* as one diode of eight times the area, so dvbe_ratio reads exactly 0.969
+.subckt pnp_array e1 e8 b c
+d1 e1 b junction
+d8 e8 b junction 8
+.model junction d(is=1e-17 n=0.969)
+.ends pnp_array
