@@ -139,8 +139,8 @@ class Shapes:
         self.resistors = (poly & marker).merged()
         self.plates = flat(layout, cell, CAPM).merged()
         self.wells = flat(layout, cell, NWELL).merged()
-        marker = flat(layout, cell, PNP_MARKER).merged()
-        self.emitters = diff.inside(self.wells).inside(marker).not_interacting(poly)
+        pnp = flat(layout, cell, PNP_MARKER).merged()
+        self.emitters = diff.inside(self.wells).inside(pnp).not_interacting(poly)
 
         self.conductors = {
             "poly": poly if through_resistors else (poly - marker).merged(),
