@@ -103,11 +103,23 @@ def test_built_array_passes(cell):
     ("cap_array_left_gone", "row 2", "left", "(21.600, 32.360)", "bot and tb"),
     ("cap_array_right_gone", "row 2", "right", "(64.800, 32.360)", "bot and tb"),
     ("cap_array_column_bottom_gone", "column 2", "bottom", "(36.000, 19.280)", "bot and tb"),
+    ("pnp_array_left_gone", "row 2", "left", "(10.460, 16.900)", "b and e8"),
+    ("pnp_array_top_gone", "column 2", "top", "(16.900, 23.340)", "b and e8"),
 ])
 def test_removed_end_dummy_fails(tmp_path, name, line, side, position, nets):
     path = edited(name, tmp_path)
     result = check(path, array_kind(PRIMITIVES / f"{path.stem}.toml"))
     assert failures(result) == [(line, side, f"no dummy, the outermost body at {position} um is a unit on {nets}")]
+
+
+def test_pnp_corner_dummy_gone_fails(tmp_path):
+    # row 0 and column 0 still end in dummies, one pitch in from the others
+    assert failures(check(edited("pnp_array_corner_gone", tmp_path), "pnparray")) == [
+        ("row 0", "left", "the outermost position is empty, the row ends in the dummy at (10.460, 4.020) um, "
+                          "6.440 um short of the other rows' left end"),
+        ("column 0", "bottom", "the outermost position is empty, the column ends in the dummy at (4.020, 10.460) um, "
+                               "6.440 um short of the other columns' bottom end"),
+    ]
 
 
 def test_dummies_cut_off_from_sub_fail(tmp_path):
@@ -187,6 +199,37 @@ def test_grid_column_end_gone_fails(tmp_path, axis, side, y):
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "caparray")) == [
         ("column 1", side, f"no dummy, the outermost body at (7.000, {y}) um is a unit on bot and tb")]
+
+
+@pytest.mark.parametrize("axis, row, column", [
+    (None, ("row 0", "left", "7.000, 2.000"), ("column 0", "bottom", "2.000, 7.000")),
+    ("x", ("row 0", "right", "-7.000, 2.000"), ("column 3", "bottom", "-2.000, 7.000")),
+    ("y", ("row 3", "left", "7.000, -2.000"), ("column 0", "top", "2.000, -7.000")),
+])
+def test_grid_corner_gone_fails(tmp_path, axis, row, column):
+    path = drawn("grid_corner_gone", tmp_path)
+    path = flipped(path, axis) if axis else path
+    expected = []
+    for (line, side, where), word in ((row, "row"), (column, "column")):
+        expected.append((line, side, f"the outermost position is empty, the {word} ends in the dummy at ({where}) um, "
+                                     f"5.000 um short of the other {word}s' {side} end"))
+    assert failures(check(path, "caparray")) == expected
+
+
+def test_pnp_grid_passes(tmp_path):
+    result = check(drawn("pnp_grid", tmp_path), "pnparray")
+    assert result.passed, report(result)
+    assert (result.rows, result.columns, len(result.ends)) == (3, 3, 12)
+    assert result.unit == "1.000 x 1.000 um"
+
+
+def test_pnp_terminal_names_count_only_outside_kit_cells(tmp_path):
+    # the same drawing with the unit cell under a name of our own, whose labels are nets
+    case = tmp_path / "pnp_grid_own_cell.txt"
+    case.write_text((CASES / "pnp_grid.txt").read_text().replace("sky130_fd_pr__rf_pnp_case", "pnp_case"))
+    found = failures(check(build_case(case, tmp_path / "pnp_grid_own_cell.gds"), "pnparray"))
+    assert len(found) == 12
+    assert found[0] == ("row 0", "left", "the dummy at (2.000, 2.000) um has its base and emitter on Base, Emitter and c")
 
 
 def test_grid_read_as_rows_alone_misses_the_column_end(tmp_path):

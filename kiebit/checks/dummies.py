@@ -11,9 +11,6 @@ from kiebit.checks.gds import CheckError, Shapes, read_top
 from kiebit.params import ParamError
 from kiebit.params.common import load_table
 
-# how far past a pnp's well its collector tap is looked for, in database units
-COLLECTOR_REACH = 1000
-
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
     "pair": ("b", False),
@@ -108,16 +105,14 @@ def _bodies(shapes, kind, nets):
                          for end in conductors["poly"].interacting(db.Region(piece)).each()]
             bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
     elif kind == "pnparray":
-        # the collector is every tap outside the wells within reach of the unit's well
-        outside = conductors["tap"] - shapes.wells
+        # The collector is the substrate tap that every unit shares, so it
+        # tells a dummy from a unit in no way and is left out.
         for piece in shapes.emitters.each():
             box = piece.bbox()
             well = shapes.wells.interacting(db.Region(piece))
             terminals = [_terminal(layout, ("emitter", "sd"), piece, nets)]
             terminals += [_terminal(layout, ("base", "tap"), tap, nets)
                           for tap in conductors["tap"].inside(well).each()]
-            terminals += [_terminal(layout, ("collector", "tap"), tap, nets)
-                          for tap in outside.interacting(well.sized(COLLECTOR_REACH)).each()]
             bodies.append(Body(box, (box.width(), box.height()), _size_text(layout, box), terminals))
     else:
         for piece in shapes.plates.each():
@@ -185,6 +180,23 @@ def _problems(layout, body, dummy_net, unit_size, unit_text):
     return problems
 
 
+def _short_line(layout, word, side, body, found):
+    """In a grid, an end dummy that stops short of the outermost end of every other line.
+
+    A corner taken out of a dummy ring leaves its row and column ending in
+    the next dummy, so only the missing position shows that it is gone.
+    """
+    edge = {"left": lambda box: box.left, "right": lambda box: box.right,
+            "bottom": lambda box: box.bottom, "top": lambda box: box.top}[side]
+    pick = min if side in ("left", "bottom") else max
+    outermost = pick(edge(line[0 if side in ("left", "bottom") else -1].box) for line in found)
+    if edge(body.box) == outermost:
+        return []
+    centre = body.box.to_dtype(layout.dbu).center()
+    return [f"the outermost position is empty, the {word} ends in the dummy at ({centre.x:.3f}, {centre.y:.3f}) um, "
+            f"{_um(layout, abs(edge(body.box) - outermost))} um short of the other {word}s' {side} end"]
+
+
 def check(path, kind, cell_name=None):
     if kind not in ARRAYS:
         raise CheckError(f"no end dummies are known for kind {kind!r}")
@@ -225,8 +237,10 @@ def check(path, kind, cell_name=None):
     for word, found, sides in lines:
         for index, line in enumerate(found):
             for side, body in zip(sides, (line[0], line[-1])):
-                ends.append(End(f"{word} {index}", side, body,
-                                _problems(layout, body, dummy_net, unit_size, unit_text)))
+                problems = _problems(layout, body, dummy_net, unit_size, unit_text)
+                if grid and not problems:
+                    problems = _short_line(layout, word, side, body, found)
+                ends.append(End(f"{word} {index}", side, body, problems))
     columns = len(lines[1][1]) if grid else 0
     return Result(cell.name, dummy_net, unit_text, len(lines[0][1]), columns, ends)
 
