@@ -388,9 +388,35 @@ def test_bottom_plate_is_not_a_top_plate(case):
         check(case("caps"), {"A": "ta", "B": "bot"}, by="plate")
 
 
+PNPS = {"S": "e1", "E": "e8"}
+
+
+def test_pnp_groups_pass(case):
+    result = check(case("pnps"), PNPS, by="emitter")
+    assert result.passed
+    assert [group.gates for group in result.groups] == [1, 8]
+    assert result.others == 0
+
+
+@pytest.mark.parametrize("groups, moved", [
+    (PNPS, (-5, 0)),
+    ({"E": "e8", "S": "e1"}, (5, 0)),
+])
+def test_pnp_group_one_step_off_fails(case, groups, moved):
+    result = check(case("pnps_s_moved"), groups, by="emitter")
+    assert not result.passed
+    assert result.offset_nm(result.groups[1]) == moved
+
+
+def test_pnp_base_is_no_emitter(case):
+    with pytest.raises(CheckError, match="group E has no emitters on the net labelled b"):
+        check(case("pnps"), {"S": "e1", "E": "b"}, by="emitter")
+
+
 @pytest.mark.parametrize("cell, groups, by", [
     ("res_array", RESISTORS, "resistor"),
     ("cap_array", CAPACITORS, "plate"),
+    ("pnp_array", PNPS, "emitter"),
 ])
 def test_passive_sets_group_by_kind(cell, groups, by):
     assert matched_set(ROOT / "primitives" / f"{cell}.toml") == (groups, by)
