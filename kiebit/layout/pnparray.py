@@ -21,6 +21,7 @@ STRAP = 600
 TRACK = 400
 CONTACT_INSET = 100
 TIE = 500
+TIE_OVERLAP = 200
 
 
 @dataclass(frozen=True)
@@ -131,7 +132,7 @@ class PnpArrayLayout:
                 self.emitter_straps.append(Rect(x - half, low.y + EMITTER_M1[1], x + half, high.y + EMITTER_M1[0]))
 
         # up the channel right of the single unit, to the top of the array
-        x, y = self.centre(single)
+        _, y = self.centre(single)
         channel = single.x + PITCH + COLLECTOR[0]
         top = (self.rows - 1) * PITCH + COLLECTOR[1]
         self.single_track = [Rect(single.x + EMITTER_M1[1], y - TRACK // 2, channel + TRACK // 2, y + TRACK // 2),
@@ -150,13 +151,13 @@ class PnpArrayLayout:
         for unit in self.units:
             x, y = self.centre(unit)
             if unit.row == 0:
-                self.collector_ties.append(Rect(x - half, self.inner.y0 - ring_middle, x + half, self.array.y0 + 200))
+                self.collector_ties.append(Rect(x - half, self.inner.y0 - ring_middle, x + half, self.array.y0 + TIE_OVERLAP))
             if unit.row == self.rows - 1:
-                self.collector_ties.append(Rect(x - half, self.array.y1 - 200, x + half, self.inner.y1 + ring_middle))
+                self.collector_ties.append(Rect(x - half, self.array.y1 - TIE_OVERLAP, x + half, self.inner.y1 + ring_middle))
             if unit.column == 0:
-                self.collector_ties.append(Rect(self.inner.x0 - ring_middle, y - half, self.array.x0 + 200, y + half))
+                self.collector_ties.append(Rect(self.inner.x0 - ring_middle, y - half, self.array.x0 + TIE_OVERLAP, y + half))
             if unit.column == self.columns - 1:
-                self.collector_ties.append(Rect(self.array.x1 - 200, y - half, self.inner.x1 + ring_middle, y + half))
+                self.collector_ties.append(Rect(self.array.x1 - TIE_OVERLAP, y - half, self.inner.x1 + ring_middle, y + half))
 
     def port_boxes(self):
         """Label box and layer of every port, in port order."""
