@@ -17,6 +17,7 @@ PRIMITIVES = {
     "MirrorParams": ("mirror.spice.j2", "kiebit.layout.mirror"),
     "CapArrayParams": ("caparray.spice.j2", "kiebit.layout.caparray"),
     "ResArrayParams": ("resarray.spice.j2", "kiebit.layout.resarray"),
+    "RingParams": ("ring.spice.j2", "kiebit.layout.ring"),
 }
 
 

@@ -126,27 +126,24 @@ class Unit:
         return f"{self.group}_{self.column}_{self.row}"
 
 
+# The ring primitive draws with this module's shapes, so these three import it when called.
 def tap_ring(inner):
-    """Outer edge, four sides and four contact strips of a closed ring around inner."""
-    outer = inner.grown(RING_WIDTH)
-    sides = [
-        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-    ]
+    """Outer edge, four sides and four contact strips of the array's ring around inner."""
+    from kiebit.layout.ring import loop
 
-    # contact strips stop short of the corners to keep the cuts of two sides apart
-    low = RING_WIDTH // 2 - CONTACT // 2
-    high = RING_WIDTH // 2 + CONTACT // 2
-    inset = RING_CONTACT_INSET
-    contacts = [
-        Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
-        Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
-        Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
-        Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
-    ]
-    return outer, sides, contacts
+    return loop(inner, RING_WIDTH)
+
+
+def ring_well(outer, ring):
+    from kiebit.layout.ring import well_around
+
+    return well_around(outer, ring)
+
+
+def paint_ring(script, ring, sides, contacts, well=None):
+    from kiebit.layout.ring import paint
+
+    paint(script, ring, sides, contacts, well)
 
 
 class Device:
@@ -227,7 +224,7 @@ class ArrayLayout:
         self._connect()
         self._lanes()
         self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
-        self.well = self.outer.grown(RING_WELL_SURROUND) if self.ring.well else None
+        self.well = ring_well(self.outer, self.ring)
         self._dummies()
 
     def gate_net(self, group):
@@ -481,14 +478,7 @@ def _dummies_and_ring(script, layout):
 
     add()
     add("    # tap ring")
-    for rect in layout.ring_contacts:
-        script.paint(rect, "mcon")
-        script.paint(rect, layout.ring.contact)
-    for layer in (layout.ring.tap, "li", "m1"):
-        for rect in layout.ring_sides:
-            script.paint(rect, layer)
-    if layout.well:
-        script.paint(layout.well, layout.ring.well)
+    paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts, layout.well)
 
 
 def _ports(script, layout, ports):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from kiebit.layout.common import (LABEL, LANE, PAD, RING_WIDTH, RINGS, SPACE, TIE, TRACK, VIA_M2_END, Rect,
-                                  Script, Track, nm, on_grid, tap_ring)
+                                  Script, Track, nm, on_grid, paint_ring, tap_ring)
 
 # Body outline from the kit's Magic generator (sky130A.tcl, res_draw) with guard 0:
 # poly of the unit's width, 2.08 um of head and contact beyond each end of l,
@@ -232,12 +232,7 @@ def _dummies_and_ring(script, layout):
 
     add()
     add("    # tap ring")
-    for rect in layout.ring_contacts:
-        script.paint(rect, "mcon")
-        script.paint(rect, layout.ring.contact)
-    for layer in (layout.ring.tap, "li", "m1"):
-        for rect in layout.ring_sides:
-            script.paint(rect, layer)
+    paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts)
 
 
 def _ports(script, layout):

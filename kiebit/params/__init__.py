@@ -6,9 +6,10 @@ from kiebit.params.errors import ParamError
 from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
 from kiebit.params.pair import PairParams, load_pair, validate_pair
 from kiebit.params.resarray import ResArrayParams, load_resarray, validate_resarray
+from kiebit.params.ring import RingParams, load_ring, validate_ring
 
 KINDS = {"pair": validate_pair, "mirror": validate_mirror, "resarray": validate_resarray,
-         "caparray": validate_caparray}
+         "caparray": validate_caparray, "ring": validate_ring}
 
 
 def load(path):
@@ -20,6 +21,6 @@ def load(path):
     return KINDS[kind](data)
 
 
-__all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "ResArrayParams", "load",
-           "load_caparray", "load_mirror", "load_pair", "load_resarray", "validate_caparray",
-           "validate_mirror", "validate_pair", "validate_resarray"]
+__all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "ResArrayParams", "RingParams", "load",
+           "load_caparray", "load_mirror", "load_pair", "load_resarray", "load_ring", "validate_caparray",
+           "validate_mirror", "validate_pair", "validate_resarray", "validate_ring"]
