@@ -14,6 +14,8 @@ SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # unit arrays, whose groups must share one centroid and whose rows end in dummies
 ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|caparray)"' primitives/*.toml)))
+# cells drawn inside a tap ring, the rings themselves included; cap_array, by its kind, has none
+RINGED := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|ring)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff clean
@@ -50,6 +52,7 @@ layouts: $(LAYOUTS)
 checks: $(LAYOUTS)
 	$(PYTHON) -m kiebit.checks.centroid --primitives primitives $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m kiebit.checks.dummies --primitives primitives $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) -m kiebit.checks.rings --primitives primitives $(RINGED:%=build/gds/%.gds)
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,202 @@
+"""Closed guard rings, and the devices in their holes, of a built GDS."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from kiebit.checks.gds import CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, flat, read_top
+from kiebit.params import ParamError
+from kiebit.params.common import load_table
+
+# Kinds of parameter set drawn inside a ring. The capacitor array has no tap
+# ring (its dummy units are its edge), so its cells are refused here.
+RINGED = ("pair", "mirror", "resarray", "ring")
+
+# width of the strip along a broken ring's outline that is searched for the gap, in database units
+FRAME = 1
+
+
+@dataclass
+class Ring:
+    number: int
+    box: db.Box
+    holes: list
+    gaps: list
+
+    @property
+    def closed(self):
+        return len(self.holes) == 1
+
+
+@dataclass
+class Device:
+    kind: str
+    box: db.Box
+
+
+@dataclass
+class Result:
+    cell: str
+    dbu: float
+    rings: list
+    devices: int
+    strays: list
+
+    @property
+    def passed(self):
+        return all(ring.closed for ring in self.rings) and not self.strays
+
+
+def _point(dbu, x, y):
+    return f"({x * dbu:.3f}, {y * dbu:.3f})"
+
+
+def _box(dbu, box):
+    return f"{_point(dbu, box.left, box.bottom)} to {_point(dbu, box.right, box.top)} um"
+
+
+def _devices(layout, cell):
+    resistors = (flat(layout, cell, POLY) & flat(layout, cell, POLY_RESISTOR)).merged()
+    found = []
+    for kind, region in (("diffusion", flat(layout, cell, DIFF).merged()),
+                         ("resistor body", resistors),
+                         ("MIM plate", flat(layout, cell, CAPM).merged())):
+        found.extend((kind, polygon) for polygon in region.each())
+    return found
+
+
+def _groups(pieces):
+    """Tap pieces without a hole, gathered into the broken rings that their boxes make up."""
+    groups = []
+    for piece in pieces:
+        box, members = piece.bbox(), [piece]
+        joined = [group for group in groups if group[0].touches(box)]
+        while joined:
+            for group in joined:
+                groups.remove(group)
+                box = box + group[0]
+                members.extend(group[1])
+            joined = [group for group in groups if group[0].touches(box)]
+        groups.append((box, members))
+    return groups
+
+
+def _gaps(box, pieces):
+    """Stretches of the outline of a broken ring's box that no tap covers, each (side, box)."""
+    outline = db.Region(box) - db.Region(box.enlarged(-FRAME, -FRAME))
+    gaps = []
+    for gap in (outline - db.Region(pieces)).merged().each():
+        span = gap.bbox()
+        if span.height() <= FRAME:
+            side = "bottom" if span.bottom == box.bottom else "top"
+        elif span.width() <= FRAME:
+            side = "left" if span.left == box.left else "right"
+        else:
+            side = "corner"
+        gaps.append((side, span))
+    return sorted(gaps, key=lambda gap: (gap[1].left, gap[1].bottom))
+
+
+def check(path, cell_name=None):
+    layout, cell = read_top(path, cell_name)
+    tap = flat(layout, cell, DRAWN["tap"]).merged()
+    if tap.is_empty():
+        raise CheckError(f"{cell.name}: no tap (65/44), so no ring is found")
+
+    rings = []
+    for piece in tap.each():
+        if piece.holes():
+            holes = [db.Polygon(list(piece.each_point_hole(index))) for index in range(piece.holes())]
+            rings.append(Ring(0, piece.bbox(), holes, []))
+    for box, pieces in _groups([piece for piece in tap.each() if not piece.holes()]):
+        rings.append(Ring(0, box, [], _gaps(box, pieces)))
+    rings.sort(key=lambda ring: (ring.box.left, ring.box.bottom))
+    for number, ring in enumerate(rings, 1):
+        ring.number = number
+
+    # A device inside the box of a broken ring is left to that ring's own failure.
+    holes = db.Region([hole for ring in rings if ring.closed for hole in ring.holes])
+    broken = db.Region([ring.box for ring in rings if not ring.closed])
+    devices = _devices(layout, cell)
+    strays = []
+    for kind, polygon in devices:
+        region = db.Region(polygon)
+        if region.inside(holes).is_empty() and region.inside(broken).is_empty():
+            strays.append(Device(kind, polygon.bbox()))
+    return Result(cell.name, layout.dbu, rings, len(devices), strays)
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'s' if number != 1 else ''}"
+
+
+def report(result):
+    """The lines printed for one checked cell."""
+    dbu = result.dbu
+    if result.passed:
+        held = "no devices" if not result.devices else f"all {_count(result.devices, 'device')}"
+        each = "one polygon with one hole" if len(result.rings) == 1 else "each one polygon with one hole"
+        return [f"PASS {result.cell}: {_count(len(result.rings), 'ring')}, {each}, holding {held}"]
+
+    lines = []
+    for ring in result.rings:
+        if ring.closed:
+            continue
+        name = f"FAIL {result.cell}: ring {ring.number} at {_box(dbu, ring.box)}"
+        if len(ring.holes) > 1:
+            lines.append(f"{name} has {len(ring.holes)} holes, not one")
+        elif not ring.gaps:
+            lines.append(f"{name} has no hole")
+        for side, span in ring.gaps:
+            length = max(span.width(), span.height()) * dbu
+            where = "across a corner" if side == "corner" else f"on the {side} side"
+            lines.append(f"{name} is open, a gap of {length:.3f} um {where} from "
+                         f"{_point(dbu, span.left, span.bottom)} to {_point(dbu, span.right, span.top)} um")
+    for device in result.strays:
+        centre = device.box.center()
+        lines.append(f"FAIL {result.cell}: the {device.kind} at {_point(dbu, centre.x, centre.y)} um "
+                     f"({_box(dbu, device.box)}) lies in no ring's hole")
+    return lines
+
+
+def ring_kind(params_path):
+    try:
+        kind = load_table(params_path).get("kind")
+    except ParamError as error:
+        raise CheckError(str(error)) from error
+    if kind not in RINGED:
+        raise CheckError(f"{Path(params_path).stem}: kind {kind!r} is drawn without a ring")
+    return kind
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kiebit.checks.rings",
+                                     description="Closed guard rings around the devices of a GDS.")
+    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("--primitives", type=Path, metavar="FOLDER",
+                        help="take each NAME.gds as a cell of FOLDER/NAME.toml, whose kind must have a ring")
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.gds:
+        try:
+            if args.primitives:
+                ring_kind(args.primitives / f"{path.stem}.toml")
+            result = check(path, args.cell)
+        except CheckError as error:
+            print(f"ERROR {path}: {error}")
+            status = 1
+            continue
+        for line in report(result):
+            print(line)
+        if not result.passed:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
