@@ -100,6 +100,14 @@ def _gaps(box, pieces):
     return sorted(gaps, key=lambda gap: (gap[1].left, gap[1].bottom))
 
 
+def _gap_ends(dbu, box, side, span):
+    if side in ("bottom", "top"):
+        y = box.bottom if side == "bottom" else box.top
+        return f"{_point(dbu, span.left, y)} to {_point(dbu, span.right, y)} um"
+    x = box.left if side == "left" else box.right
+    return f"{_point(dbu, x, span.bottom)} to {_point(dbu, x, span.top)} um"
+
+
 def check(path, cell_name=None):
     layout, cell = read_top(path, cell_name)
     tap = flat(layout, cell, DRAWN["tap"]).merged()
@@ -151,13 +159,16 @@ def report(result):
         elif not ring.gaps:
             lines.append(f"{name} has no hole")
         for side, span in ring.gaps:
+            if side == "corner":
+                lines.append(f"{name} is open, a gap around a corner within {_box(dbu, span)}")
+                continue
             length = max(span.width(), span.height()) * dbu
-            where = "across a corner" if side == "corner" else f"on the {side} side"
-            lines.append(f"{name} is open, a gap of {length:.3f} um {where} from "
-                         f"{_point(dbu, span.left, span.bottom)} to {_point(dbu, span.right, span.top)} um")
+            lines.append(f"{name} is open, a gap of {length:.3f} um on the {side} side from "
+                         f"{_gap_ends(dbu, ring.box, side, span)}")
     for device in result.strays:
-        centre = device.box.center()
-        lines.append(f"FAIL {result.cell}: the {device.kind} at {_point(dbu, centre.x, centre.y)} um "
+        box = device.box
+        centre = _point(dbu, (box.left + box.right) / 2, (box.bottom + box.top) / 2)
+        lines.append(f"FAIL {result.cell}: the {device.kind} at {centre} um "
                      f"({_box(dbu, device.box)}) lies in no ring's hole")
     return lines
 
