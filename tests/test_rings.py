@@ -208,7 +208,7 @@ def test_two_separate_closed_rings_pass(tmp_path, axis):
     path = drawn("two_rings", tmp_path)
     result = check(flipped(path, axis) if axis else path)
     assert result.passed, report(result)
-    assert report(result) == ["PASS rings: 2 rings, each one polygon with one hole, holding all 2 devices"]
+    assert report(result) == ["PASS rings: 2 rings, each one polygon with one hole, holding 2 devices"]
 
 
 @pytest.mark.parametrize("axis", [None, "x"])

@@ -145,7 +145,7 @@ def report(result):
     """The lines printed for one checked cell."""
     dbu = result.dbu
     if result.passed:
-        held = "no devices" if not result.devices else f"all {_count(result.devices, 'device')}"
+        held = _count(result.devices, "device") if result.devices else "no devices"
         each = "one polygon with one hole" if len(result.rings) == 1 else "each one polygon with one hole"
         return [f"PASS {result.cell}: {_count(len(result.rings), 'ring')}, {each}, holding {held}"]
 

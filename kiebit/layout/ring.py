@@ -76,7 +76,7 @@ def tcl(params, gds_path):
     add()
     add("    # port")
     left = layout.sides[2]
-    x = (left.x0 + left.x1) // 2
+    x = on_grid((left.x0 + left.x1) // 2, False)
     y = on_grid((left.y0 + left.y1) // 2, False)
     script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
     add("    label b c m1")

@@ -6,10 +6,10 @@ from kiebit.params.common import bounded, load_table, number, on_grid, table
 from kiebit.params.errors import ParamError
 
 GUARDS = ("pplus", "nwell")
-# A contact strip runs along each side, 0.1 um clear of the inner corners, and
-# is at least one 0.17 um contact long. That hole is wider than the kit's
-# 0.27 um tap spacing across it.
-INNER_MIN = 0.37
+# The met1 loop must enclose at least 0.14 um2 (m1.7), so a square hole needs
+# 0.375 um a side. That also leaves each contact strip, 0.1 um clear of the
+# inner corners, one 0.17 um contact long.
+INNER_MIN = 0.375
 # the kit sets no largest ring, so this one is our own
 INNER_MAX = 1000.0
 # one 0.17 um contact with the 0.06 um diffusion surround of Magic's rules on each side
