@@ -191,9 +191,11 @@ def test_missing_or_garbled_set_fails(tmp_path):
     with pytest.raises(CheckError, match="cannot read"):
         matched_set(garbled)
     other = tmp_path / "other.toml"
-    other.write_text("kind = \"ring\"\nname = \"ring_pplus\"\n")
-    with pytest.raises(CheckError, match="'ring' is not one of"):
+    other.write_text("kind = \"inductor\"\nname = \"spiral\"\n")
+    with pytest.raises(CheckError, match="'inductor' is not one of"):
         matched_set(other)
+    with pytest.raises(CheckError, match="ring_pplus: no matched set is known for RingParams"):
+        matched_set(ROOT / "primitives" / "ring_pplus.toml")
 
 
 def test_command_line_takes_groups_from_the_sets(case, tmp_path, capsys):
