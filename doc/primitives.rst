@@ -102,6 +102,48 @@ and right edges, and the bottom plates to bot on a met3 spine.
      - ta tb bot sub
      - BBBB/BAAB/BAAB/BBBB inside one ring of dummy units (6 by 6 units)
 
+Guard rings
+-----------
+
+The guard ring is a primitive of its own. Its parameter set gives the kind of
+tap (pplus for P+ tap in the substrate, nwell for N+ tap in an N-well that
+reaches 0.18 um past the ring), the width and height of the hole and the
+width of the ring. The generator draws one closed loop of tap, li and met1,
+four boxes each, with a contact strip along the middle of each side that
+stops 0.1 um short of the inner corners. The transistor arrays and the
+resistor array call the same code for their own rings, 0.5 um wide around the
+space they route in, so a ring is drawn in one place only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 28
+
+   * - Cell
+     - Ring
+     - Ports
+     - Hole
+   * - ring_pplus
+     - P+ tap in the substrate, 0.5 um wide
+     - b
+     - 10 um by 6 um
+   * - ring_nwell
+     - N+ tap in an N-well, 0.5 um wide
+     - b
+     - 10 um by 6 um
+
+The hole may be 0.375 um to 1000 um on a side, on the 5 nm grid. The lower
+bound is set by met1, which must enclose at least 0.14 um2 (m1.7), and a
+0.37 um square hole fails the kit's deck for that reason. The ring may be
+0.29 um wide (one contact with 0.06 um of tap on each side) up to 10 um. The
+smallest ring of each kind, and rings 0.295, 0.305 and 10 um wide, passed
+signoff's drc when built outside the library.
+
+A ring cell holds no device, and signoff's lvs stops on such a cell with "the
+schematic holds no device". Both ring cells are therefore open in
+signoff/pending as a limit of the tool, and the ring check below stands in for
+them. Their drc and pex pass, and their extraction is run with C only because
+Magic's resistance extraction can fail on a cell with no MOS.
+
 Benches and figures
 -------------------
 
@@ -184,9 +226,9 @@ give.
 Layout checks
 -------------
 
-``make test`` runs two invariants of our own on every built array. Both read
-the GDS and trace the layout's connectivity from the labelled ports, never the
-parameter set, so a layout edit is caught.
+``make test`` runs three invariants of our own on the built cells. They read
+the GDS, never the parameter set, so a layout edit is caught. The centroid and
+dummy checks trace the layout's connectivity from the labelled ports.
 
 The centroid check groups gates by gate net for a pair (ga, gb) and by drain
 net for a mirror (ref, da, db, dc), resistor bodies by the ends they reach
@@ -201,3 +243,13 @@ sub for the passive ones) and on no other labelled net. LVS drops shorted
 dummies, so this is the only check that sees a missing one. Deleting an end
 dummy of any built array, or joining a dummy's gate to a signal net, makes it
 fail.
+
+The ring check merges the tap (65/44) of a cell and requires every piece to be
+one polygon with exactly one hole. Every diffusion, res_high_po body and MIM
+plate of the cell must lie inside a hole. A ring with a gap is reported with
+the gap's length and ends on the ring's outline, for example "a gap of
+1.000 um on the bottom side from (10.000, 0.000) to (11.000, 0.000) um" when
+1 um of pair_cc_nfet's bottom side is cut away. The check runs on every cell
+whose kind is drawn inside a ring (pair, mirror, resarray and ring). The kind
+decides, and cap_array is left out because its edge is a ring of dummy units
+with no tap.
