@@ -158,6 +158,16 @@ def test_deleted_segment_fails_naming_the_gap(tmp_path, name, gap):
     assert lines(path) == [f"FAIL {path.stem}: {gap}"]
 
 
+@pytest.mark.parametrize("axis", [None, "x"])
+def test_ring_cut_in_two_is_one_ring_with_two_gaps(tmp_path, axis):
+    path = edited("ring_pplus_split", tmp_path)
+    found = lines(flipped(path, axis) if axis else path)
+    x0, x1 = ("0.000", "11.000") if axis is None else ("-11.000", "0.000")
+    ring = f"FAIL {path.stem}: ring 1 at ({x0}, 0.000) to ({x1}, 7.000) um is open, a gap of 0.500 um"
+    assert found == [f"{ring} on the left side from ({x0}, 3.000) to ({x0}, 3.500) um",
+                     f"{ring} on the right side from ({x1}, 3.000) to ({x1}, 3.500) um"]
+
+
 def test_deleted_corner_fails(tmp_path):
     assert lines(edited("ring_pplus_corner_gone", tmp_path)) == [
         "FAIL ring_pplus: ring 1 at (0.000, 0.000) to (11.000, 7.000) um is open, a gap around a corner "

@@ -68,18 +68,24 @@ def _devices(layout, cell):
     return found
 
 
+def _near(a, b):
+    """Whether two pieces' boxes lie within the narrower side of either, as the halves of a cut ring do."""
+    reach = min(a.width(), a.height(), b.width(), b.height())
+    return a.enlarged(reach, reach).touches(b)
+
+
 def _groups(pieces):
     """Tap pieces without a hole, gathered into the broken rings that their boxes make up."""
     groups = []
     for piece in pieces:
         box, members = piece.bbox(), [piece]
-        joined = [group for group in groups if group[0].touches(box)]
+        joined = [group for group in groups if _near(group[0], box)]
         while joined:
             for group in joined:
                 groups.remove(group)
                 box = box + group[0]
                 members.extend(group[1])
-            joined = [group for group in groups if group[0].touches(box)]
+            joined = [group for group in groups if _near(group[0], box)]
         groups.append((box, members))
     return groups
 
