@@ -18,6 +18,7 @@ PRIMITIVES = {
     "CapArrayParams": ("caparray.spice.j2", "kiebit.layout.caparray"),
     "ResArrayParams": ("resarray.spice.j2", "kiebit.layout.resarray"),
     "PnpArrayParams": ("pnparray.spice.j2", "kiebit.layout.pnparray"),
+    "RingParams": ("ring.spice.j2", "kiebit.layout.ring"),
 }
 
 

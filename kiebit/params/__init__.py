@@ -7,9 +7,10 @@ from kiebit.params.mirror import MirrorParams, load_mirror, validate_mirror
 from kiebit.params.pair import PairParams, load_pair, validate_pair
 from kiebit.params.pnparray import PnpArrayParams, load_pnparray, validate_pnparray
 from kiebit.params.resarray import ResArrayParams, load_resarray, validate_resarray
+from kiebit.params.ring import RingParams, load_ring, validate_ring
 
 KINDS = {"pair": validate_pair, "mirror": validate_mirror, "resarray": validate_resarray,
-         "caparray": validate_caparray, "pnparray": validate_pnparray}
+         "caparray": validate_caparray, "pnparray": validate_pnparray, "ring": validate_ring}
 
 
 def load(path):
@@ -22,5 +23,6 @@ def load(path):
 
 
 __all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "PnpArrayParams", "ResArrayParams",
-           "load", "load_caparray", "load_mirror", "load_pair", "load_pnparray", "load_resarray",
-           "validate_caparray", "validate_mirror", "validate_pair", "validate_pnparray", "validate_resarray"]
+           "RingParams", "load", "load_caparray", "load_mirror", "load_pair", "load_pnparray", "load_resarray",
+           "load_ring", "validate_caparray", "validate_mirror", "validate_pair", "validate_pnparray",
+           "validate_resarray", "validate_ring"]
