@@ -129,7 +129,7 @@ def test_every_ringed_kind_is_in_the_library():
 
 
 @pytest.mark.parametrize("cell, devices", [("ring_pplus", 0), ("ring_nwell", 0), ("res_array", 10),
-                                           ("pair_cc_nfet", 12)])
+                                           ("pair_cc_nfet", 12), ("pnp_array", 51)])
 def test_hole_holds_every_device(cell, devices):
     assert check(built(cell)).devices == devices
 
@@ -152,6 +152,8 @@ def test_capacitor_array_has_no_ring():
                             "on the left side from (0.000, 0.500) to (0.000, 20.160) um"),
     ("mirror_pfet_right_cut", "ring 1 at (0.000, 0.000) to (56.160, 19.970) um is open, a gap of 2.000 um "
                               "on the right side from (56.160, 8.000) to (56.160, 10.000) um"),
+    ("pnp_array_left_cut", "ring 1 at (0.000, 0.000) to (33.800, 33.800) um is open, a gap of 2.000 um "
+                           "on the left side from (0.000, 16.000) to (0.000, 18.000) um"),
 ])
 def test_deleted_segment_fails_naming_the_gap(tmp_path, name, gap):
     path = edited(name, tmp_path)

@@ -7,13 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, flat, read_top
+from kiebit.checks.gds import CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, flat, flat_apart, read_top
 from kiebit.params import ParamError
 from kiebit.params.common import load_table
 
 # Kinds of parameter set drawn inside a ring. The capacitor array has no tap
 # ring (its dummy units are its edge), so its cells are refused here.
-RINGED = ("pair", "mirror", "resarray", "ring")
+RINGED = ("pair", "mirror", "resarray", "pnparray", "ring")
 
 # width of the strip along a broken ring's outline that is searched for the gap, in database units
 FRAME = 1
@@ -58,12 +58,13 @@ def _box(dbu, box):
     return f"{_point(dbu, box.left, box.bottom)} to {_point(dbu, box.right, box.top)} um"
 
 
-def _devices(layout, cell):
+def _devices(layout, cell, device_taps):
     resistors = (flat(layout, cell, POLY) & flat(layout, cell, POLY_RESISTOR)).merged()
     found = []
     for kind, region in (("diffusion", flat(layout, cell, DIFF).merged()),
                          ("resistor body", resistors),
-                         ("MIM plate", flat(layout, cell, CAPM).merged())):
+                         ("MIM plate", flat(layout, cell, CAPM).merged()),
+                         ("device tap", device_taps.merged())):
         found.extend((kind, polygon) for polygon in region.each())
     return found
 
@@ -116,7 +117,11 @@ def _gap_ends(dbu, box, side, span):
 
 def check(path, cell_name=None):
     layout, cell = read_top(path, cell_name)
-    tap = flat(layout, cell, DRAWN["tap"]).merged()
+
+    # The taps inside a kit device cell (a pnp's base and collector) belong to
+    # that device, so they must sit in a ring's hole and are no ring themselves.
+    tap, device_taps = flat_apart(layout, cell, DRAWN["tap"])
+    tap = tap.merged()
     if tap.is_empty():
         raise CheckError(f"{cell.name}: no tap (65/44), so no ring is found")
 
@@ -134,7 +139,7 @@ def check(path, cell_name=None):
     # A device inside the box of a broken ring is left to that ring's own failure.
     holes = db.Region([hole for ring in rings if ring.closed for hole in ring.holes])
     broken = db.Region([ring.box for ring in rings if not ring.closed])
-    devices = _devices(layout, cell)
+    devices = _devices(layout, cell, device_taps)
     strays = []
     for kind, polygon in devices:
         region = db.Region(polygon)
