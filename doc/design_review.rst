@@ -89,7 +89,10 @@ Findings
        0.1 to 5 uA, so the pnp_array row fails at every corner.
      - The array uses W3p40L3p40 units (1.2 to 1.7 %) at 5 uA or less.
      - The pnp array's bench and its row at every corner.
-     - Not built yet (primitives:spec:pnp_dvbe*).
+     - Closed. pnp_array is drawn with W3p40L3p40 units, the parameter set
+       refuses W0p68L0p68, and the row pnp_dvbe reads 1.0123, 1.0122 and
+       1.0129 at tt, ss_cold and ff_hot (1 uA into each emitter) in the
+       library's sign-off run.
    * - R7
      - medium
      - An nfet_01v8 op-amp input with vcm2 at 1.0 V leaves 0.18 to 0.22 V on

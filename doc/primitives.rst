@@ -102,6 +102,31 @@ and right edges, and the bottom plates to bot on a met3 spine.
      - ta tb bot sub
      - BBBB/BAAB/BAAB/BBBB inside one ring of dummy units (6 by 6 units)
 
+The pnp array places 5 by 5 of the kit's fixed pnp_05v5 W3p40L3p40 cells on
+their own 6.44 um pitch, where the collector taps of neighbours abut. The
+single unit (S) sits in the middle of a 3 by 3 centroid with the eight (E)
+around it, and the outer ring of units are dummies whose emitter and base are
+tied to the collector by li. The collector is the substrate, so c is the
+dummies' net. Every inner unit carries the same base ring on met1 and the same
+via field and met2 pad on its emitter. The eight emitters are strapped on met2
+with one link left open, and e1 leaves through that gap. A P+ tap ring on c
+surrounds the array. The W0p68L0p68 unit is refused by the parameter set,
+because its emitter resistance and ideality put delta-VBE 4 to 13 % above
+(kT/q) ln 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 28
+
+   * - Cell
+     - Units
+     - Ports
+     - Layout
+   * - pnp_array
+     - pnp_05v5 W3p40L3p40, one single unit and a group of eight
+     - e1 e8 b c
+     - EEE/ESE/EEE inside one ring of dummy units (5 by 5 units)
+
 Guard rings
 -----------
 
@@ -155,7 +180,10 @@ reference's voltage. The resistor bench runs each group from vdd to ground
 through its own ammeter, so the current ratio is the inverse of the
 resistance ratio with the wiring included. The capacitor bench reads each
 group's capacitance from the AC current into its top plate, with the other
-nets at AC ground, so its wiring to every other net counts. The figures below are from ``signoff run
+nets at AC ground, so its wiring to every other net counts. The pnp bench
+drives 1 uA into each emitter, with base and collector grounded, and divides
+the emitters' voltage difference by (kT/q) ln 8 at the temperature that it
+reads from the simulator. The figures below are from ``signoff run
 signoff/primitives.toml`` in .ci/run on a clean clone, on the extracted
 netlists.
 
@@ -205,6 +233,12 @@ netlists.
      - 1.136
      - 1.136
      - 6747.6
+   * - dvbe_ratio (pnp_array)
+     - 0.97 to 1.03
+     - 1.0123
+     - 1.0122
+     - 1.0129
+     - 1159.4
 
 The library's corners set neither res nor cap, so the passive figures are at
 typical resistors and capacitors. The plate areas alone give the capacitor
@@ -221,7 +255,10 @@ fraction of the group that the finger is. For the resistors, B drawn at
 l 14.3 um against A's 14.1 um reads 1.3066 %, against 1.3068 % from 325 Ohm a
 square plus the head resistance of 345.8/(w + 0.156) Ohm. For the
 capacitors, B units drawn 10.5 um long read 4.6948 %, as the plate areas
-give.
+give. For the pnp bench, an ideal-diode stand-in at 27 C and 85 C reads a
+ratio of 1 (a deck that took 300 K at every corner would read 1.19 at 85 C),
+and stand-ins with emission coefficients of 0.969 and 1.031 fall outside the
+row while 0.971 and 1.029 fall inside.
 
 Layout checks
 -------------

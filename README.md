@@ -12,6 +12,7 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
 | mirror_pfet | the same array of pfet_01v8 units (w 4 um) in an N-well with an N+ tap ring | mirror_pfet_ratio |
 | res_array | res_high_po bodies of w 1.41 um, l 14.1 um, A 2 and B 6 in series, BBABBABB with a dummy body at each end, P+ tap ring | res_ratio |
 | cap_array | cap_mim_m3_1 units of 10 um by 10 um, A the middle 2 x 2 of a 4 x 4 grid and B the 12 around it, one ring of dummy units | cap_ratio |
+| pnp_array | pnp_05v5 W3p40L3p40 units, one in the middle of a 3 x 3 centroid against the eight around it, one ring of dummy units, P+ tap ring | pnp_dvbe |
 | ring_pplus | closed P+ tap ring in the substrate, 0.5 um wide around a 10 um by 6 um hole | none, the ring check |
 | ring_nwell | the same ring of N+ tap in an N-well | none, the ring check |
 
