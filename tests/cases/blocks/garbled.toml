@@ -1,0 +1,3 @@
+block = "lna"
+[conditions
+vdd_min = 1.62
