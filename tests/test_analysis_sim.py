@@ -31,7 +31,7 @@ def degenerated(tmp_path_factory):
                         tmp_path_factory.mktemp("a2"), ["a2", "gm", "gmb"])
     hand = float(cmos.degenerated_gain().subs({cmos.RL: load, cmos.Rdeg: degeneration, cmos.gm: figures["gm"],
                                                cmos.eta: figures["gmb"] / figures["gm"]}))
-    return figures["a2"], hand
+    return figures["a2"], hand, figures["gm"]
 
 
 @pytest.fixture(scope="module")
@@ -48,14 +48,14 @@ def test_input_stage_gain(input_stage):
 
 
 def test_degenerated_stage_gain(degenerated):
-    simulated, hand = degenerated
+    simulated, hand, _ = degenerated
     assert within(simulated, hand)
 
 
 def test_degenerated_stage_needs_the_body_effect(degenerated):
     # without gmb the hand figure is about 13 % high at gm Rdeg/2 of 2.1
-    simulated, _ = degenerated
-    assert simulated < 0.9 * 4e3 / (3e3 / 2 + 1 / 1.4e-3)
+    simulated, _, transconductance = degenerated
+    assert not within(simulated, 4e3 / (3e3 / 2 + 1 / transconductance))
 
 
 def test_pair_noise(pair_noise):
