@@ -49,7 +49,11 @@ Findings
        2 * 4kT * gamma / gm to catch a factor of 2.
      - The hand analysis's noise test, and the amplifier's noise bench at
        every corner after extraction.
-     - Not built yet (plan:study:handcalc, lna:spec:noise*).
+     - The hand analysis's noise test is written. Driven from one
+       differential source, the 80 x 10/1 lvt pair at 1 mA reads
+       1.828 nV/rtHz at 10 MHz against 1.812 from the hand figure, and half
+       or double the hand figure fails the test. The amplifier's noise row
+       is not built yet (lna:spec:noise*).
    * - R3
      - high
      - The op-amp noise line held only the input pair's thermal noise. With
@@ -82,7 +86,10 @@ Findings
      - The chain uses the complex loop gain, and G2 is set for a gain of 20.0
        at tt.
      - The gain row at every corner and at the crossings.
-     - Not built yet (lna:spec:gain*, plan:lna:crossings).
+     - The hand analysis computes abs(T/(1 + T)) from the complex T (0.990,
+       0.994 and 0.995 for abs(T) of 20, 30 and 40 at -80 degrees). The gain
+       row and the crossings are not built yet (lna:spec:gain*,
+       plan:lna:crossings).
    * - R6
      - medium
      - The W0p68L0p68 pnp unit puts delta-VBE 4 to 13 % above (kT/q) ln 8 at
