@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kiebit.layout.common import LABEL, Rect, Script, nm, um
+from kiebit.layout.common import Rect, Script, draw_units, grid_units, label_box, middle, nm, on_grid, um
 
 # Unit outline from the rules of the kit's Magic generator (sky130A.tcl), from
 # the lower-left corner of the bottom plate: capm inside met3 by 200 nm, the top
@@ -30,19 +30,6 @@ TAIL = 1000
 # the gap that the bottom-plate spine takes past two dummies is that wide on
 # the side of the next unit's plate.
 CAPM_TO_MET3 = 1340
-
-
-@dataclass(frozen=True)
-class Unit:
-    group: str
-    column: int
-    row: int
-    x: int
-    y: int
-
-    @property
-    def name(self):
-        return f"{self.group}_{self.column}_{self.row}"
 
 
 @dataclass
@@ -81,9 +68,7 @@ class CapArrayLayout:
         self.inner_rows = len(params.rows)
         self.spine_gap = self.ring - 1 + len(params.rows[0]) // 2
 
-        self.units = [Unit(group, column, row, column * self.pitch_x, row * self.pitch_y)
-                      for group, column, row in params.units]
-        self.grid = {(unit.column, unit.row): unit for unit in self.units}
+        self.units, self.grid = grid_units(params, self.pitch_x, self.pitch_y)
 
         self.stubs = []
         self.tracks = []
@@ -201,20 +186,14 @@ class CapArrayLayout:
 
     def port_boxes(self):
         """Label box and layer of every port, in port order."""
-        def box(x, y):
-            return Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2)
-
-        def middle(rect):
-            return (rect.x0 + rect.x1) // 2 // 5 * 5, (rect.y0 + rect.y1) // 2 // 5 * 5
-
         corner = self.grid[0, 0]
         x, _ = self.centre(corner)
-        sub = box(x, corner.y + self.unit_height + (self.pitch_y - self.unit_height) // 2 // 5 * 5)
+        sub = label_box(x, corner.y + self.unit_height + on_grid((self.pitch_y - self.unit_height) // 2, False))
         spine_x, _ = middle(self.spine)
         return [
-            ("ta", box(*middle(self.lanes["ta"])), "m4"),
-            ("tb", box(*middle(self.lanes["tb"])), "m4"),
-            ("bot", box(spine_x, -TAIL // 2), "m3"),
+            ("ta", label_box(*middle(self.lanes["ta"])), "m4"),
+            ("tb", label_box(*middle(self.lanes["tb"])), "m4"),
+            ("bot", label_box(spine_x, -TAIL // 2), "m3"),
             ("sub", sub, "m3"),
         ]
 
@@ -227,31 +206,10 @@ def tcl(params, gds_path):
     groups = ", ".join(f"{letter} {units}" for letter, units in params.groups)
     size = f"{um(layout.w)[:-2]} l {um(layout.l)[:-2]}"
 
-    add(f"# {params.name}: cap_mim_m3_1 array {params.pattern}, {params.w:g} x {params.l:g} um units, "
-        f"{groups}, {params.dummies} ring{'s' if params.dummies > 1 else ''} of dummies")
-    add()
-    add("proc unit_at {name x0 y0 x1 y1} {")
-    add("    select cell $name")
-    add("    set placed [lmap value [box values] {magic::i2u $value}]")
-    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
-    add("        if {abs($got - $want) > 0.001} {")
-    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
-    add("        }")
-    add("    }")
-    add("}")
-    add()
-    add("proc draw_cell {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {params.name}")
-    add(f"    load {params.name}")
-    add()
-    add("    # units")
-    for unit in layout.units:
-        bounds = layout.bounds(unit)
-        script.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
-        add(f"    magic::gencell sky130::{params.model} {unit.name} w {size} nx 1 ny 1")
-        add(f"    unit_at {unit.name} {script.coordinates(bounds)}")
-    add("    select clear")
+    title = (f"{params.name}: cap_mim_m3_1 array {params.pattern}, {params.w:g} x {params.l:g} um units, "
+             f"{groups}, {params.dummies} ring{'s' if params.dummies > 1 else ''} of dummies")
+    script.begin(title, params.name, placed="unit")
+    draw_units(script, layout, lambda unit: f"magic::gencell sky130::{params.model} {unit.name} w {size} nx 1 ny 1")
 
     add()
     add("    # top plates")
@@ -275,20 +233,5 @@ def tcl(params, gds_path):
     for strap in layout.straps:
         script.paint(strap, "m3")
 
-    add()
-    add("    # ports")
-    for index, (net, box, layer) in enumerate(layout.port_boxes(), start=1):
-        script.box(box)
-        add(f"    label {net} c {layer}")
-        add(f"    port make {index}")
-
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch draw_cell message]} {")
-    add(f'    puts stderr "{params.name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    script.ports(layout.port_boxes())
+    return script.end(params.name, gds_path)

@@ -1,4 +1,4 @@
-"""Unit rows, routing tracks, tap rings and port labels of the transistor arrays."""
+"""Shapes, units, routing, tap rings and the Magic script shared by the array generators."""
 
 from dataclasses import dataclass
 
@@ -112,18 +112,24 @@ class Track:
         return max([x + PAD // 2 for x in self.vias] + self.ends)
 
 
-@dataclass
+@dataclass(frozen=True)
 class Unit:
     group: str
     column: int
     row: int
     x: int
     y: int
-    turned: bool
+    turned: bool = False
 
     @property
     def name(self):
         return f"{self.group}_{self.column}_{self.row}"
+
+
+def grid_units(params, pitch_x, pitch_y):
+    """Every unit of a parameter set on a plain grid, and the same units by (column, row)."""
+    units = [Unit(group, column, row, column * pitch_x, row * pitch_y) for group, column, row in params.units]
+    return units, {(unit.column, unit.row): unit for unit in units}
 
 
 # The ring primitive draws with this module's shapes, so these three import it when called.
@@ -403,22 +409,82 @@ class Script:
         rect = rect.moved(self.dx, self.dy)
         return " ".join(um(value)[:-2] for value in (rect.x0, rect.y0, rect.x1, rect.y1))
 
+    def begin(self, title, name, placed=None):
+        """Title line and the start of the drawing proc, after the proc placed_at that checks where a kit cell landed."""
+        add = self.add
+        add(f"# {title}")
+        add()
+        if placed:
+            add(f"proc {placed}_at {{name x0 y0 x1 y1}} {{")
+            add("    select cell $name")
+            add("    set placed [lmap value [box values] {magic::i2u $value}]")
+            add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
+            add("        if {abs($got - $want) > 0.001} {")
+            add(f'            error "{placed} $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
+            add("        }")
+            add("    }")
+            add("}")
+            add()
+        add("proc draw_cell {} {")
+        add("    drc off")
+        add(f"    cellname rename (UNNAMED) {name}")
+        add(f"    load {name}")
+        add()
+
+    def place(self, name, bounds, gencell, placed="unit", turned=False):
+        """A kit cell drawn by its generator at the lower-left corner of bounds, then checked against bounds."""
+        self.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
+        self.add(f"    {gencell}")
+        if turned:
+            self.add(f"    select cell {name}")
+            self.add("    clockwise 180")
+        self.add(f"    {placed}_at {name} {self.coordinates(bounds)}")
+
+    def port(self, index, net, box, layer):
+        self.box(box)
+        self.add(f"    label {net} c {layer}")
+        self.add(f"    port make {index}")
+
+    def ports(self, boxes):
+        """Every (net, label box, layer) as a port, numbered in order."""
+        self.add()
+        self.add("    # ports")
+        for index, (net, box, layer) in enumerate(boxes, start=1):
+            self.port(index, net, box, layer)
+
+    def end(self, name, gds_path):
+        """The GDS write, and a drawing proc that exits Magic with an error when any step fails."""
+        add = self.add
+        add()
+        add(f"    gds write {{{gds_path}}}")
+        add("}")
+        add()
+        add("if {[catch draw_cell message]} {")
+        add(f'    puts stderr "{name}: $message"')
+        add("    exit 1")
+        add("}")
+        add("quit -noprompt")
+        return self.text()
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 
 
-def _units(script, layout):
-    add = script.add
-    add("    # units")
+def label_box(x, y):
+    return Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2)
+
+
+def middle(rect):
+    """Centre of a rect, each coordinate rounded down onto the grid."""
+    return on_grid((rect.x0 + rect.x1) // 2, False), on_grid((rect.y0 + rect.y1) // 2, False)
+
+
+def draw_units(script, layout, gencell):
+    """Every unit of the layout from the kit's generator, gencell giving the command for a unit."""
+    script.add("    # units")
     for unit in layout.units:
-        bounds = layout.bounds(unit)
-        script.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
-        add(f"    {layout.device.gencell(unit.name)}")
-        if unit.turned:
-            add(f"    select cell {unit.name}")
-            add("    clockwise 180")
-        add(f"    unit_at {unit.name} {script.coordinates(bounds)}")
-    add("    select clear")
+        script.place(unit.name, layout.bounds(unit), gencell(unit), turned=unit.turned)
+    script.add("    select clear")
 
 
 def _wiring(script, layout):
@@ -481,62 +547,36 @@ def _dummies_and_ring(script, layout):
     paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts, layout.well)
 
 
-def _ports(script, layout, ports):
-    add = script.add
-    add()
-    add("    # ports")
+def port_labels(layout, ports, ring_net, up=lambda track: False):
+    """Label box and layer of every port, the ring's net on the ring's left side and every other on its track.
+
+    A track label's x is put on the grid downwards, or upwards where up(track) says so.
+    """
     tracks = layout.port_tracks()
     left = layout.ring_sides[2]
-    for index, net in enumerate(ports, start=1):
-        if net == "b":
+    boxes = []
+    for net in ports:
+        if net == ring_net:
             x = (left.x0 + left.x1) // 2
             y = on_grid((left.y0 + left.y1) // 2, False)
             layer = "m1"
         else:
             track = tracks[net]
-            # rounded towards the centre, so that labels of two images stay images of each other
-            x = on_grid((track.x0 + track.x1) // 2, track.x0 + track.x1 < layout.right_edge)
+            x = on_grid((track.x0 + track.x1) // 2, up(track))
             y = track.centre
             layer = "m2"
-        script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
-        add(f"    label {net} c {layer}")
-        add(f"    port make {index}")
+        boxes.append((net, label_box(x, y), layer))
+    return boxes
 
 
 def draw(layout, title, ports, gds_path):
     """Magic script that draws the array with its ports and writes its GDS to gds_path."""
     name = layout.params.name
     script = Script(layout)
-    add = script.add
-
-    add(f"# {title}")
-    add()
-    add("proc unit_at {name x0 y0 x1 y1} {")
-    add("    select cell $name")
-    add("    set placed [lmap value [box values] {magic::i2u $value}]")
-    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
-    add("        if {abs($got - $want) > 0.001} {")
-    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
-    add("        }")
-    add("    }")
-    add("}")
-    add()
-    add("proc draw_cell {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {name}")
-    add(f"    load {name}")
-    add()
-    _units(script, layout)
+    script.begin(title, name, placed="unit")
+    draw_units(script, layout, lambda unit: layout.device.gencell(unit.name))
     _wiring(script, layout)
     _dummies_and_ring(script, layout)
-    _ports(script, layout, ports)
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch draw_cell message]} {")
-    add(f'    puts stderr "{name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    # rounded towards the centre, so that labels of two images stay images of each other
+    script.ports(port_labels(layout, ports, "b", up=lambda track: track.x0 + track.x1 < layout.right_edge))
+    return script.end(name, gds_path)

@@ -1,8 +1,7 @@
 """Magic script of the pnp_05v5 centroid array."""
 
-from dataclasses import dataclass
-
-from kiebit.layout.common import CONTACT, LABEL, RING_GAP, RING_WIDTH, RINGS, Rect, Script, tap_ring
+from kiebit.layout.common import (CONTACT, LABEL, RING_GAP, RING_WIDTH, RINGS, Rect, Script, draw_units, grid_units,
+                                  label_box, middle, paint_ring, tap_ring)
 
 # Outline of the kit's fixed W3p40L3p40 cell (sky130_fd_pr__rf_pnp_05v5_W3p40L3p40),
 # in nm from its lower-left corner. Magic steps arrays of it at 6.44 um, where
@@ -24,19 +23,6 @@ TIE = 500
 TIE_OVERLAP = 200
 
 
-@dataclass(frozen=True)
-class Unit:
-    group: str
-    column: int
-    row: int
-    x: int
-    y: int
-
-    @property
-    def name(self):
-        return f"{self.group}_{self.column}_{self.row}"
-
-
 class PnpArrayLayout:
     """Units on the kit's pitch, bases on met1 and emitters on met2, dummies shorted to the collector on li.
 
@@ -54,9 +40,7 @@ class PnpArrayLayout:
         self.ring = RINGS["pplus"]
         self.columns = params.columns
         self.rows = params.row_count
-        self.units = [Unit(group, column, row, column * PITCH, row * PITCH)
-                      for group, column, row in params.units]
-        self.grid = {(unit.column, unit.row): unit for unit in self.units}
+        self.units, self.grid = grid_units(params, PITCH, PITCH)
         self.signal = [unit for unit in self.units if unit.group != "D"]
         self.single = next(unit for unit in self.units if unit.group == "S")
 
@@ -161,19 +145,13 @@ class PnpArrayLayout:
 
     def port_boxes(self):
         """Label box and layer of every port, in port order."""
-        def box(x, y):
-            return Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2)
-
-        def middle(rect):
-            return (rect.x0 + rect.x1) // 2 // 5 * 5, (rect.y0 + rect.y1) // 2 // 5 * 5
-
         track = self.single_track[1]
         left = self.ring_sides[2]
         return [
-            ("e1", box(middle(track)[0], track.y1 - LABEL), "m2"),
-            ("e8", box(*middle(self.emitter_straps[0])), "m2"),
-            ("b", box(*middle(self.base_straps[0])), "m1"),
-            ("c", box(*middle(left)), "m1"),
+            ("e1", label_box(middle(track)[0], track.y1 - LABEL), "m2"),
+            ("e8", label_box(*middle(self.emitter_straps[0])), "m2"),
+            ("b", label_box(*middle(self.base_straps[0])), "m1"),
+            ("c", label_box(*middle(left)), "m1"),
         ]
 
 
@@ -183,31 +161,10 @@ def tcl(params, gds_path):
     script = Script(layout)
     add = script.add
 
-    add(f"# {params.name}: pnp_05v5 {params.unit} array {params.pattern}, "
-        f"{params.dummies} ring{'s' if params.dummies > 1 else ''} of dummies")
-    add()
-    add("proc unit_at {name x0 y0 x1 y1} {")
-    add("    select cell $name")
-    add("    set placed [lmap value [box values] {magic::i2u $value}]")
-    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
-    add("        if {abs($got - $want) > 0.001} {")
-    add('            error "unit $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
-    add("        }")
-    add("    }")
-    add("}")
-    add()
-    add("proc draw_cell {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {params.name}")
-    add(f"    load {params.name}")
-    add()
-    add("    # units")
-    for unit in layout.units:
-        bounds = layout.bounds(unit)
-        script.box(Rect(bounds.x0, bounds.y0, bounds.x0, bounds.y0))
-        add(f"    magic::gencell sky130::{params.model} {unit.name} nx 1 ny 1")
-        add(f"    unit_at {unit.name} {script.coordinates(bounds)}")
-    add("    select clear")
+    title = (f"{params.name}: pnp_05v5 {params.unit} array {params.pattern}, "
+             f"{params.dummies} ring{'s' if params.dummies > 1 else ''} of dummies")
+    script.begin(title, params.name, placed="unit")
+    draw_units(script, layout, lambda unit: f"magic::gencell sky130::{params.model} {unit.name} nx 1 ny 1")
 
     add()
     add("    # bases")
@@ -236,29 +193,9 @@ def tcl(params, gds_path):
 
     add()
     add("    # tap ring")
-    for rect in layout.ring_contacts:
-        script.paint(rect, "mcon")
-        script.paint(rect, layout.ring.contact)
-    for layer in (layout.ring.tap, "li", "m1"):
-        for rect in layout.ring_sides:
-            script.paint(rect, layer)
+    paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts)
     for rect in layout.collector_ties:
         script.paint(rect, "li")
 
-    add()
-    add("    # ports")
-    for index, (net, box, layer) in enumerate(layout.port_boxes(), start=1):
-        script.box(box)
-        add(f"    label {net} c {layer}")
-        add(f"    port make {index}")
-
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch draw_cell message]} {")
-    add(f'    puts stderr "{params.name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    script.ports(layout.port_boxes())
+    return script.end(params.name, gds_path)

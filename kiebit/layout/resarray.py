@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from kiebit.layout.common import (LABEL, LANE, PAD, RING_WIDTH, RINGS, SPACE, TIE, TRACK, VIA_M2_END, Rect,
-                                  Script, Track, nm, on_grid, paint_ring, tap_ring)
+from kiebit.layout.common import (LANE, PAD, RING_WIDTH, RINGS, SPACE, TIE, TRACK, VIA_M2_END, Rect, Script, Track,
+                                  nm, paint_ring, port_labels, tap_ring)
 
 # Body outline from the kit's Magic generator (sky130A.tcl, res_draw) with guard 0:
 # poly of the unit's width, 2.08 um of head and contact beyond each end of l,
@@ -195,9 +195,7 @@ def _bodies(script, layout):
     add("    # bodies")
     for body in layout.bodies:
         outline = Rect(body.x, body.y, body.x + layout.width, body.y + layout.height)
-        script.box(Rect(outline.x0, outline.y0, outline.x0, outline.y0))
-        add(f"    {layout.gencell(body)}")
-        add(f"    body_at {body.name} {script.coordinates(outline)}")
+        script.place(body.name, outline, layout.gencell(body), placed="body")
     add("    select clear")
 
 
@@ -235,63 +233,16 @@ def _dummies_and_ring(script, layout):
     paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts)
 
 
-def _ports(script, layout):
-    add = script.add
-    add()
-    add("    # ports")
-    tracks = layout.port_tracks()
-    left = layout.ring_sides[2]
-    for index, net in enumerate(layout.params.ports, start=1):
-        if net == "sub":
-            x = (left.x0 + left.x1) // 2
-            y = on_grid((left.y0 + left.y1) // 2, False)
-            layer = "m1"
-        else:
-            track = tracks[net]
-            x = on_grid((track.x0 + track.x1) // 2, False)
-            y = track.centre
-            layer = "m2"
-        script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
-        add(f"    label {net} c {layer}")
-        add(f"    port make {index}")
-
-
 def tcl(params, gds_path):
     """Magic script that draws the resistor array and writes its GDS to gds_path."""
     layout = ResArrayLayout(params)
     script = Script(layout)
-    add = script.add
     groups = ", ".join(f"{letter} {units}" for letter, units in params.groups)
-
-    add(f"# {params.name}: res_high_po array {params.pattern}, {params.w:g}/{params.l:g} a unit, "
-        f"groups {groups} in {params.connection}")
-    add()
-    add("proc body_at {name x0 y0 x1 y1} {")
-    add("    select cell $name")
-    add("    set placed [lmap value [box values] {magic::i2u $value}]")
-    add("    foreach got $placed want [list $x0 $y0 $x1 $y1] {")
-    add("        if {abs($got - $want) > 0.001} {")
-    add('            error "body $name is at $placed, the layout generator expects $x0 $y0 $x1 $y1"')
-    add("        }")
-    add("    }")
-    add("}")
-    add()
-    add("proc draw_cell {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {params.name}")
-    add(f"    load {params.name}")
-    add()
+    title = (f"{params.name}: res_high_po array {params.pattern}, {params.w:g}/{params.l:g} a unit, "
+             f"groups {groups} in {params.connection}")
+    script.begin(title, params.name, placed="body")
     _bodies(script, layout)
     _wiring(script, layout)
     _dummies_and_ring(script, layout)
-    _ports(script, layout)
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch draw_cell message]} {")
-    add(f'    puts stderr "{params.name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    script.ports(port_labels(layout, params.ports, "sub"))
+    return script.end(params.name, gds_path)

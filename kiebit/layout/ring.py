@@ -1,7 +1,7 @@
 """Magic script of the closed guard ring, and the ring drawn around every array."""
 
-from kiebit.layout.common import (CONTACT, LABEL, RING_CONTACT_INSET, RING_WELL_SURROUND, RINGS, Rect, Script,
-                                  nm, on_grid)
+from kiebit.layout.common import (CONTACT, RING_CONTACT_INSET, RING_WELL_SURROUND, RINGS, Rect, Script, label_box,
+                                  middle, nm, on_grid)
 
 
 def loop(inner, width):
@@ -62,32 +62,12 @@ def tcl(params, gds_path):
     add = script.add
     kind = "P+ tap in the substrate" if params.guard == "pplus" else "N+ tap in an N-well"
 
-    add(f"# {params.name}: guard ring of {kind} around {params.inner_width:g} x {params.inner_height:g} um, "
-        f"{params.width:g} um wide")
-    add()
-    add("proc draw_cell {} {")
-    add("    drc off")
-    add(f"    cellname rename (UNNAMED) {params.name}")
-    add(f"    load {params.name}")
-    add()
+    script.begin(f"{params.name}: guard ring of {kind} around {params.inner_width:g} x {params.inner_height:g} um, "
+                 f"{params.width:g} um wide", params.name)
     add("    # tap ring")
     paint(script, layout.ring, layout.sides, layout.contacts, layout.well)
 
     add()
     add("    # port")
-    left = layout.sides[2]
-    x = on_grid((left.x0 + left.x1) // 2, False)
-    y = on_grid((left.y0 + left.y1) // 2, False)
-    script.box(Rect(x - LABEL // 2, y - LABEL // 2, x + LABEL // 2, y + LABEL // 2))
-    add("    label b c m1")
-    add("    port make 1")
-    add()
-    add(f"    gds write {{{gds_path}}}")
-    add("}")
-    add()
-    add("if {[catch draw_cell message]} {")
-    add(f'    puts stderr "{params.name}: $message"')
-    add("    exit 1")
-    add("}")
-    add("quit -noprompt")
-    return script.text()
+    script.port(1, "b", label_box(*middle(layout.sides[2])), "m1")
+    return script.end(params.name, gds_path)
