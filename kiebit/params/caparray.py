@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, centred_pattern, load_table, number, table
+from kiebit.params.common import DummyRing, bounded, centred_pattern, load_table, number, table
 from kiebit.params.errors import ParamError
 
 # Bounds of Magic's cap_mim_m3_1 generator (wmin, lmin, wmax, lmax of sky130A.tcl)
@@ -19,7 +19,7 @@ GROUPS = ("A", "B")
 
 
 @dataclass(frozen=True)
-class CapArrayParams:
+class CapArrayParams(DummyRing):
     name: str
     w: float
     l: float
@@ -29,33 +29,6 @@ class CapArrayParams:
 
     model = "sky130_fd_pr__cap_mim_m3_1"
     ports = ("ta", "tb", "bot", "sub")
-
-    @property
-    def rows(self):
-        return self.pattern.split("/")
-
-    @property
-    def columns(self):
-        return len(self.rows[0]) + 2 * self.dummies
-
-    @property
-    def row_count(self):
-        return len(self.rows) + 2 * self.dummies
-
-    @property
-    def units(self):
-        """(group, column, row) of every unit, the dummy ring ('D') included."""
-        placed = []
-        for y in range(self.row_count):
-            for x in range(self.columns):
-                inner_x, inner_y = x - self.dummies, y - self.dummies
-                inside = 0 <= inner_y < len(self.rows) and 0 <= inner_x < len(self.rows[0])
-                placed.append((self.rows[inner_y][inner_x] if inside else "D", x, y))
-        return placed
-
-    @property
-    def dummy_count(self):
-        return self.columns * self.row_count - sum(count for _, count in self.groups)
 
     def net(self, group):
         """Top-plate net of a group ('D' for the dummies)."""

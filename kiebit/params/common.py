@@ -43,6 +43,37 @@ class UnitArray:
         return 2 * self.dummies * len(self.rows)
 
 
+class DummyRing:
+    """Units of a pattern on one grid, inside rings of dummy units."""
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def columns(self):
+        return len(self.rows[0]) + 2 * self.dummies
+
+    @property
+    def row_count(self):
+        return len(self.rows) + 2 * self.dummies
+
+    @property
+    def units(self):
+        """(group, column, row) of every unit, the dummy ring ('D') included."""
+        placed = []
+        for y in range(self.row_count):
+            for x in range(self.columns):
+                inner_x, inner_y = x - self.dummies, y - self.dummies
+                inside = 0 <= inner_y < len(self.rows) and 0 <= inner_x < len(self.rows[0])
+                placed.append((self.rows[inner_y][inner_x] if inside else "D", x, y))
+        return placed
+
+    @property
+    def dummy_count(self):
+        return self.columns * self.row_count - sum(count for _, count in self.groups)
+
+
 def number(cell, field, value, kind):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParamError(cell, field, f"{value!r} is not a number")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, centroid, load_table, number, pattern_rows, table
+from kiebit.params.common import DummyRing, bounded, centred_pattern, load_table, number, pattern_rows, table
 from kiebit.params.errors import ParamError
 
 # Kit units that Magic draws as fixed cells. Only the large one is accepted,
@@ -17,7 +17,7 @@ DUMMIES_MAX = 4
 
 
 @dataclass(frozen=True)
-class PnpArrayParams:
+class PnpArrayParams(DummyRing):
     name: str
     unit: str
     pattern: str
@@ -29,33 +29,6 @@ class PnpArrayParams:
     @property
     def model(self):
         return f"sky130_fd_pr__pnp_05v5_{self.unit}"
-
-    @property
-    def rows(self):
-        return self.pattern.split("/")
-
-    @property
-    def columns(self):
-        return len(self.rows[0]) + 2 * self.dummies
-
-    @property
-    def row_count(self):
-        return len(self.rows) + 2 * self.dummies
-
-    @property
-    def units(self):
-        """(group, column, row) of every unit, the dummy ring ('D') included."""
-        placed = []
-        for y in range(self.row_count):
-            for x in range(self.columns):
-                inner_x, inner_y = x - self.dummies, y - self.dummies
-                inside = 0 <= inner_y < len(self.rows) and 0 <= inner_x < len(self.rows[0])
-                placed.append((self.rows[inner_y][inner_x] if inside else "D", x, y))
-        return placed
-
-    @property
-    def dummy_count(self):
-        return self.columns * self.row_count - sum(count for _, count in self.groups)
 
     def net(self, group):
         """Emitter net of a group. Dummies have every terminal on c, the collector,
@@ -76,17 +49,7 @@ def _check_pattern(cell, pattern):
     rows = pattern_rows(cell, pattern, "".join(letter for letter, _ in GROUPS))
     if len(rows) != SIDE or len(rows[0]) != SIDE:
         raise ParamError(cell, "pattern", f"{pattern!r} is not a grid of {SIDE} rows of {SIDE} units")
-    for letter, count in GROUPS:
-        if pattern.count(letter) != count:
-            raise ParamError(cell, "pattern", f"{pattern!r} holds {pattern.count(letter)} units of "
-                             f"{letter}, which has {count}")
-    middle = ((SIDE - 1) / 2, (SIDE - 1) / 2)
-    for letter, _ in GROUPS:
-        x, y = centroid(pattern, letter)
-        if (x, y) != middle:
-            raise ParamError(cell, "pattern", f"{pattern!r} puts the centroid of {letter} at "
-                             f"({float(x)}, {float(y)}), not at the middle ({middle[0]}, {middle[1]})")
-    return pattern
+    return centred_pattern(cell, pattern, GROUPS)
 
 
 def validate_pnparray(data):
