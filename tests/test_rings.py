@@ -139,6 +139,11 @@ def test_capacitor_array_has_no_ring():
         ring_kind(PRIMITIVES / "cap_array.toml")
 
 
+def test_garbled_set_fails():
+    with pytest.raises(CheckError, match="cannot read"):
+        ring_kind(ROOT / "tests" / "cases" / "params" / "ring_garbled.toml")
+
+
 # a deleted segment of the ring
 
 @pytest.mark.parametrize("name, gap", [

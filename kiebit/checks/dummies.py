@@ -7,9 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CheckError, Shapes, read_top, run_each
-from kiebit.params import ParamError
-from kiebit.params.common import load_table
+from kiebit.checks.gds import CheckError, Shapes, counted, read_top, run_each, set_kind
 
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
@@ -142,10 +140,6 @@ def _lines(bodies, axis):
     return [sorted(line, key=across) for line in lines]
 
 
-def _count(number, noun):
-    return f"{number} {noun}{'s' if number != 1 else ''}"
-
-
 def _names(items):
     items = sorted(items)
     if len(items) == 1:
@@ -248,7 +242,7 @@ def check(path, kind, cell_name=None):
 def report(result):
     """The lines printed for one checked cell."""
     if result.passed:
-        lines = _count(result.rows, "row") + (f" and {_count(result.columns, 'column')}" if result.columns else "")
+        lines = counted(result.rows, "row") + (f" and {counted(result.columns, 'column')}" if result.columns else "")
         return [f"PASS {result.cell}: {lines}, every end a dummy of the units' size "
                 f"({result.unit}) with every terminal on {result.dummy_net} alone"]
     return [f"FAIL {result.cell}: {end.line}, {end.side} end: {problem}"
@@ -256,10 +250,7 @@ def report(result):
 
 
 def array_kind(params_path):
-    try:
-        kind = load_table(params_path).get("kind")
-    except ParamError as error:
-        raise CheckError(str(error)) from error
+    kind = set_kind(params_path)
     if kind not in ARRAYS:
         raise CheckError(f"{Path(params_path).stem}: no end dummies are known for kind {kind!r}")
     return kind

@@ -4,6 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kiebit.params import ParamError
+from kiebit.params.common import load_table
+
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 # sky130 drawing layers (layer, datatype)
@@ -208,6 +211,18 @@ class Shapes:
                 return net
             size = grown
         raise CheckError("net tracing did not settle")
+
+
+def set_kind(params_path):
+    """The kind field of a parameter set; a set that cannot be read is a CheckError."""
+    try:
+        return load_table(params_path).get("kind")
+    except ParamError as error:
+        raise CheckError(str(error)) from error
+
+
+def counted(number, noun):
+    return f"{number} {noun}{'s' if number != 1 else ''}"
 
 
 def run_each(paths, check_one, report):

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, flat, flat_apart, read_top
-from kiebit.params import ParamError
-from kiebit.params.common import load_table
+from kiebit.checks.gds import (CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, counted, flat, flat_apart, read_top,
+                               run_each, set_kind)
 
 # Kinds of parameter set drawn inside a ring. The capacitor array has no tap
 # ring (its dummy units are its edge), so its cells are refused here.
@@ -148,17 +147,13 @@ def check(path, cell_name=None):
     return Result(cell.name, layout.dbu, rings, len(devices), strays)
 
 
-def _count(number, noun):
-    return f"{number} {noun}{'s' if number != 1 else ''}"
-
-
 def report(result):
     """The lines printed for one checked cell."""
     dbu = result.dbu
     if result.passed:
-        held = _count(result.devices, "device") if result.devices else "no devices"
+        held = counted(result.devices, "device") if result.devices else "no devices"
         each = "one polygon with one hole" if len(result.rings) == 1 else "each one polygon with one hole"
-        return [f"PASS {result.cell}: {_count(len(result.rings), 'ring')}, {each}, holding {held}"]
+        return [f"PASS {result.cell}: {counted(len(result.rings), 'ring')}, {each}, holding {held}"]
 
     lines = []
     for ring in result.rings:
@@ -185,10 +180,7 @@ def report(result):
 
 
 def ring_kind(params_path):
-    try:
-        kind = load_table(params_path).get("kind")
-    except ParamError as error:
-        raise CheckError(str(error)) from error
+    kind = set_kind(params_path)
     if kind not in RINGED:
         raise CheckError(f"{Path(params_path).stem}: kind {kind!r} is drawn without a ring")
     return kind
@@ -203,21 +195,12 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
 
-    status = 0
-    for path in args.gds:
-        try:
-            if args.primitives:
-                ring_kind(args.primitives / f"{path.stem}.toml")
-            result = check(path, args.cell)
-        except CheckError as error:
-            print(f"ERROR {path}: {error}")
-            status = 1
-            continue
-        for line in report(result):
-            print(line)
-        if not result.passed:
-            status = 1
-    return status
+    def check_one(path):
+        if args.primitives:
+            ring_kind(args.primitives / f"{path.stem}.toml")
+        return check(path, args.cell)
+
+    return run_each(args.gds, check_one, report)
 
 
 if __name__ == "__main__":
