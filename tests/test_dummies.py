@@ -6,78 +6,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import build_case
+from helpers import PRIMITIVES, CaseFolder, build_case, built, edit, flipped
 from kiebit.checks import gds
 from kiebit.checks.dummies import ARRAYS, CheckError, array_kind, check, main, report
 from kiebit.params.common import load_table
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "dummies"
-PRIMITIVES = ROOT / "primitives"
 ARRAY_CELLS = sorted(path.stem for path in PRIMITIVES.glob("*.toml") if load_table(path).get("kind") in ARRAYS)
-
-
-def built(cell):
-    path = ROOT / "build" / "gds" / f"{cell}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is not built; make layouts builds it")
-    return path
-
-
-def edit(source, folder):
-    """Copy of a built GDS with the edits of a case applied.
-
-    A case has one statement a line: `gds CELL` (the built cell to edit),
-    `remove X Y` (the one instance of the top cell whose box holds the point)
-    and `rect LAYER/DATATYPE X1 Y1 X2 Y2` (a box added to the top cell),
-    coordinates in um. `#` starts a comment.
-    """
-    layout = cell = None
-    for number, line in enumerate(source.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        where = f"{source}:{number}"
-        keyword, args = words[0], words[1:]
-        if keyword == "gds" and len(args) == 1:
-            layout = db.Layout()
-            layout.read(str(built(args[0])))
-            cell = layout.top_cells()[0]
-            target = folder / f"{args[0]}.gds"
-        elif cell is None:
-            raise ValueError(f"{where}: {keyword} before the gds statement")
-        elif keyword == "remove" and len(args) == 2:
-            point = db.DPoint(float(args[0]), float(args[1])).to_itype(layout.dbu)
-            hits = [instance for instance in cell.each_inst() if instance.bbox().contains(point)]
-            if len(hits) != 1:
-                raise ValueError(f"{where}: {len(hits)} instances hold ({args[0]}, {args[1]}), not one")
-            hits[0].delete()
-        elif keyword == "rect" and len(args) == 5:
-            layer, datatype = map(int, args[0].split("/"))
-            box = db.DBox(*map(float, args[1:]))
-            cell.shapes(layout.layer(layer, datatype)).insert(box)
-        else:
-            raise ValueError(f"{where}: cannot read {line.strip()!r}")
-    layout.write(str(target))
-    return target
-
-
-def edited(name, folder):
-    return edit(CASES / f"{name}.txt", folder)
-
-
-def drawn(name, folder):
-    return build_case(CASES / f"{name}.txt", folder / f"{name}.gds")
-
-
-def flipped(path, axis):
-    """Copy of a GDS mirrored left to right (axis "x") or top to bottom (axis "y")."""
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.transform(db.Trans(db.Trans.M90 if axis == "x" else db.Trans.M0))
-    target = path.with_name(f"{path.stem}_flipped_{axis}.gds")
-    layout.write(str(target))
-    return target
+CASE = CaseFolder(CASES)
 
 
 def failures(result):
@@ -107,14 +43,14 @@ def test_built_array_passes(cell):
     ("pnp_array_top_gone", "column 2", "top", "(16.900, 23.340)", "b and e8"),
 ])
 def test_removed_end_dummy_fails(tmp_path, name, line, side, position, nets):
-    path = edited(name, tmp_path)
+    path = CASE.edited(name, tmp_path)
     result = check(path, array_kind(PRIMITIVES / f"{path.stem}.toml"))
     assert failures(result) == [(line, side, f"no dummy, the outermost body at {position} um is a unit on {nets}")]
 
 
 def test_pnp_corner_dummy_gone_fails(tmp_path):
     # row 0 and column 0 still end in dummies, one pitch in from the others
-    assert failures(check(edited("pnp_array_corner_gone", tmp_path), "pnparray")) == [
+    assert failures(check(CASE.edited("pnp_array_corner_gone", tmp_path), "pnparray")) == [
         ("row 0", "left", "the outermost position is empty, the row ends in the dummy at (10.460, 4.020) um, "
                           "6.440 um short of the other rows' left end"),
         ("column 0", "bottom", "the outermost position is empty, the column ends in the dummy at (4.020, 10.460) um, "
@@ -124,7 +60,7 @@ def test_pnp_corner_dummy_gone_fails(tmp_path):
 
 def test_dummies_cut_off_from_sub_fail(tmp_path):
     # the top row's dummies reach sub through one another
-    found = failures(check(edited("cap_array_column_top_gone", tmp_path), "caparray"))
+    found = failures(check(CASE.edited("cap_array_column_top_gone", tmp_path), "caparray"))
     gone = ("column 2", "top", "no dummy, the outermost body at (36.000, 58.520) um is a unit on bot and tb")
     assert gone in found
     cut = [problem for line, side, problem in found if (line, side, problem) != gone]
@@ -134,7 +70,7 @@ def test_dummies_cut_off_from_sub_fail(tmp_path):
 
 def test_dummy_tied_to_gate_net_fails(tmp_path):
     # the bar joins b to ga, so every end dummy is on ga as well
-    result = check(edited("pair_cc_nfet_dummy_on_ga", tmp_path), "pair")
+    result = check(CASE.edited("pair_cc_nfet_dummy_on_ga", tmp_path), "pair")
     found = failures(result)
     assert len(found) == 4
     assert found[0] == ("row 0", "left", "the dummy at (3.635, 4.440) um has its diffusion and gate on b and ga")
@@ -151,7 +87,7 @@ def test_edit_that_hits_no_instance_is_refused(tmp_path):
 # drawn cases
 
 def test_row_with_dummies_passes(tmp_path):
-    result = check(drawn("row", tmp_path), "pair")
+    result = check(CASE.drawn("row", tmp_path), "pair")
     assert result.passed
     assert (result.rows, result.columns, len(result.ends)) == (1, 0, 2)
     assert report(result) == ["PASS pair: 1 row, every end a dummy of the units' size "
@@ -160,7 +96,7 @@ def test_row_with_dummies_passes(tmp_path):
 
 @pytest.mark.parametrize("axis, side, x", [(None, "right", "8.500"), ("x", "left", "-8.500")])
 def test_short_dummy_at_either_end_fails(tmp_path, axis, side, x):
-    path = drawn("row_end_short", tmp_path)
+    path = CASE.drawn("row_end_short", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "pair")) == [
         ("row 0", side, f"the body at ({x}, 1.500) um is 1.600 x 3.000 um with 1 gate, "
@@ -181,21 +117,21 @@ def test_dummy_one_grid_step_short_fails(tmp_path):
     ("x", "left", "-8.500", "-9.150"),
 ])
 def test_dummy_side_on_no_label_fails(tmp_path, axis, side, x, terminal):
-    path = drawn("row_end_loose", tmp_path)
+    path = CASE.drawn("row_end_loose", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "pair")) == [
         ("row 0", side, f"the dummy at ({x}, 2.000) um has its diffusion at ({terminal}, 2.000) um on no port label")]
 
 
 def test_grid_with_dummy_ring_passes(tmp_path):
-    result = check(drawn("grid", tmp_path), "caparray")
+    result = check(CASE.drawn("grid", tmp_path), "caparray")
     assert result.passed
     assert (result.rows, result.columns, len(result.ends)) == (4, 4, 16)
 
 
 @pytest.mark.parametrize("axis, side, y", [(None, "top", "12.000"), ("y", "bottom", "-12.000")])
 def test_grid_column_end_gone_fails(tmp_path, axis, side, y):
-    path = drawn("grid_column_end_gone", tmp_path)
+    path = CASE.drawn("grid_column_end_gone", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "caparray")) == [
         ("column 1", side, f"no dummy, the outermost body at (7.000, {y}) um is a unit on bot and tb")]
@@ -207,7 +143,7 @@ def test_grid_column_end_gone_fails(tmp_path, axis, side, y):
     ("y", ("row 3", "left", "7.000, -2.000"), ("column 0", "top", "2.000, -7.000")),
 ])
 def test_grid_corner_gone_fails(tmp_path, axis, row, column):
-    path = drawn("grid_corner_gone", tmp_path)
+    path = CASE.drawn("grid_corner_gone", tmp_path)
     path = flipped(path, axis) if axis else path
     expected = []
     for (line, side, where), word in ((row, "row"), (column, "column")):
@@ -217,7 +153,7 @@ def test_grid_corner_gone_fails(tmp_path, axis, row, column):
 
 
 def test_pnp_grid_passes(tmp_path):
-    result = check(drawn("pnp_grid", tmp_path), "pnparray")
+    result = check(CASE.drawn("pnp_grid", tmp_path), "pnparray")
     assert result.passed, report(result)
     assert (result.rows, result.columns, len(result.ends)) == (3, 3, 12)
     assert result.unit == "1.000 x 1.000 um"
@@ -234,30 +170,30 @@ def test_pnp_terminal_names_count_only_outside_kit_cells(tmp_path):
 
 def test_grid_read_as_rows_alone_misses_the_column_end(tmp_path):
     # the same cell as a one-dimensional kind
-    path = drawn("grid_column_end_gone", tmp_path)
+    path = CASE.drawn("grid_column_end_gone", tmp_path)
     with pytest.raises(CheckError, match="no unit bodies found for a resarray array"):
         check(path, "resarray")
 
 
 def test_resistor_row_passes(tmp_path):
-    result = check(drawn("res_row", tmp_path), "resarray")
+    result = check(CASE.drawn("res_row", tmp_path), "resarray")
     assert result.passed
     assert result.unit == "0.350 x 3.000 um"
 
 
 def test_units_of_two_sizes_fail(tmp_path):
     with pytest.raises(CheckError, match=r"of 2 sizes \(1.600 x 3.000 um with 1 gate; 1.600 x 4.000 um with 1 gate\)"):
-        check(drawn("row_mixed_units", tmp_path), "pair")
+        check(CASE.drawn("row_mixed_units", tmp_path), "pair")
 
 
 def test_no_unit_on_a_signal_net_fails(tmp_path):
     with pytest.raises(CheckError, match="no body is on a signal net"):
-        check(drawn("row_only_dummies", tmp_path), "pair")
+        check(CASE.drawn("row_only_dummies", tmp_path), "pair")
 
 
 def test_dummy_net_must_be_labelled(tmp_path):
     with pytest.raises(CheckError, match="no port is labelled sub, the dummy net"):
-        check(drawn("row", tmp_path), "resarray")
+        check(CASE.drawn("row", tmp_path), "resarray")
 
 
 def test_dummy_label_off_its_shape_fails(tmp_path):
@@ -269,7 +205,7 @@ def test_dummy_label_off_its_shape_fails(tmp_path):
 
 def test_unknown_kind_fails(tmp_path):
     with pytest.raises(CheckError, match="kind 'ring'"):
-        check(drawn("row", tmp_path), "ring")
+        check(CASE.drawn("row", tmp_path), "ring")
 
 
 # unreadable input
@@ -339,7 +275,7 @@ def test_command_line_on_built_and_edited_cells(tmp_path, capsys):
     assert len(lines) == len(cells)
     assert all(line.startswith("PASS ") for line in lines)
 
-    edited_copy = edited("mirror_nfet_right_gone", tmp_path)
+    edited_copy = CASE.edited("mirror_nfet_right_gone", tmp_path)
     assert main(["--primitives", str(PRIMITIVES), str(cells[0]), str(edited_copy)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith("FAIL mirror_nfet: row 0, right end: no dummy")
@@ -347,7 +283,7 @@ def test_command_line_on_built_and_edited_cells(tmp_path, capsys):
 
 def test_command_line_fails_on_any_error(tmp_path, capsys):
     missing = tmp_path / "absent.gds"
-    row = drawn("row", tmp_path)
+    row = CASE.drawn("row", tmp_path)
     assert main(["--kind", "pair", str(row), str(missing)]) == 1
     assert capsys.readouterr().out.splitlines()[1] == f"ERROR {missing}: no such file"
     assert main(["--primitives", str(PRIMITIVES), str(row)]) == 1
@@ -355,7 +291,7 @@ def test_command_line_fails_on_any_error(tmp_path, capsys):
 
 
 def test_command_line_needs_exactly_one_source_of_kinds(tmp_path, capsys):
-    row = str(drawn("row", tmp_path))
+    row = str(CASE.drawn("row", tmp_path))
     with pytest.raises(SystemExit):
         main([row])
     with pytest.raises(SystemExit):
@@ -365,7 +301,7 @@ def test_command_line_needs_exactly_one_source_of_kinds(tmp_path, capsys):
 
 
 def test_module_runs(tmp_path):
-    path = drawn("row_end_short", tmp_path)
+    path = CASE.drawn("row_end_short", tmp_path)
     run = subprocess.run([sys.executable, "-m", "kiebit.checks.dummies", "--kind", "pair", str(path)],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 1

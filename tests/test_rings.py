@@ -2,112 +2,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from conftest import build_case
+from helpers import PRIMITIVES, ROOT, CaseFolder, built, flipped
 from kiebit.checks.gds import CheckError
 from kiebit.checks.rings import RINGED, check, main, report, ring_kind
 from kiebit.params.common import load_table
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "rings"
-PRIMITIVES = ROOT / "primitives"
 RINGED_CELLS = sorted(path.stem for path in PRIMITIVES.glob("*.toml") if load_table(path).get("kind") in RINGED)
-
-
-def built(cell):
-    path = ROOT / "build" / "gds" / f"{cell}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is not built; make layouts builds it")
-    return path
-
-
-def _layer(layout, spec):
-    layer, datatype = map(int, spec.split("/"))
-    return layout.layer(layer, datatype)
-
-
-def edit(source, folder):
-    """Copy of a built GDS with the edits of a case applied.
-
-    A case has one statement a line, coordinates in um: `gds CELL` (the built
-    cell to edit), `delete LAYER/DATATYPE X Y` (the one shape of the top cell on
-    that layer whose box holds the point), `cut LAYER/DATATYPE X1 Y1 X2 Y2` (the
-    box taken out of the top cell's shapes on that layer), `move X Y DX DY` (the
-    one instance whose box holds the point, moved), `rect LAYER/DATATYPE X1 Y1
-    X2 Y2` (a box added to the top cell) and `truncate BYTES` (the written file
-    cut off after so many bytes). `#` starts a comment.
-    """
-    layout = cell = target = None
-    keep = None
-    for number, line in enumerate(source.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        where = f"{source}:{number}"
-        keyword, args = words[0], words[1:]
-        try:
-            if keyword == "gds" and len(args) == 1:
-                layout = db.Layout()
-                layout.read(str(built(args[0])))
-                cell = layout.top_cells()[0]
-                target = folder / f"{args[0]}.gds"
-            elif cell is None:
-                raise ValueError(f"{where}: {keyword} before the gds statement")
-            elif keyword == "delete" and len(args) == 3:
-                point = db.DPoint(float(args[1]), float(args[2])).to_itype(layout.dbu)
-                shapes = cell.shapes(_layer(layout, args[0]))
-                hits = [shape for shape in shapes.each() if shape.bbox().contains(point)]
-                if len(hits) != 1:
-                    raise ValueError(f"{where}: {len(hits)} shapes hold ({args[1]}, {args[2]}), not one")
-                shapes.erase(hits[0])
-            elif keyword == "cut" and len(args) == 5:
-                shapes = cell.shapes(_layer(layout, args[0]))
-                box = db.DBox(*map(float, args[1:])).to_itype(layout.dbu)
-                kept = db.Region(shapes) - db.Region(box)
-                shapes.clear()
-                shapes.insert(kept)
-            elif keyword == "move" and len(args) == 4:
-                point = db.DPoint(float(args[0]), float(args[1])).to_itype(layout.dbu)
-                hits = [instance for instance in cell.each_inst() if instance.bbox().contains(point)]
-                if len(hits) != 1:
-                    raise ValueError(f"{where}: {len(hits)} instances hold ({args[0]}, {args[1]}), not one")
-                hits[0].transform(db.DTrans(float(args[2]), float(args[3])))
-            elif keyword == "rect" and len(args) == 5:
-                cell.shapes(_layer(layout, args[0])).insert(db.DBox(*map(float, args[1:])))
-            elif keyword == "truncate" and len(args) == 1:
-                keep = int(args[0])
-            else:
-                raise ValueError(f"{where}: cannot read {line.strip()!r}")
-        except (ValueError, RuntimeError) as error:
-            if str(error).startswith(where):
-                raise
-            raise ValueError(f"{where}: cannot read {line.strip()!r}: {error}") from error
-    if cell is None:
-        raise ValueError(f"{source}: no gds statement")
-    layout.write(str(target))
-    if keep is not None:
-        target.write_bytes(target.read_bytes()[:keep])
-    return target
-
-
-def edited(name, folder):
-    return edit(CASES / f"{name}.txt", folder)
-
-
-def drawn(name, folder):
-    return build_case(CASES / f"{name}.txt", folder / f"{name}.gds")
-
-
-def flipped(path, axis):
-    """Copy of a GDS mirrored left to right (axis "x") or top to bottom (axis "y")."""
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.transform(db.Trans(db.Trans.M90 if axis == "x" else db.Trans.M0))
-    target = path.with_name(f"{path.stem}_flipped_{axis}.gds")
-    layout.write(str(target))
-    return target
+CASE = CaseFolder(CASES)
 
 
 def lines(path):
@@ -161,13 +65,13 @@ def test_garbled_set_fails():
                            "on the left side from (0.000, 16.000) to (0.000, 18.000) um"),
 ])
 def test_deleted_segment_fails_naming_the_gap(tmp_path, name, gap):
-    path = edited(name, tmp_path)
+    path = CASE.edited(name, tmp_path)
     assert lines(path) == [f"FAIL {path.stem}: {gap}"]
 
 
 @pytest.mark.parametrize("axis", [None, "x"])
 def test_ring_cut_in_two_is_one_ring_with_two_gaps(tmp_path, axis):
-    path = edited("ring_pplus_split", tmp_path)
+    path = CASE.edited("ring_pplus_split", tmp_path)
     found = lines(flipped(path, axis) if axis else path)
     x0, x1 = ("0.000", "11.000") if axis is None else ("-11.000", "0.000")
     ring = f"FAIL {path.stem}: ring 1 at ({x0}, 0.000) to ({x1}, 7.000) um is open, a gap of 0.500 um"
@@ -176,14 +80,14 @@ def test_ring_cut_in_two_is_one_ring_with_two_gaps(tmp_path, axis):
 
 
 def test_deleted_corner_fails(tmp_path):
-    assert lines(edited("ring_pplus_corner_gone", tmp_path)) == [
+    assert lines(CASE.edited("ring_pplus_corner_gone", tmp_path)) == [
         "FAIL ring_pplus: ring 1 at (0.000, 0.000) to (11.000, 7.000) um is open, a gap around a corner "
         "within (0.000, 0.000) to (0.600, 0.600) um"]
 
 
 @pytest.mark.parametrize("axis", ["x", "y"])
 def test_gap_found_in_a_mirrored_ring(tmp_path, axis):
-    found = lines(flipped(edited("res_array_left_gone", tmp_path), axis))
+    found = lines(flipped(CASE.edited("res_array_left_gone", tmp_path), axis))
     assert len(found) == 1
     side = "right" if axis == "x" else "left"
     assert f"is open, a gap of 19.660 um on the {side} side" in found[0]
@@ -192,28 +96,28 @@ def test_gap_found_in_a_mirrored_ring(tmp_path, axis):
 # devices outside the hole
 
 def test_unit_moved_out_of_the_ring_fails(tmp_path):
-    assert lines(edited("pair_cc_nfet_unit_moved", tmp_path)) == [
+    assert lines(CASE.edited("pair_cc_nfet_unit_moved", tmp_path)) == [
         "FAIL pair_cc_nfet: the diffusion at (6.845, -7.560) um ((5.410, -9.560) to (8.280, -5.560) um) "
         "lies in no ring's hole"]
 
 
 def test_resistor_body_outside_the_ring_fails(tmp_path):
-    assert lines(edited("res_array_body_outside", tmp_path)) == [
+    assert lines(CASE.edited("res_array_body_outside", tmp_path)) == [
         "FAIL res_array: the resistor body at (5.705, -3.000) um ((5.000, -3.500) to (6.410, -2.500) um) "
         "lies in no ring's hole"]
 
 
 def test_diffusion_outside_a_lone_ring_fails(tmp_path):
-    assert lines(edited("ring_pplus_diffusion_outside", tmp_path)) == [
+    assert lines(CASE.edited("ring_pplus_diffusion_outside", tmp_path)) == [
         "FAIL ring_pplus: the diffusion at (12.500, 2.500) um ((12.000, 2.000) to (13.000, 3.000) um) "
         "lies in no ring's hole"]
 
 
 def test_diffusion_at_the_hole_edge_passes_and_one_step_over_fails(tmp_path):
     (tmp_path / "inside").mkdir()
-    inside = check(edited("ring_pplus_diffusion_inside", tmp_path / "inside"))
+    inside = check(CASE.edited("ring_pplus_diffusion_inside", tmp_path / "inside"))
     assert inside.passed and inside.devices == 1
-    over = lines(edited("ring_pplus_diffusion_on_tap", tmp_path))
+    over = lines(CASE.edited("ring_pplus_diffusion_on_tap", tmp_path))
     assert over == ["FAIL ring_pplus: the diffusion at (0.998, 2.500) um ((0.495, 2.000) to (1.500, 3.000) um) "
                     "lies in no ring's hole"]
 
@@ -222,7 +126,7 @@ def test_diffusion_at_the_hole_edge_passes_and_one_step_over_fails(tmp_path):
 
 @pytest.mark.parametrize("axis", [None, "x"])
 def test_two_separate_closed_rings_pass(tmp_path, axis):
-    path = drawn("two_rings", tmp_path)
+    path = CASE.drawn("two_rings", tmp_path)
     result = check(flipped(path, axis) if axis else path)
     assert result.passed, report(result)
     assert report(result) == ["PASS rings: 2 rings, each one polygon with one hole, holding 2 devices"]
@@ -230,14 +134,14 @@ def test_two_separate_closed_rings_pass(tmp_path, axis):
 
 @pytest.mark.parametrize("axis", [None, "x"])
 def test_device_between_two_rings_fails(tmp_path, axis):
-    path = drawn("two_rings_stray", tmp_path)
+    path = CASE.drawn("two_rings_stray", tmp_path)
     found = report(check(flipped(path, axis) if axis else path))
     centre = "(6.500, 2.500)" if axis is None else "(-6.500, 2.500)"
     assert len(found) == 1 and found[0].startswith(f"FAIL rings: the diffusion at {centre} um")
 
 
 def test_ring_with_two_holes_fails(tmp_path):
-    assert lines(drawn("two_holes", tmp_path)) == [
+    assert lines(CASE.drawn("two_holes", tmp_path)) == [
         "FAIL ring: ring 1 at (0.000, 0.000) to (5.000, 5.000) um has 2 holes, not one"]
 
 
@@ -245,12 +149,12 @@ def test_ring_with_two_holes_fails(tmp_path):
 
 def test_cell_without_tap_is_an_error(tmp_path):
     with pytest.raises(CheckError, match="ring_pplus: no tap"):
-        check(edited("ring_pplus_no_tap", tmp_path))
+        check(CASE.edited("ring_pplus_no_tap", tmp_path))
 
 
 def test_truncated_gds_is_an_error(tmp_path):
     with pytest.raises(CheckError, match="unreadable GDS"):
-        check(edited("ring_pplus_truncated", tmp_path))
+        check(CASE.edited("ring_pplus_truncated", tmp_path))
 
 
 def test_text_given_as_gds_is_an_error():
@@ -265,7 +169,7 @@ def test_missing_gds_is_an_error(tmp_path):
 
 def test_garbled_case_is_refused(tmp_path):
     with pytest.raises(ValueError, match="garbled.txt:2: cannot read"):
-        edited("garbled", tmp_path)
+        CASE.edited("garbled", tmp_path)
 
 
 # command line
@@ -276,7 +180,7 @@ def test_command_line_passes_the_library(capsys):
 
 
 def test_command_line_fails_on_a_gap(tmp_path, capsys):
-    path = edited("pair_cc_nfet_bottom_cut", tmp_path)
+    path = CASE.edited("pair_cc_nfet_bottom_cut", tmp_path)
     assert main(["--primitives", str(PRIMITIVES), str(path), str(built("ring_pplus"))]) == 1
     out = capsys.readouterr().out
     assert "FAIL pair_cc_nfet: ring 1" in out and "PASS ring_pplus" in out
