@@ -51,7 +51,11 @@ def boxes(text, layer):
 
 def labels(text):
     return [(name, layer, int(index))
-            for name, layer, index in re.findall(r"label (\S+) c (m1|m2)\n    port make (\d+)", text)]
+            for name, layer, index in re.findall(r"label (\S+) c (\S+)\n    port make (\d+)", text)]
+
+
+def inside(box, rect):
+    return rect.x0 <= box.x0 and box.x1 <= rect.x1 and rect.y0 <= box.y0 and box.y1 <= rect.y1
 
 
 def assert_on_grid(text):

@@ -1,31 +1,21 @@
 """Magic script of the capacitor array, written without running Magic."""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import GDS, Variants, assert_on_grid, assert_writes_gds, boxes, inside, labels
 from kiebit.layout import caparray
 from kiebit.params import load_caparray
 from kiebit.params.caparray import validate_caparray
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = "build/gds/cell.gds"
-GOOD = tomllib.loads((ROOT / "primitives" / "cap_array.toml").read_text())
-
-
-def params(**changes):
-    return validate_caparray({**GOOD, **changes})
+params = Variants("cap_array", validate_caparray).valid
 
 
 def script(**changes):
     return caparray.tcl(params(**changes), GDS)
-
-
-def painted(text, layer):
-    return [tuple(round(float(value) * 1000) for value in found)
-            for found in re.findall(rf"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    paint {layer}\n", text)]
 
 
 def test_same_set_gives_same_script():
@@ -78,8 +68,7 @@ def test_one_stub_a_unit_and_one_net_a_track(changes):
 
 
 def test_every_port_labelled_and_made():
-    found = re.findall(r"label (\S+) c (m3|m4)\n    port make (\d+)", script())
-    assert found == [("ta", "m4", "1"), ("tb", "m4", "2"), ("bot", "m3", "3"), ("sub", "m3", "4")]
+    assert labels(script()) == [("ta", "m4", 1), ("tb", "m4", 2), ("bot", "m3", 3), ("sub", "m3", 4)]
 
 
 def test_port_labels_sit_on_their_own_metal():
@@ -91,14 +80,13 @@ def test_port_labels_sit_on_their_own_metal():
         "sub": layout.straps,
     }
     for net, box, _ in layout.port_boxes():
-        assert any(rect.x0 <= box.x0 and box.x1 <= rect.x1 and rect.y0 <= box.y0 and box.y1 <= rect.y1
-                   for rect in shapes[net]), net
+        assert any(inside(box, rect) for rect in shapes[net]), net
 
 
 def test_met4_of_stubs_tracks_lanes_and_dummy_ties():
     cell = params()
     text = caparray.tcl(cell, GDS)
-    assert len(painted(text, "m4")) == 16 + len(caparray.CapArrayLayout(cell).tracks) + 2 + cell.dummy_count
+    assert len(boxes(text, "m4")) == 16 + len(caparray.CapArrayLayout(cell).tracks) + 2 + cell.dummy_count
 
 
 def test_spine_clears_the_capm_of_the_next_unit():
@@ -109,11 +97,8 @@ def test_spine_clears_the_capm_of_the_next_unit():
 
 @pytest.mark.parametrize("changes", OTHER_SETS)
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(script(**changes))
 
 
 def test_gds_path_kept_relative():
-    text = script()
-    assert "gds write {build/gds/cell.gds}" in text
-    assert text.rstrip().endswith("quit -noprompt")
+    assert_writes_gds(script())

@@ -1,25 +1,15 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import Variants
 from kiebit.netlist import render
 from kiebit.params import ParamError, load, load_caparray
 from kiebit.params.caparray import validate_caparray
 
 ROOT = Path(__file__).resolve().parent.parent
-GOOD = tomllib.loads((ROOT / "primitives" / "cap_array.toml").read_text())
-
-
-def with_(**changes):
-    return {**GOOD, **changes}
-
-
-def refused(field, **changes):
-    with pytest.raises(ParamError) as error:
-        validate_caparray(with_(**changes))
-    assert error.value.field == field
-    return str(error.value)
+SET = Variants("cap_array", validate_caparray)
+GOOD, with_, refused = SET.good, SET.with_, SET.refused
 
 
 def test_library_array_loads():

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import GDS, assert_on_grid, assert_writes_gds, labels, painted
 from kiebit.layout import mirror, pair
 from kiebit.layout.common import WELL_SURROUND
 from kiebit.params import ParamError, load_mirror, load_pair
@@ -15,7 +16,6 @@ from kiebit.params.pair import validate_pair
 
 ROOT = Path(__file__).resolve().parent.parent
 PRIMITIVES = ROOT / "primitives"
-GDS = "build/gds/cell.gds"
 
 PAIR = tomllib.loads((PRIMITIVES / "pair_cc_nfet.toml").read_text())
 MIRROR = tomllib.loads((PRIMITIVES / "mirror_nfet.toml").read_text())
@@ -32,15 +32,6 @@ def mirror_script(**changes):
 
 def drawn_units(text):
     return re.findall(r"magic::gencell sky130::sky130_fd_pr__\w+ (\S+) ", text)
-
-
-def labels(text):
-    return [(name, layer, int(index))
-            for name, layer, index in re.findall(r"label (\S+) c (m1|m2)\n    port make (\d+)", text)]
-
-
-def painted(text, layer):
-    return len(re.findall(rf"\n    paint {layer}\n", text))
 
 
 # same set, same script; changed set, other script
@@ -138,8 +129,7 @@ def test_mirror_drains_on_their_group_tracks():
 
 def test_gds_path_kept_relative():
     for text in (pair_script(), mirror_script()):
-        assert "gds write {build/gds/cell.gds}" in text
-        assert text.rstrip().endswith("quit -noprompt")
+        assert_writes_gds(text)
 
 
 # tap rings
@@ -197,13 +187,11 @@ def test_one_row_source_wider_than_two_rows():
 @pytest.mark.parametrize("changes", [{"l": 0.755}, {"l": 0.755, "fingers": 1}, {"w": 1.005, "fingers": 3},
                                      {**PFET, "l": 0.755, "pattern": "ABBA"}])
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", pair_script(**changes)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(pair_script(**changes))
 
 
 def test_mirror_coordinates_on_grid():
-    for value in re.findall(r"(-?\d+\.\d+)um", mirror_script(l=0.755, w=1.005, **PFET)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(mirror_script(l=0.755, w=1.005, **PFET))
 
 
 def test_device_without_outline_refused():

@@ -1,10 +1,10 @@
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import Variants
 from kiebit.params import ParamError, load_pair
 from kiebit.params.common import centroid
 from kiebit.params.pair import validate_pair
@@ -12,20 +12,8 @@ from kiebit.params.pair import validate_pair
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "params"
 
-GOOD = tomllib.loads((ROOT / "primitives" / "pair_cc_nfet.toml").read_text())
-
-
-def with_(**changes):
-    data = dict(GOOD)
-    data.update(changes)
-    return data
-
-
-def refused(field, **changes):
-    with pytest.raises(ParamError) as error:
-        validate_pair(with_(**changes))
-    assert error.value.field == field
-    return str(error.value)
+SET = Variants("pair_cc_nfet", validate_pair)
+GOOD, with_, refused = SET.good, SET.with_, SET.refused
 
 
 def test_library_cell_loads():

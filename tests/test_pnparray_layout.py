@@ -1,31 +1,22 @@
 """Magic script of the pnp array, written without running Magic."""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import GDS, Variants, assert_on_grid, assert_writes_gds, inside, labels
 from kiebit.layout import pnparray
 from kiebit.params import load_pnparray
 from kiebit.params.pnparray import validate_pnparray
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = "build/gds/cell.gds"
-GOOD = tomllib.loads((ROOT / "primitives" / "pnp_array.toml").read_text())
 SETS = [{}, {"dummies": 2}, {"dummies": 4}]
-
-
-def params(**changes):
-    return validate_pnparray({**GOOD, **changes})
+params = Variants("pnp_array", validate_pnparray).valid
 
 
 def script(**changes):
     return pnparray.tcl(params(**changes), GDS)
-
-
-def inside(box, rect):
-    return rect.x0 <= box.x0 and box.x1 <= rect.x1 and rect.y0 <= box.y0 and box.y1 <= rect.y1
 
 
 def overlaps(first, second):
@@ -85,8 +76,7 @@ def test_dummies_covered_and_signal_units_not(changes):
 
 
 def test_every_port_labelled_and_made():
-    found = re.findall(r"label (\S+) c (m1|m2)\n    port make (\d+)", script())
-    assert found == [("e1", "m2", "1"), ("e8", "m2", "2"), ("b", "m1", "3"), ("c", "m1", "4")]
+    assert labels(script()) == [("e1", "m2", 1), ("e8", "m2", 2), ("b", "m1", 3), ("c", "m1", 4)]
 
 
 def test_port_labels_sit_on_their_own_metal():
@@ -103,11 +93,8 @@ def test_port_labels_sit_on_their_own_metal():
 
 @pytest.mark.parametrize("changes", SETS)
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(script(**changes))
 
 
 def test_gds_path_kept_relative():
-    text = script()
-    assert "gds write {build/gds/cell.gds}" in text
-    assert text.rstrip().endswith("quit -noprompt")
+    assert_writes_gds(script())

@@ -1,25 +1,15 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import Variants
 from kiebit.netlist import render
 from kiebit.params import ParamError, load
 from kiebit.params.pnparray import validate_pnparray
 
 ROOT = Path(__file__).resolve().parent.parent
-GOOD = tomllib.loads((ROOT / "primitives" / "pnp_array.toml").read_text())
-
-
-def with_(**changes):
-    return {**GOOD, **changes}
-
-
-def refused(field, **changes):
-    with pytest.raises(ParamError) as error:
-        validate_pnparray(with_(**changes))
-    assert error.value.field == field
-    return str(error.value)
+SET = Variants("pnp_array", validate_pnparray)
+GOOD, with_, refused = SET.good, SET.with_, SET.refused
 
 
 def test_library_array_loads():

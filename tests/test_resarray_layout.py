@@ -1,23 +1,18 @@
 """Magic script of the resistor array, written without running Magic."""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import GDS, Variants, assert_on_grid, assert_writes_gds, labels, painted
 from kiebit.layout import resarray
 from kiebit.params import load
 from kiebit.params.resarray import validate_resarray
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = "build/gds/cell.gds"
-GOOD = tomllib.loads((ROOT / "primitives" / "res_array.toml").read_text())
 TWO_ROWS = {"groups": {"A": 4, "B": 4}, "pattern": "ABBA/BAAB"}
-
-
-def params(**changes):
-    return validate_resarray({**GOOD, **changes})
+params = Variants("res_array", validate_resarray).valid
 
 
 def script(**changes):
@@ -26,15 +21,6 @@ def script(**changes):
 
 def drawn_bodies(text):
     return re.findall(r"magic::gencell sky130::sky130_fd_pr__res_high_po_\w+ (\S+) ", text)
-
-
-def labels(text):
-    return [(name, layer, int(index))
-            for name, layer, index in re.findall(r"label (\S+) c (m1|m2)\n    port make (\d+)", text)]
-
-
-def painted(text, layer):
-    return len(re.findall(rf"\n    paint {layer}\n", text))
 
 
 def test_same_set_gives_same_script():
@@ -139,11 +125,8 @@ def test_pplus_ring():
 
 @pytest.mark.parametrize("changes", [{}, {"w": 0.69, "l": 0.51}, {"w": 5.73, **TWO_ROWS}, {"w": 0.35, "l": 1.23}])
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(script(**changes))
 
 
 def test_gds_path_kept_relative():
-    text = script()
-    assert "gds write {build/gds/cell.gds}" in text
-    assert text.rstrip().endswith("quit -noprompt")
+    assert_writes_gds(script())

@@ -1,26 +1,16 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import Variants
 from kiebit.netlist import render
 from kiebit.params import ParamError, load, load_resarray
 from kiebit.params.resarray import validate_resarray
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "params"
-GOOD = tomllib.loads((ROOT / "primitives" / "res_array.toml").read_text())
-
-
-def with_(**changes):
-    return {**GOOD, **changes}
-
-
-def refused(field, **changes):
-    with pytest.raises(ParamError) as error:
-        validate_resarray(with_(**changes))
-    assert error.value.field == field
-    return str(error.value)
+SET = Variants("res_array", validate_resarray)
+GOOD, with_, refused = SET.good, SET.with_, SET.refused
 
 
 def test_library_array_loads():

@@ -1,35 +1,19 @@
 """Magic scripts of the guard ring, written without running Magic."""
 
 import re
-import tomllib
-from pathlib import Path
 
 import pytest
 
+from helpers import GDS, Variants, assert_on_grid, assert_writes_gds, boxes, labels, painted
 from kiebit.layout import common, ring
 from kiebit.layout.common import CONTACT, RING_CONTACT_INSET, RING_WIDTH, Rect
 from kiebit.params.ring import validate_ring
 
-ROOT = Path(__file__).resolve().parent.parent
-PPLUS = tomllib.loads((ROOT / "primitives" / "ring_pplus.toml").read_text())
-GDS = "build/gds/cell.gds"
-
-
-def params(**changes):
-    return validate_ring({**PPLUS, **changes})
+params = Variants("ring_pplus", validate_ring).valid
 
 
 def script(**changes):
     return ring.tcl(params(**changes), GDS)
-
-
-def painted(text, layer):
-    return len(re.findall(rf"\n    paint {layer}\n", text))
-
-
-def boxes(text, layer):
-    found = re.findall(rf"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    paint {layer}\n", text)
-    return [tuple(round(float(value) * 1000) for value in box) for box in found]
 
 
 def test_pplus_ring():
@@ -81,13 +65,12 @@ def test_contacts_inside_their_sides(width):
 @pytest.mark.parametrize("changes", [{}, {"width": 0.295}, {"width": 0.305, "inner_width": 7.005},
                                      {"guard": "nwell", "inner_height": 0.375}])
 def test_coordinates_on_grid(changes):
-    for value in re.findall(r"(-?\d+\.\d+)um", script(**changes)):
-        assert round(float(value) * 1000) % 5 == 0, value
+    assert_on_grid(script(**changes))
 
 
 def test_port_on_the_left_side():
     text = script()
-    assert re.findall(r"label (\S+) c (\S+)\n    port make (\d+)", text) == [("b", "m1", "1")]
+    assert labels(text) == [("b", "m1", 1)]
     label = re.search(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\n    label b", text).groups()
     x0, y0, x1, y1 = (round(float(value) * 1000) for value in label)
     left = [box for box in boxes(text, "m1") if box[0] == 0 and box[2] == 500]
@@ -100,6 +83,4 @@ def test_arrays_take_the_primitives_ring():
 
 
 def test_gds_path_kept_relative():
-    text = script()
-    assert "gds write {build/gds/cell.gds}" in text
-    assert text.rstrip().endswith("quit -noprompt")
+    assert_writes_gds(script())

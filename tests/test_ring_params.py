@@ -1,29 +1,17 @@
 import math
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from helpers import Variants
 from kiebit.params import ParamError, RingParams, load, load_ring
 from kiebit.params.ring import validate_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "params"
 
-GOOD = tomllib.loads((ROOT / "primitives" / "ring_pplus.toml").read_text())
-
-
-def with_(**changes):
-    data = dict(GOOD)
-    data.update(changes)
-    return data
-
-
-def refused(field, **changes):
-    with pytest.raises(ParamError) as error:
-        validate_ring(with_(**changes))
-    assert error.value.field == field
-    return str(error.value)
+SET = Variants("ring_pplus", validate_ring)
+GOOD, with_, refused = SET.good, SET.with_, SET.refused
 
 
 @pytest.mark.parametrize("name, guard", [("ring_pplus", "pplus"), ("ring_nwell", "nwell")])
