@@ -32,3 +32,12 @@ def run_bench(bench, case, folder, temp=27):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=300, stdin=subprocess.DEVNULL)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def bench_runner(bench, names, tmp_path_factory):
+    """Runs a bench on a case, each in a folder of its own; a run that prints other figures than names fails."""
+    def run(case, temp=27):
+        found = run_bench(bench, f"{case}.spice", tmp_path_factory.mktemp(case), temp)
+        assert set(found) == set(names), f"{case} printed {found}"
+        return found
+    return run

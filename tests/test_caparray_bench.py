@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import run_bench
+from conftest import bench_runner, run_bench
 
 # Area capacitance and edge growth of cap_mim_m3_1 at tt in the kit's model:
 # C = 2 fF/um2 * (w + 0.15 um) * (l + 0.15 um)
@@ -10,11 +10,8 @@ GROWTH_UM = 0.15
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    def run(case):
-        found = run_bench("caparray", f"{case}.spice", tmp_path_factory.mktemp(case))
-        assert set(found) == {"ratio_err_pct"}, f"{case} printed {found}"
-        return found["ratio_err_pct"]
-    return run
+    run = bench_runner("caparray", ["ratio_err_pct"], tmp_path_factory)
+    return lambda case: run(case)["ratio_err_pct"]
 
 
 @pytest.mark.parametrize("case", ["caparray_a_over", "caparray_a_under"])

@@ -1,17 +1,13 @@
 import pytest
 
-from conftest import run_bench
+from conftest import bench_runner, run_bench
 
 FIGURES = ("nfet_ratio_err_pct", "pfet_ratio_err_pct")
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    def run(case):
-        found = run_bench("mirror", f"{case}.spice", tmp_path_factory.mktemp(case))
-        assert set(found) == set(FIGURES), f"{case} printed {found}"
-        return found
-    return run
+    return bench_runner("mirror", FIGURES, tmp_path_factory)
 
 
 # The nfet cases have the larger error on the wide side, the pfet cases on the

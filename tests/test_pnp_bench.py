@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import run_bench
+from conftest import bench_runner, run_bench
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -14,11 +14,7 @@ def hand_dvbe_mv(celsius):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    def run(case, temp=27):
-        found = run_bench("pnp", f"{case}.spice", tmp_path_factory.mktemp(case), temp)
-        assert set(found) == {"dvbe_mv", "dvbe_ratio"}, f"{case} printed {found}"
-        return found
-    return run
+    return bench_runner("pnp", ["dvbe_mv", "dvbe_ratio"], tmp_path_factory)
 
 
 # diodes whose emission coefficient is the ratio that the bench must read

@@ -1,15 +1,12 @@
 import pytest
 
-from conftest import run_bench
+from conftest import bench_runner, run_bench
 
 
 @pytest.fixture(scope="module")
 def figure(tmp_path_factory):
-    def run(case):
-        found = run_bench("resarray", f"{case}.spice", tmp_path_factory.mktemp(case))
-        assert set(found) == {"ratio_err_pct"}, f"{case} printed {found}"
-        return found["ratio_err_pct"]
-    return run
+    run = bench_runner("resarray", ["ratio_err_pct"], tmp_path_factory)
+    return lambda case: run(case)["ratio_err_pct"]
 
 
 # B high reads the ratio over the drawn one, A high reads it under, so a bench
