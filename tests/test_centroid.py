@@ -336,26 +336,36 @@ def test_module_runs(case):
     assert run.stdout.startswith("FAIL pair:")
 
 
-# resistor bodies and MIM plates
+# resistor bodies, MIM plates and pnp emitters
 
 RESISTORS = {"A": "pa/na", "B": "pb/nb"}
 CAPACITORS = {"A": "ta", "B": "tb"}
+PNPS = {"S": "e1", "E": "e8"}
 
 
-def test_resistor_groups_pass(case):
-    # A is two bodies in series, found through the bodies from pa and na
-    result = check(case("resistors"), RESISTORS, by="resistor")
-    assert result.passed
-    assert [group.gates for group in result.groups] == [2, 2]
-    assert result.others == 2
-
-
-@pytest.mark.parametrize("groups, moved", [
-    (RESISTORS, (-5, 0)),
-    ({"A": "pb/nb", "B": "pa/na"}, (5, 0)),
+# A of the resistors case is two bodies in series, found through the bodies from pa and na
+@pytest.mark.parametrize("name, groups, by, units, others", [
+    ("resistors", RESISTORS, "resistor", [2, 2], 2),
+    ("caps", CAPACITORS, "plate", [2, 2], 12),
+    ("pnps", PNPS, "emitter", [1, 8], 0),
 ])
-def test_resistor_group_one_step_off_fails(case, groups, moved):
-    result = check(case("resistors_a_moved"), groups, by="resistor")
+def test_passive_groups_pass(case, name, groups, by, units, others):
+    result = check(case(name), groups, by=by)
+    assert result.passed
+    assert [group.gates for group in result.groups] == units
+    assert result.others == others
+
+
+@pytest.mark.parametrize("name, groups, by, moved", [
+    ("resistors_a_moved", RESISTORS, "resistor", (-5, 0)),
+    ("resistors_a_moved", {"A": "pb/nb", "B": "pa/na"}, "resistor", (5, 0)),
+    ("caps_a_moved", CAPACITORS, "plate", (-5, 0)),
+    ("caps_a_moved", {"A": "tb", "B": "ta"}, "plate", (5, 0)),
+    ("pnps_s_moved", PNPS, "emitter", (-5, 0)),
+    ("pnps_s_moved", {"E": "e8", "S": "e1"}, "emitter", (5, 0)),
+])
+def test_passive_group_one_step_off_fails(case, name, groups, by, moved):
+    result = check(case(name), groups, by=by)
     assert not result.passed
     assert result.offset_nm(result.groups[1]) == moved
 
@@ -367,47 +377,10 @@ def test_resistor_group_needs_both_labels(case):
         check(case("resistors"), {"A": "pa/na", "B": "na/nb"}, by="resistor")
 
 
-def test_capacitor_groups_pass(case):
-    result = check(case("caps"), CAPACITORS, by="plate")
-    assert result.passed
-    assert [group.gates for group in result.groups] == [2, 2]
-    assert result.others == 12
-
-
-@pytest.mark.parametrize("groups, moved", [
-    (CAPACITORS, (-5, 0)),
-    ({"A": "tb", "B": "ta"}, (5, 0)),
-])
-def test_capacitor_group_one_step_off_fails(case, groups, moved):
-    result = check(case("caps_a_moved"), groups, by="plate")
-    assert not result.passed
-    assert result.offset_nm(result.groups[1]) == moved
-
-
 def test_bottom_plate_is_not_a_top_plate(case):
     # via3 on a plate reaches the plate and never the met3 below it
     with pytest.raises(CheckError, match="group B has no plates on the net labelled bot"):
         check(case("caps"), {"A": "ta", "B": "bot"}, by="plate")
-
-
-PNPS = {"S": "e1", "E": "e8"}
-
-
-def test_pnp_groups_pass(case):
-    result = check(case("pnps"), PNPS, by="emitter")
-    assert result.passed
-    assert [group.gates for group in result.groups] == [1, 8]
-    assert result.others == 0
-
-
-@pytest.mark.parametrize("groups, moved", [
-    (PNPS, (-5, 0)),
-    ({"E": "e8", "S": "e1"}, (5, 0)),
-])
-def test_pnp_group_one_step_off_fails(case, groups, moved):
-    result = check(case("pnps_s_moved"), groups, by="emitter")
-    assert not result.passed
-    assert result.offset_nm(result.groups[1]) == moved
 
 
 def test_pnp_base_is_no_emitter(case):
