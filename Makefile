@@ -18,7 +18,7 @@ ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray
 RINGED := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|pnparray|ring)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff clean
+.PHONY: all venv netlists layouts checks test signoff study clean
 
 all: signoff
 
@@ -60,6 +60,12 @@ test: netlists layouts
 
 signoff: netlists layouts
 	signoff run signoff/primitives.toml
+
+# cascade study, outside test and CI: about 3 minutes of ngspice on three cores
+STUDY_JOBS ?= 3
+
+study: $(VENV)/.installed
+	$(PYTHON) study/cascade/cascade.py --jobs $(STUDY_JOBS)
 
 clean:
 	rm -rf build
