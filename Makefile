@@ -61,7 +61,7 @@ test: netlists layouts
 signoff: netlists layouts
 	signoff run signoff/primitives.toml
 
-# cascade study, outside test and CI: about 3 minutes of ngspice on three cores
+# cascade study, outside test and CI: three corners of about 3.5 minutes of ngspice each
 STUDY_JOBS ?= 3
 
 study: $(VENV)/.installed

@@ -20,10 +20,10 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 CORNERS = ("tt", "ss_cold", "ff_hot_low")
 FREQUENCY = 1e6
 PERIODS = 4
-# settle ten periods, so the coupling's 1 us start-up transient has died to e^-8 before the window
+# settle ten periods first, so the coupling's 1 us start-up transient is down by e^-10 in the window
 SETTLE = 10
 # nominal differential output amplitudes (V, peak)
-AMPLITUDES = (0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7)
+AMPLITUDES = (0.01, 0.02, 0.03, 0.04, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7)
 VARIANTS = (("1", "one diode-loaded stage"), ("2", "two diode-loaded stages"),
             ("3", "three diode-loaded stages"), ("r", "one res_high_po-loaded stage"),
             ("b", "one diode-loaded stage, loads' bulk on their sources"))
