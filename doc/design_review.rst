@@ -5,7 +5,7 @@ Before any design work the front-end plan was read three times, each pass
 looking for one kind of failure: ordinary operation, limits and mode changes,
 and budgets. Each pass worked its cases with short ngspice runs or hand
 numbers. Every finding changed the plan, and no requirement was eased. A second
-reading later added C1 and C2. The table keeps each finding next to the test or
+reading later added C1 and C2, and the hand analysis added H1 and H2. The table keeps each finding next to the test or
 run that will show that the fix holds. Where that test belongs to a part that is
 not built yet, the part is named, and the status gives the pending row that
 keeps the finding open.
@@ -179,6 +179,30 @@ Findings
        simulation was run for this case because the amplifier does not exist
        yet.
      - Not built yet (lna:spec:gain*).
+   * - H1
+     - medium
+     - The hand analysis finds the plan's square-law A1 off at the planned
+       sizing. With 80 fingers of 10/1 a side at 1 mA the pair sits at gm/ID
+       of 16.7 and the loads at 8.8, so the square law gives 4.29 where the
+       survey's lvt stage with half bleed reads 3.24 at tt.
+     - The amplifier is sized from the gm/ID form
+       A1 = (gm/ID)1 I1 / ((gm/ID)L IL (1 + eta)), with gm/ID from device
+       runs, and the square law is kept for strong inversion only.
+     - The hand analysis's A1 test against ngspice (2.856 hand, 2.765
+       simulated, on a deck where both devices are in strong inversion), and
+       the amplifier's gain row.
+     - Open for the amplifier (lna:spec:gain*).
+   * - H2
+     - medium
+     - With the gamma that the kit's nfet_01v8_lvt model shows (1.65 at tt,
+       1.8 at ss and 85 C), the hand estimate of stage 1 at 1 mA a side is
+       2.47 nV/rtHz at 85 C, loads included and bleeds left out, against the
+       budget's 2.3 nV/rtHz line.
+     - Not decided yet. The hand analysis puts the current that meets
+       2.3 nV/rtHz at 1.16 mA a side. The plan already allows the split to
+       move (more tail current, more bleed) within the supply row.
+     - The amplifier's noise row after extraction, at every corner.
+     - Open for the amplifier (lna:spec:noise*).
 
 Overshoot definition (C1)
 -------------------------
