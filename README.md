@@ -21,7 +21,7 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
     make          # build every netlist and layout, then sign off the primitive library
     make test     # build, run the unit tests and the layout invariants
 
-Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. `make study` runs the cascade study of doc/study/cascade.md (about 3.5 minutes on three cores), which is kept out of the tests and CI.
+Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. `make study` runs the cascade study of doc/study/cascade.md (about 3.5 minutes of ngspice for each of its three corners), which is kept out of the tests and CI.
 
 The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. The amplifier itself is not built yet.
 
