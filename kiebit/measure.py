@@ -113,13 +113,13 @@ def deviation_crossing(amplitudes, gains, limit=0.01, reference=None):
 
     deviations = gains / reference - 1
     largest = deviations[np.argmax(np.abs(deviations))]
+    # a first point already at the limit leaves the crossing somewhere below the sweep
+    if abs(deviations[0]) >= limit:
+        raise MeasureError(f"the sweep starts at a deviation of {100 * deviations[0]:+.3g} %, past the limit")
     for index in range(1, len(deviations)):
         deviation = deviations[index]
         if abs(deviation) < limit:
             continue
-        if abs(deviations[index - 1]) >= limit:
-            raise MeasureError(f"the sweep starts at a deviation of {100 * deviations[index - 1]:+.3g} %, "
-                               "past the limit")
         target = math.copysign(limit, deviation)
         before = deviations[index - 1]
         share = (target - before) / (deviation - before)

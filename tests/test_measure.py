@@ -171,6 +171,25 @@ def test_sweep_that_starts_past_the_limit_fails():
         deviation_crossing(AMPLITUDES, sweep(2, 3, 4, 5), reference=3.0)
 
 
+def test_sweep_that_starts_past_the_limit_and_comes_back_fails():
+    # the first point is 2 % off, so a later crossing says nothing of where the gain left
+    with pytest.raises(MeasureError, match=r"starts at a deviation of \+2 %, past the limit"):
+        deviation_crossing(AMPLITUDES, [3.06, 3.015, 3.018, 3.036], reference=3.0)
+
+
+@pytest.mark.parametrize("first", [1.001, -1.001, 1.0])
+def test_first_point_at_or_just_past_the_limit_fails(first):
+    with pytest.raises(MeasureError, match="starts at"):
+        deviation_crossing(AMPLITUDES, sweep(first, 0.5, 0.2, 0.1), reference=3.0)
+
+
+@pytest.mark.parametrize("first", [0.999, -0.999])
+def test_first_point_just_under_the_limit_is_measured(first):
+    crossing = deviation_crossing(AMPLITUDES, sweep(first, 0.5, 0.2, 0.1), reference=3.0)
+    assert not crossing.reached
+    assert crossing.largest == pytest.approx(first / 100, rel=1e-6)
+
+
 # ngspice files
 
 def test_data_file_read():
