@@ -96,7 +96,7 @@ half of it bled
 degenerated stage, RL 4k,  1.648       1.602      ``test_degenerated_stage_gain``
 Rdeg 3k, 200 uA a side
 pair input noise, 80 x     1.812       1.828      ``test_pair_noise``,
-10/1 at 1 mA, 10 MHz       nV/rtHz     nV/rtHz    ``test_pair_noise_catches_a_factor_of_two``
+10/1 at 1 mA, 10 MHz       nV/rtHz     nV/rtHz    ``test_pair_noise_fails_on_a_drive_of_plus_and_minus_one``
 =========================  ==========  =========  ======================================
 
 The A1 point puts the pair at 10 uA a square and the loads at 25 uA a square,
@@ -106,8 +106,12 @@ its operating point as well; without gmb the hand figure would be 13 % high.
 
 The noise deck holds the pair's drains at vdd and senses their difference with
 a noiseless controlled source, so only the pair contributes. It is read at
-10 MHz to keep the 1/f terms out (1.838 nV/rtHz at 1 MHz). The hand figure
-takes gm from the operating point and gamma from the block spec file. Half or
-double the hand figure falls outside the 10 % band, and the test asserts that
-too, so a noise reference of twice the differential input (design review R2)
-fails.
+10 MHz to keep the 1/f terms out (1.838 nV/rtHz at 1 MHz). The "hand" figure
+takes gm from the operating point and gamma (1.65) from the block spec file,
+and that gamma was itself fitted to the device survey's .noise run of an 800/1
+nfet_01v8_lvt at 1 mA, which is the same device at the same current. This row
+is therefore a comparison with a second simulation, not with a hand
+calculation. What it does test is the factor of 2 between one gate's noise and
+the differential input's. A second run of the same deck, driven +1 on inp and
+-1 on inn from two controlled sources as the survey was in design review R2,
+reads 0.914 nV/rtHz, half of 1.828, and the 10 % comparison refuses it.

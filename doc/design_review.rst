@@ -47,13 +47,15 @@ Findings
        The input pair and its loads are nfet_01v8_lvt (1.8 to 2.6 nV/rtHz),
        and the hand analysis compares the pair's noise with
        2 * 4kT * gamma / gm to catch a factor of 2.
-     - The hand analysis's noise test, and the amplifier's noise bench at
-       every corner after extraction.
-     - The hand analysis's noise test is written. Driven from one
-       differential source, the 80 x 10/1 lvt pair at 1 mA reads
-       1.828 nV/rtHz at 10 MHz against 1.812 from the hand figure, and half
-       or double the hand figure fails the test. The amplifier's noise row
-       is not built yet (lna:spec:noise*).
+     - The analysis's noise comparison with a second simulation, and the
+       amplifier's noise bench at every corner after extraction.
+     - The analysis's noise test is written. Its gamma was fitted to a .noise
+       run of the same device, so it compares with a second simulation, not
+       with a hand calculation. Driven from one differential source, the
+       80 x 10/1 lvt pair at 1 mA reads 1.828 nV/rtHz at 10 MHz against
+       1.812 from 2 * 4kT * gamma / gm. The same deck driven +1 on inp and -1
+       on inn reads 0.914 nV/rtHz, and the test requires that comparison to
+       fail. The amplifier's noise row is not built yet (lna:spec:noise*).
    * - R3
      - high
      - The op-amp noise line held only the input pair's thermal noise. With

@@ -34,12 +34,30 @@ def degenerated(tmp_path_factory):
     return figures["a2"], hand, figures["gm"]
 
 
+# the one differential source of every deck
+DRIVE = ("Vin vd 0 dc 0 ac 1\n"
+         "Ep inp cm vd 0 0.5\n"
+         "En inn cm vd 0 -0.5\n")
+
+
+def noise_of(deck, folder):
+    figures = spice.run(deck, folder, ["en", "gm"])
+    hand = cmos.pair_noise(300.15, SPEC["stage1"]["gamma_tt"], figures["gm"])
+    return figures["en"], hand
+
+
 @pytest.fixture(scope="module")
 def pair_noise(tmp_path_factory):
     deck, _ = benches.pair_noise()
-    figures = spice.run(deck, tmp_path_factory.mktemp("noise"), ["en", "gm"])
-    hand = cmos.pair_noise(300.15, SPEC["stage1"]["gamma_tt"], figures["gm"])
-    return figures["en"], hand
+    return noise_of(deck, tmp_path_factory.mktemp("noise"))
+
+
+@pytest.fixture(scope="module")
+def pair_noise_half_referred(tmp_path_factory):
+    deck, _ = benches.pair_noise()
+    assert deck.count(DRIVE) == 1
+    wrong = (ROOT / "tests" / "cases" / "analysis" / "drive_plus_minus_one.sp").read_text()
+    return noise_of(deck.replace(DRIVE, wrong), tmp_path_factory.mktemp("noise_half"))
 
 
 def test_input_stage_gain(input_stage):
@@ -63,11 +81,11 @@ def test_pair_noise(pair_noise):
     assert within(simulated, hand)
 
 
-@pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_pair_noise_catches_a_factor_of_two(pair_noise, factor):
-    simulated, hand = pair_noise
-    assert not within(simulated, hand * factor)
-    assert not within(simulated * factor, hand)
+def test_pair_noise_fails_on_a_drive_of_plus_and_minus_one(pair_noise, pair_noise_half_referred):
+    # the error of design review R2: the deck reads half the noise, and the comparison refuses it
+    simulated, hand = pair_noise_half_referred
+    assert not within(simulated, hand)
+    assert within(simulated, pair_noise[0] / 2, share=0.01)
 
 
 @pytest.mark.parametrize("simulated, hand, inside", [
