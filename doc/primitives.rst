@@ -156,12 +156,14 @@ space they route in, so a ring is drawn in one place only.
      - b
      - 10 um by 6 um
 
-The hole may be 0.375 um to 1000 um on a side, on the 5 nm grid. The lower
-bound is set by met1, which must enclose at least 0.14 um2 (m1.7), and a
-0.37 um square hole fails the kit's deck for that reason. The ring may be
-0.29 um wide (one contact with 0.06 um of tap on each side) up to 10 um. The
-smallest ring of each kind, and rings 0.295, 0.305 and 10 um wide, passed
-signoff's drc when built outside the library.
+The validator takes a hole of 0.375 um to 1000 um on a side, on the 5 nm
+grid. The lower bound comes from rule m1.7, by which a hole in met1 must
+enclose at least 0.14 um2, so a 0.37 um square hole is too small. The ring may
+be 0.29 um wide (one contact with 0.06 um of tap on each side) up to 10 um.
+These bounds are read from the kit's rules. Only the library's two rings,
+0.5 um wide around a 10 um by 6 um hole, and the rings drawn around the
+arrays are run through signoff's drc, so other sizes have no drc run in the
+repository.
 
 A ring cell holds no device, and signoff's lvs stops on such a cell with "the
 schematic holds no device". Both ring cells are therefore open in

@@ -8,6 +8,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kiebit.analysis.spice import SpiceError
+from kiebit.analysis.spice import run as run_figures
 from kiebit.measure import MeasureError, deviation_crossing, fundamental, read_sweep_log, read_wrdata
 from kiebit.netlist import render
 from kiebit.params import load
@@ -75,6 +77,65 @@ def deck(corner, circuit):
     return "\n".join(lines)
 
 
+# one unit of each side of the one-stage variant: 2 pair units of 8/1 against 4 load units of 1/1
+PAIR_UNIT = "@m.x1.xpair.xa_1_0_0.msky130_fd_pr__nfet_01v8"
+LOAD_UNIT = "@m.x1.xloadp.xa_1_0_0.msky130_fd_pr__nfet_01v8"
+OPERATING_POINT = {
+    "vout": "v(s1outp)",
+    "vov_pair": f"{PAIR_UNIT}[vgs] - {PAIR_UNIT}[vth]",
+    "vds_pair": f"{PAIR_UNIT}[vds]",
+    "vdsat_pair": f"{PAIR_UNIT}[vdsat]",
+    "vov_load": f"{LOAD_UNIT}[vgs] - {LOAD_UNIT}[vth]",
+    "eta": f"{LOAD_UNIT}[gmbs] / {LOAD_UNIT}[gm]",
+    "gm_id_pair": f"{PAIR_UNIT}[gm] / {PAIR_UNIT}[id]",
+    "gm_id_load": f"{LOAD_UNIT}[gm] / {LOAD_UNIT}[id]",
+    "gain_op": f"2 * {PAIR_UNIT}[gm] / (4 * ({LOAD_UNIT}[gm] + {LOAD_UNIT}[gmbs] + {LOAD_UNIT}[gds]) "
+               f"+ 2 * {PAIR_UNIT}[gds])",
+}
+
+
+def operating_point_deck(corner, circuit, models):
+    """Operating point of the one-stage variant, and its small-signal gain at 1 MHz from an ac run."""
+    lines = [f"cascade operating point at {corner['name']}",
+             f".lib {LIBRARY} {corner['process']}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}",
+             models,
+             circuit,
+             ".control",
+             "set num_threads=1",
+             "op"]
+    for name, expression in OPERATING_POINT.items():
+        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              "let gain_ac = mag(v(s1outp) - v(s1outn)) / mag(v(s1inp) - v(s1inn))",
+              'echo "gain_ac = $&gain_ac"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(corner, folder, circuit, models):
+    try:
+        return run_figures(operating_point_deck(corner, circuit, models), folder,
+                           list(OPERATING_POINT) + ["gain_ac"])
+    except SpiceError as error:
+        raise MeasureError(f"operating point at {corner['name']}: {error}") from error
+
+
+def operating_table(points):
+    """One row a corner: levels in V, eta and gm/ID as read, and the stage gain three ways."""
+    header = ("| corner | output | pair overdrive | pair vds | pair vdsat | load overdrive | eta "
+              "| gm/ID pair | gm/ID load | square law | from gm | ac at 1 MHz |")
+    rows = [header, "| --- |" + " --- |" * 11]
+    for name, point in points.items():
+        square_law = (16 / 4) ** 0.5 / (1 + point["eta"])
+        cells = [f"{point[key]:.3f}" for key in ("vout", "vov_pair", "vds_pair", "vdsat_pair", "vov_load", "eta")]
+        cells += [f"{point['gm_id_pair']:.2f}", f"{point['gm_id_load']:.2f}", f"{square_law:.3f}",
+                  f"{point['gain_op']:.3f}", f"{point['gain_ac']:.3f}"]
+        rows.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(rows) + "\n"
+
+
 def run(corner, folder, circuit, models):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "subcircuits.spice").write_text(models)
@@ -123,11 +184,25 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "study" / "cascade")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--operating-point", action="store_true",
+                        help="run only the operating point of one stage at each corner, in seconds")
     args = parser.parse_args()
 
     corners = [corner_table(name) for name in args.corners]
     circuit = (HERE / "cascade.sp").read_text()
     models = subcircuits()
+    try:
+        points = {corner["name"]: operating_point(corner, args.build / f"op_{corner['name']}", circuit, models)
+                  for corner in corners}
+    except MeasureError as error:
+        print(f"cascade: {error}", file=sys.stderr)
+        return 1
+    text = operating_table(points)
+    (args.build / "operating_point.md").write_text(text)
+    print(text)
+    if args.operating_point:
+        return 0
+
     with ThreadPoolExecutor(max(1, min(args.jobs, 3))) as pool:
         futures = {corner["name"]: pool.submit(run, corner, args.build / corner["name"], circuit, models)
                    for corner in corners}

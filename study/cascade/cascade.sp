@@ -33,7 +33,7 @@ rbn inn bias {rb}
 
 vsupply vdd 0 {vdd}
 vbias cm 0 {vcm}
-vdrive drive 0 dc 0 sin(0 {amp} 1meg)
+vdrive drive 0 dc 0 ac 1 sin(0 {amp} 1meg)
 
 * one stage
 e1p s1inp cm drive 0 {0.5/gain1}
