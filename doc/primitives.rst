@@ -274,12 +274,17 @@ groups' area-weighted centroids must agree within half a 5 nm grid step on
 each axis. Every built cell passes at 0.0 nm.
 
 The dummy check sorts the unit bodies into rows (and columns, for the
-capacitor grid) and requires the outermost body at each end to have the
-units' size and every terminal on the dummy net (b for the transistor arrays,
-sub for the passive ones) and on no other labelled net. LVS drops shorted
-dummies, so this is the only check that sees a missing one. Deleting an end
-dummy of any built array, or joining a dummy's gate to a signal net, makes it
-fail.
+capacitor and pnp grids) and requires the outermost body at each end to have
+the units' size and every terminal on the dummy net and on no other labelled
+net. The dummy net is b for the transistor arrays, sub for the resistor and
+capacitor arrays and c for the pnp array, whose shared collector is not
+counted as a terminal. The dummy net must reach dummies alone. Any body in
+the array with a terminal on the dummy net must have all its terminals there,
+so a dummy wired to a unit fails even at a node that no port labels, such as
+the joint between two resistors of a series chain. LVS drops shorted dummies,
+so this is the only check that sees a missing one. Deleting an end dummy of
+any built array, joining a dummy's gate to a signal net, or joining a dummy
+to the joint between the first two B resistors of res_array makes it fail.
 
 The ring check merges the tap (65/44) of a cell and requires every piece to be
 one polygon with exactly one hole. Every diffusion, res_high_po body and MIM

@@ -17,7 +17,7 @@ CASE = CaseFolder(CASES)
 
 
 def failures(result):
-    return [(end.line, end.side, problem) for end in result.failures for problem in end.problems]
+    return [(place.line, place.place, problem) for place in result.failures for problem in place.problems]
 
 
 # built cells
@@ -27,6 +27,7 @@ def test_built_array_passes(cell):
     result = check(built(cell), array_kind(PRIMITIVES / f"{cell}.toml"))
     assert result.passed, report(result)
     assert result.rows >= 1
+    assert result.inner
 
 
 @pytest.mark.parametrize("name, line, side, position, nets", [
@@ -45,36 +46,106 @@ def test_built_array_passes(cell):
 def test_removed_end_dummy_fails(tmp_path, name, line, side, position, nets):
     path = CASE.edited(name, tmp_path)
     result = check(path, array_kind(PRIMITIVES / f"{path.stem}.toml"))
-    assert failures(result) == [(line, side, f"no dummy, the outermost body at {position} um is a unit on {nets}")]
+    problem = f"no dummy, the outermost body at {position} um is a unit on {nets}"
+    assert failures(result) == [(line, f"{side} end", problem)]
 
 
 def test_pnp_corner_dummy_gone_fails(tmp_path):
     # row 0 and column 0 still end in dummies, one pitch in from the others
     assert failures(check(CASE.edited("pnp_array_corner_gone", tmp_path), "pnparray")) == [
-        ("row 0", "left", "the outermost position is empty, the row ends in the dummy at (10.460, 4.020) um, "
-                          "6.440 um short of the other rows' left end"),
-        ("column 0", "bottom", "the outermost position is empty, the column ends in the dummy at (4.020, 10.460) um, "
-                               "6.440 um short of the other columns' bottom end"),
+        ("row 0", "left end", "the outermost position is empty, the row ends in the dummy at (10.460, 4.020) um, "
+                              "6.440 um short of the other rows' left end"),
+        ("column 0", "bottom end", "the outermost position is empty, the column ends in the dummy at "
+                                   "(4.020, 10.460) um, 6.440 um short of the other columns' bottom end"),
     ]
 
 
 def test_dummies_cut_off_from_sub_fail(tmp_path):
     # the top row's dummies reach sub through one another
     found = failures(check(CASE.edited("cap_array_column_top_gone", tmp_path), "caparray"))
-    gone = ("column 2", "top", "no dummy, the outermost body at (36.000, 58.520) um is a unit on bot and tb")
+    gone = ("column 2", "top end", "no dummy, the outermost body at (36.000, 58.520) um is a unit on bot and tb")
     assert gone in found
-    cut = [problem for line, side, problem in found if (line, side, problem) != gone]
+    cut = [problem for line, place, problem in found if (line, place, problem) != gone]
     assert len(cut) == 24
     assert all(problem.endswith("on no port label") for problem in cut)
 
 
 def test_dummy_tied_to_gate_net_fails(tmp_path):
-    # the bar joins b to ga, so every end dummy is on ga as well
+    # the bar joins b to ga, so every end dummy is on ga and every A gate on b
     result = check(CASE.edited("pair_cc_nfet_dummy_on_ga", tmp_path), "pair")
     found = failures(result)
-    assert len(found) == 4
-    assert found[0] == ("row 0", "left", "the dummy at (3.635, 4.440) um has its diffusion and gate on b and ga")
-    assert all(problem.endswith("on b and ga") for _, _, problem in found)
+    assert found[:4] == [
+        (f"row {row}", f"{side} end", f"the dummy at ({x}, {y}) um has its diffusion and gate on b and ga")
+        for row, y in ((0, "4.440"), (1, "12.040")) for side, x in (("left", "3.635"), ("right", "19.685"))]
+    assert found[4:] == [
+        (f"row {row}", f"body {index}", f"b reaches the gate at ({gate}, {gate_y}) um of the body at ({x}, {y}) um, "
+                                        "which has terminals on da, ga and s")
+        for row, index, x, y, gates, gate_y in (
+            (0, 1, "6.845", "4.440", ("6.200", "7.490"), "4.285"),
+            (0, 4, "16.475", "4.440", ("15.830", "17.120"), "4.285"),
+            (1, 2, "10.055", "12.040", ("9.410", "10.700"), "12.195"),
+            (1, 3, "13.265", "12.040", ("12.620", "13.910"), "12.195"))
+        for gate in gates]
+
+
+# the dummy net reaching bodies between the ends
+
+INNER_NODE = [
+    "FAIL res_array: row 0, body 1: sub reaches the end at (3.795, 2.240) um of the body at (3.795, 10.330) um, "
+    "which has a terminal on pb",
+    "FAIL res_array: row 0, body 2: sub reaches the end at (5.685, 2.240) um of the body at (5.685, 10.330) um, "
+    "which has a terminal on no port label",
+]
+
+
+@pytest.mark.parametrize("name", ["res_array_dummy_on_inner_node", "res_array_dummy_just_on_inner_node"])
+def test_dummy_on_inner_node_of_series_chain_fails(tmp_path, name):
+    # the B chain's inner node joins bodies 1 and 2 and is on no port until sub reaches it
+    result = check(CASE.edited(name, tmp_path), "resarray")
+    assert not any(end.problems for end in result.ends)
+    assert report(result) == INNER_NODE
+
+
+def test_dummy_on_inner_node_fails_mirrored(tmp_path):
+    path = flipped(CASE.edited("res_array_dummy_on_inner_node", tmp_path), "x")
+    assert report(check(path, "resarray")) == [
+        "FAIL res_array: row 0, body 7: sub reaches the end at (-5.685, 2.240) um of the body at (-5.685, 10.330) um, "
+        "which has a terminal on no port label",
+        "FAIL res_array: row 0, body 8: sub reaches the end at (-3.795, 2.240) um of the body at (-3.795, 10.330) um, "
+        "which has a terminal on pb",
+    ]
+
+
+def test_dummy_5nm_short_of_inner_node_passes(tmp_path):
+    result = check(CASE.edited("res_array_dummy_short_of_inner_node", tmp_path), "resarray")
+    assert result.passed, report(result)
+
+
+def test_dummy_on_cut_gate_fails(tmp_path):
+    result = check(CASE.edited("pair_cc_nfet_dummy_on_cut_gate", tmp_path), "pair")
+    assert report(result) == [
+        f"FAIL pair_cc_nfet: row 0, body 1: b reaches the gate at ({gate}, 4.285) um of the body at (6.845, 4.440) um, "
+        "which has terminals on da and s"
+        for gate in ("6.200", "7.490")]
+
+
+def test_dummy_on_cut_drain_fails(tmp_path):
+    result = check(CASE.edited("mirror_nfet_dummy_on_cut_drain", tmp_path), "mirror")
+    assert report(result) == [
+        "FAIL mirror_nfet: row 0, body 1: b reaches the diffusion at (6.855, 2.740) um "
+        "of the body at (9.145, 2.740) um, which has terminals on dc, ref and s"]
+
+
+def test_dummy_on_labelled_plate_net_fails(tmp_path):
+    # every dummy of the ring is an end, and the four A units are inside it
+    found = failures(check(CASE.edited("cap_array_dummy_on_ta", tmp_path), "caparray"))
+    ends = [problem for line, place, problem in found if place.endswith(" end")]
+    assert len(ends) == 24
+    assert all(problem.endswith("has its bottom plate and top plate on sub and ta") for problem in ends)
+    assert found[24:] == [
+        (f"row {row}", f"body {index}", f"sub reaches the top plate at ({x}, {y}) um of the body at ({x}, {y}) um, "
+                                        "which has terminals on bot and ta")
+        for row, y in ((2, "32.360"), (3, "45.440")) for index, x in ((2, "36.000"), (3, "50.400"))]
 
 
 def test_edit_that_hits_no_instance_is_refused(tmp_path):
@@ -91,7 +162,7 @@ def test_row_with_dummies_passes(tmp_path):
     assert result.passed
     assert (result.rows, result.columns, len(result.ends)) == (1, 0, 2)
     assert report(result) == ["PASS pair: 1 row, every end a dummy of the units' size "
-                              "(1.600 x 4.000 um with 1 gate) with every terminal on b alone"]
+                              "(1.600 x 4.000 um with 1 gate) with every terminal on b alone, and b on dummies alone"]
 
 
 @pytest.mark.parametrize("axis, side, x", [(None, "right", "8.500"), ("x", "left", "-8.500")])
@@ -99,8 +170,8 @@ def test_short_dummy_at_either_end_fails(tmp_path, axis, side, x):
     path = CASE.drawn("row_end_short", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "pair")) == [
-        ("row 0", side, f"the body at ({x}, 1.500) um is 1.600 x 3.000 um with 1 gate, "
-                        "the units are 1.600 x 4.000 um with 1 gate")]
+        ("row 0", f"{side} end", f"the body at ({x}, 1.500) um is 1.600 x 3.000 um with 1 gate, "
+                                 "the units are 1.600 x 4.000 um with 1 gate")]
 
 
 def test_dummy_one_grid_step_short_fails(tmp_path):
@@ -108,8 +179,8 @@ def test_dummy_one_grid_step_short_fails(tmp_path):
     case.write_text((CASES / "row_end_short.txt").read_text().replace("1300 3000", "1300 3995"))
     path = build_case(case, tmp_path / "row_end_5nm_short.gds")
     assert failures(check(path, "pair")) == [
-        ("row 0", "right", "the body at (8.500, 1.998) um is 1.600 x 3.995 um with 1 gate, "
-                           "the units are 1.600 x 4.000 um with 1 gate")]
+        ("row 0", "right end", "the body at (8.500, 1.998) um is 1.600 x 3.995 um with 1 gate, "
+                               "the units are 1.600 x 4.000 um with 1 gate")]
 
 
 @pytest.mark.parametrize("axis, side, x, terminal", [
@@ -120,7 +191,8 @@ def test_dummy_side_on_no_label_fails(tmp_path, axis, side, x, terminal):
     path = CASE.drawn("row_end_loose", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "pair")) == [
-        ("row 0", side, f"the dummy at ({x}, 2.000) um has its diffusion at ({terminal}, 2.000) um on no port label")]
+        ("row 0", f"{side} end",
+         f"the dummy at ({x}, 2.000) um has its diffusion at ({terminal}, 2.000) um on no port label")]
 
 
 def test_grid_with_dummy_ring_passes(tmp_path):
@@ -134,7 +206,7 @@ def test_grid_column_end_gone_fails(tmp_path, axis, side, y):
     path = CASE.drawn("grid_column_end_gone", tmp_path)
     path = flipped(path, axis) if axis else path
     assert failures(check(path, "caparray")) == [
-        ("column 1", side, f"no dummy, the outermost body at (7.000, {y}) um is a unit on bot and tb")]
+        ("column 1", f"{side} end", f"no dummy, the outermost body at (7.000, {y}) um is a unit on bot and tb")]
 
 
 @pytest.mark.parametrize("axis, row, column", [
@@ -147,8 +219,9 @@ def test_grid_corner_gone_fails(tmp_path, axis, row, column):
     path = flipped(path, axis) if axis else path
     expected = []
     for (line, side, where), word in ((row, "row"), (column, "column")):
-        expected.append((line, side, f"the outermost position is empty, the {word} ends in the dummy at ({where}) um, "
-                                     f"5.000 um short of the other {word}s' {side} end"))
+        expected.append((line, f"{side} end",
+                         f"the outermost position is empty, the {word} ends in the dummy at ({where}) um, "
+                         f"5.000 um short of the other {word}s' {side} end"))
     assert failures(check(path, "caparray")) == expected
 
 
@@ -165,7 +238,8 @@ def test_pnp_terminal_names_count_only_outside_kit_cells(tmp_path):
     case.write_text((CASES / "pnp_grid.txt").read_text().replace("sky130_fd_pr__rf_pnp_case", "pnp_case"))
     found = failures(check(build_case(case, tmp_path / "pnp_grid_own_cell.gds"), "pnparray"))
     assert len(found) == 12
-    assert found[0] == ("row 0", "left", "the dummy at (2.000, 2.000) um has its base and emitter on Base, Emitter and c")
+    assert found[0] == ("row 0", "left end",
+                        "the dummy at (2.000, 2.000) um has its base and emitter on Base, Emitter and c")
 
 
 def test_grid_read_as_rows_alone_misses_the_column_end(tmp_path):

@@ -1,4 +1,4 @@
-"""End dummies of the unit arrays in a built GDS."""
+"""End dummies of the unit arrays, and the bodies on their net, in a built GDS."""
 
 import argparse
 import sys
@@ -42,6 +42,22 @@ class End:
     body: Body
     problems: list
 
+    @property
+    def place(self):
+        return f"{self.side} end"
+
+
+@dataclass
+class Inner:
+    line: str
+    index: int
+    body: Body
+    problems: list
+
+    @property
+    def place(self):
+        return f"body {self.index}"
+
 
 @dataclass
 class Result:
@@ -51,10 +67,11 @@ class Result:
     rows: int
     columns: int
     ends: list
+    inner: list
 
     @property
     def failures(self):
-        return [end for end in self.ends if end.problems]
+        return [place for place in self.ends + self.inner if place.problems]
 
     @property
     def passed(self):
@@ -174,6 +191,31 @@ def _problems(layout, body, dummy_net, unit_size, unit_text):
     return problems
 
 
+def _reached(layout, body, dummy_net):
+    """Terminals of a body between the ends that the dummy net reaches, unless the body is a dummy.
+
+    A dummy has every terminal on the dummy net alone, and the dummy net must
+    reach dummies alone. A join to a node that no port labels (an inner end
+    of a series chain) shows only here, because that node is on no other net.
+    """
+    off = [terminal for terminal in body.terminals if terminal.nets != {dummy_net}]
+    if not off:
+        return []
+    labels = set().union(*(terminal.nets for terminal in off)) - {dummy_net}
+    nets = [f"on {_names(labels)}"] if labels else []
+    if any(not terminal.nets for terminal in off):
+        nets.append("on no port label")
+    which = f"{'a terminal' if len(off) == 1 else 'terminals'} {' and '.join(nets)}"
+
+    centre = body.box.to_dtype(layout.dbu).center()
+    problems = []
+    for terminal in sorted(body.terminals, key=lambda terminal: (terminal.x, terminal.y, terminal.name)):
+        if dummy_net in terminal.nets:
+            problems.append(f"{dummy_net} reaches the {terminal.name} at ({terminal.x:.3f}, {terminal.y:.3f}) um "
+                            f"of the body at ({centre.x:.3f}, {centre.y:.3f}) um, which has {which}")
+    return problems
+
+
 def _short_line(layout, word, side, body, found):
     """In a grid, an end dummy that stops short of the outermost end of every other line.
 
@@ -235,8 +277,14 @@ def check(path, kind, cell_name=None):
                 if grid and not problems:
                     problems = _short_line(layout, word, side, body, found)
                 ends.append(End(f"{word} {index}", side, body, problems))
+
+    # the end rule already holds every terminal of an end body to the dummy net
+    at_ends = {id(end.body) for end in ends}
+    inner = [Inner(f"row {row}", index, body, _reached(layout, body, dummy_net))
+             for row, line in enumerate(lines[0][1])
+             for index, body in enumerate(line) if id(body) not in at_ends]
     columns = len(lines[1][1]) if grid else 0
-    return Result(cell.name, dummy_net, unit_text, len(lines[0][1]), columns, ends)
+    return Result(cell.name, dummy_net, unit_text, len(lines[0][1]), columns, ends, inner)
 
 
 def report(result):
@@ -244,9 +292,10 @@ def report(result):
     if result.passed:
         lines = counted(result.rows, "row") + (f" and {counted(result.columns, 'column')}" if result.columns else "")
         return [f"PASS {result.cell}: {lines}, every end a dummy of the units' size "
-                f"({result.unit}) with every terminal on {result.dummy_net} alone"]
-    return [f"FAIL {result.cell}: {end.line}, {end.side} end: {problem}"
-            for end in result.failures for problem in end.problems]
+                f"({result.unit}) with every terminal on {result.dummy_net} alone, "
+                f"and {result.dummy_net} on dummies alone"]
+    return [f"FAIL {result.cell}: {place.line}, {place.place}: {problem}"
+            for place in result.failures for problem in place.problems]
 
 
 def array_kind(params_path):
