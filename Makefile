@@ -12,10 +12,6 @@ CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-# unit arrays, whose groups must share one centroid and whose rows end in dummies
-ARRAYS := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|caparray|pnparray)"' primitives/*.toml)))
-# cells drawn inside a tap ring, the rings themselves included; cap_array, by its kind, has none
-RINGED := $(basename $(notdir $(shell grep -lE '^kind *= *"(pair|mirror|resarray|pnparray|ring)"' primitives/*.toml)))
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff study clean
@@ -49,10 +45,11 @@ build/gds/%.gds: build/tcl/%.tcl
 
 layouts: $(LAYOUTS)
 
+# each check picks the cells of its own kinds from their parameter sets
 checks: $(LAYOUTS)
-	$(PYTHON) -m kiebit.checks.centroid --primitives primitives $(ARRAYS:%=build/gds/%.gds)
-	$(PYTHON) -m kiebit.checks.dummies --primitives primitives $(ARRAYS:%=build/gds/%.gds)
-	$(PYTHON) -m kiebit.checks.rings --primitives primitives $(RINGED:%=build/gds/%.gds)
+	$(PYTHON) -m kiebit.checks.centroid --primitives primitives --layouts build/gds
+	$(PYTHON) -m kiebit.checks.dummies --primitives primitives --layouts build/gds
+	$(PYTHON) -m kiebit.checks.rings --primitives primitives --layouts build/gds
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

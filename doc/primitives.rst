@@ -263,20 +263,48 @@ row while 0.971 and 1.029 fall inside.
 Layout checks
 -------------
 
-``make test`` runs three invariants of our own on the built cells. They read
-the GDS, never the parameter set, so a layout edit is caught. The centroid and
-dummy checks trace the layout's connectivity from the labelled ports.
+``make test`` runs three invariants of our own on the built cells. They take
+the geometry from the GDS and only the kind and the port names from the
+parameter set, so a layout edit is caught. The centroid and dummy checks trace
+the layout's connectivity from the labelled ports.
+
+Each check holds its own list of the kinds it applies to and picks its cells
+from primitives/ by that list. It loads every parameter set there with the
+library's loader, checks build/gds/NAME.gds for each set of its kinds and
+prints a SKIP line, with the reason, for each of the others. A set that cannot
+be loaded (a TOML error, a broken bound or a kind the loader does not know), a
+selected cell without a built GDS, and a folder without a cell of the check's
+kinds all fail the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Check
+     - Kinds checked
+     - Left out
+   * - centroid (MATCHED)
+     - pair, mirror, resarray, caparray, pnparray
+     - ring
+   * - dummies (ARRAYS)
+     - pair, mirror, resarray, caparray, pnparray
+     - ring
+   * - rings (RINGED)
+     - pair, mirror, resarray, pnparray, ring
+     - caparray
 
 The centroid check groups gates by gate net for a pair (ga, gb) and by drain
 net for a mirror (ref, da, db, dc), resistor bodies by the ends they reach
-(pa and na, pb and nb) and capacitor units by their top plate (ta, tb). The
-groups' area-weighted centroids must agree within half a 5 nm grid step on
-each axis. Every built cell passes at 0.0 nm.
+(pa and na, pb and nb), capacitor units by their top plate (ta, tb) and pnp
+units by their emitter (e1, e8). The groups' area-weighted centroids must
+agree within half a 5 nm grid step on each axis. Every built cell passes at
+0.0 nm.
 
 The dummy check sorts the unit bodies into rows (and columns, for the
-capacitor grid) and requires the outermost body at each end to have the
-units' size and every terminal on the dummy net (b for the transistor arrays,
-sub for the passive ones) and on no other labelled net. LVS drops shorted
+capacitor and pnp grids) and requires the outermost body at each end to have
+the units' size and every terminal on the dummy net (b for the transistor
+arrays, sub for the resistor and capacitor arrays, c for the pnp array) and on
+no other labelled net. LVS drops shorted
 dummies, so this is the only check that sees a missing one. Deleting an end
 dummy of any built array, or joining a dummy's gate to a signal net, makes it
 fail.
@@ -286,7 +314,6 @@ one polygon with exactly one hole. Every diffusion, res_high_po body and MIM
 plate of the cell must lie inside a hole. A ring with a gap is reported with
 the gap's length and ends on the ring's outline, for example "a gap of
 1.000 um on the bottom side from (10.000, 0.000) to (11.000, 0.000) um" when
-1 um of pair_cc_nfet's bottom side is cut away. The check runs on every cell
-whose kind is drawn inside a ring (pair, mirror, resarray and ring). The kind
-decides, and cap_array is left out because its edge is a ring of dummy units
-with no tap.
+1 um of pair_cc_nfet's bottom side is cut away. Every kind but caparray is
+drawn inside a ring. cap_array is left out because its edge is a ring of dummy
+units with no tap.

@@ -194,7 +194,7 @@ def test_missing_or_garbled_set_fails(tmp_path):
     other.write_text("kind = \"inductor\"\nname = \"spiral\"\n")
     with pytest.raises(CheckError, match="'inductor' is not one of"):
         matched_set(other)
-    with pytest.raises(CheckError, match="ring_pplus: no matched set is known for RingParams"):
+    with pytest.raises(CheckError, match="ring_pplus: no matched set is known for kind 'ring'"):
         matched_set(ROOT / "primitives" / "ring_pplus.toml")
 
 

@@ -260,10 +260,16 @@ def test_missing_garbled_or_unknown_set_fails(tmp_path):
     garbled.write_text("kind = \"pair\"\nname = \n")
     with pytest.raises(CheckError, match="cannot read"):
         array_kind(garbled)
-    other = tmp_path / "other.toml"
-    other.write_text("kind = \"ring\"\nname = \"ring_pplus\"\n")
-    with pytest.raises(CheckError, match="kind 'ring'"):
-        array_kind(other)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text("kind = \"inductor\"\nname = \"coil\"\n")
+    with pytest.raises(CheckError, match="'inductor' is not one of"):
+        array_kind(unknown)
+    incomplete = tmp_path / "incomplete.toml"
+    incomplete.write_text("kind = \"ring\"\nname = \"ring_pplus\"\n")
+    with pytest.raises(CheckError, match="ring_pplus: guard: is missing"):
+        array_kind(incomplete)
+    with pytest.raises(CheckError, match="ring_pplus: no end dummies are known for kind 'ring'"):
+        array_kind(PRIMITIVES / "ring_pplus.toml")
 
 
 # command line

@@ -6,8 +6,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from kiebit.checks.gds import CheckError, Shapes, read_top, run_each, spot
-from kiebit.params import CapArrayParams, MirrorParams, PairParams, ParamError, PnpArrayParams, ResArrayParams, load
+from kiebit.checks.gds import CheckError, Shapes, load_set, read_top, run_each, run_folder, spot
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -18,11 +17,16 @@ LIMIT_NM = Fraction(GRID_NM, 2)
 
 DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
 
-# resistor bodies by the ends they reach, MIM units by their top plate, pnp units by their emitter
-PASSIVES = {
-    ResArrayParams: ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
-    CapArrayParams: ({"A": "ta", "B": "tb"}, "plate"),
-    PnpArrayParams: ({"S": "e1", "E": "e8"}, "emitter"),
+# Groups and grouping by kind of parameter set: a pair's gates by gate net,
+# resistor bodies by the ends they reach, MIM units by their top plate and pnp
+# units by their emitter. A mirror's groups are its reference and outputs, and
+# its gates are grouped by drain.
+MATCHED = {
+    "pair": (DEFAULT_GROUPS, "gate"),
+    "mirror": (None, "drain"),
+    "resarray": ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
+    "caparray": ({"A": "ta", "B": "tb"}, "plate"),
+    "pnparray": ({"S": "e1", "E": "e8"}, "emitter"),
 }
 MODES = ("gate", "drain", "resistor", "plate", "emitter")
 NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates", "emitter": "emitters"}
@@ -182,21 +186,20 @@ def report(result):
     return lines
 
 
+def groups_of(kind, params):
+    """Groups and grouping of a loaded parameter set of a kind in MATCHED."""
+    if kind not in MATCHED:
+        raise CheckError(f"{params.name}: no matched set is known for kind {kind!r}")
+    groups, by = MATCHED[kind]
+    if kind == "mirror":
+        letters = [REFERENCE] + [letter for letter, _ in params.outputs]
+        groups = {letter: params.net(letter) for letter in letters}
+    return dict(groups), by
+
+
 def matched_set(params_path):
     """Groups and grouping of a primitive, from its parameter set's kind and ports."""
-    try:
-        params = load(params_path)
-    except ParamError as error:
-        raise CheckError(str(error)) from error
-    for kind, (groups, by) in PASSIVES.items():
-        if isinstance(params, kind):
-            return dict(groups), by
-    if isinstance(params, PairParams):
-        return dict(DEFAULT_GROUPS), "gate"
-    if isinstance(params, MirrorParams):
-        letters = [REFERENCE] + [letter for letter, _ in params.outputs]
-        return {letter: params.net(letter) for letter in letters}, "drain"
-    raise CheckError(f"{params.name}: no matched set is known for {type(params).__name__}")
+    return groups_of(*load_set(params_path))
 
 
 def _group_map(text):
@@ -209,7 +212,7 @@ def _group_map(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiebit.checks.centroid",
                                      description="Centroids of matched groups in a GDS.")
-    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("gds", nargs="*", type=Path)
     parser.add_argument("--group", action="append", type=_group_map, metavar="GROUP=LABEL",
                         help="a group and the port label of its units, several joined by / "
                              "(default A=ga B=gb)")
@@ -219,10 +222,24 @@ def main(argv=None):
                              "or the pnp units whose emitter is on it")
     parser.add_argument("--primitives", type=Path, metavar="FOLDER",
                         help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml")
+    parser.add_argument("--layouts", type=Path, metavar="FOLDER",
+                        help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
+                             "whose kind has a matched set")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
     if args.primitives and (args.group or args.by != "gate"):
         parser.error("--primitives takes the groups from the parameter sets, so --group and --by go without it")
+    if args.layouts and (args.gds or not args.primitives):
+        parser.error("--layouts takes --primitives and no GDS files")
+    if not args.layouts and not args.gds:
+        parser.error("give GDS files, or --primitives and --layouts")
+
+    if args.layouts:
+        def check_cell(path, kind, params):
+            matched, by = groups_of(kind, params)
+            return check(path, matched, args.cell, by)
+
+        return run_folder(args.primitives, args.layouts, MATCHED, check_cell, report, "has no matched set")
 
     groups = DEFAULT_GROUPS
     if args.group:
@@ -234,8 +251,8 @@ def main(argv=None):
 
     def check_one(path):
         if args.primitives:
-            own_groups, by = matched_set(args.primitives / f"{path.stem}.toml")
-            return check(path, own_groups, args.cell, by)
+            matched, by = matched_set(args.primitives / f"{path.stem}.toml")
+            return check(path, matched, args.cell, by)
         return check(path, groups, args.cell, args.by)
 
     return run_each(args.gds, check_one, report)

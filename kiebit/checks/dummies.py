@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CheckError, Shapes, counted, read_top, run_each, set_kind
+from kiebit.checks.gds import CheckError, Shapes, counted, load_set, read_top, run_each, run_folder
 
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
@@ -250,22 +250,33 @@ def report(result):
 
 
 def array_kind(params_path):
-    kind = set_kind(params_path)
+    kind, params = load_set(params_path)
     if kind not in ARRAYS:
-        raise CheckError(f"{Path(params_path).stem}: no end dummies are known for kind {kind!r}")
+        raise CheckError(f"{params.name}: no end dummies are known for kind {kind!r}")
     return kind
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiebit.checks.dummies",
                                      description="End dummies of unit arrays in a GDS.")
-    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("gds", nargs="*", type=Path)
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--primitives", type=Path, metavar="FOLDER",
                         help="take the kind of each NAME.gds from FOLDER/NAME.toml")
     source.add_argument("--kind", choices=ARRAYS, help="the kind of every array given")
+    parser.add_argument("--layouts", type=Path, metavar="FOLDER",
+                        help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
+                             "whose kind has end dummies")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
+    if args.layouts and (args.gds or not args.primitives):
+        parser.error("--layouts takes --primitives and no GDS files")
+    if not args.layouts and not args.gds:
+        parser.error("give GDS files, or --primitives and --layouts")
+
+    if args.layouts:
+        return run_folder(args.primitives, args.layouts, ARRAYS,
+                          lambda path, kind, params: check(path, kind, args.cell), report, "has no end dummies")
 
     def check_one(path):
         kind = array_kind(args.primitives / f"{path.stem}.toml") if args.primitives else args.kind

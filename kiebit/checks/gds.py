@@ -4,8 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.params import ParamError
-from kiebit.params.common import load_table
+from kiebit.params import ParamError, load_kind
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -213,10 +212,10 @@ class Shapes:
         raise CheckError("net tracing did not settle")
 
 
-def set_kind(params_path):
-    """The kind field of a parameter set; a set that cannot be read is a CheckError."""
+def load_set(params_path):
+    """(kind, parameter set) of a file; a set that cannot be loaded is a CheckError."""
     try:
-        return load_table(params_path).get("kind")
+        return load_kind(params_path)
     except ParamError as error:
         raise CheckError(str(error)) from error
 
@@ -240,3 +239,48 @@ def run_each(paths, check_one, report):
         if not result.passed:
             status = 1
     return status
+
+
+def run_folder(primitives, layouts, kinds, check_cell, report, without):
+    """Check LAYOUTS/NAME.gds of every set in a primitives folder whose kind is one of kinds.
+
+    Every set in the folder is loaded, so one that is garbled, of an unknown
+    kind or a second set of one cell fails the run instead of dropping out of
+    it. A cell of another kind is printed as SKIP, followed by without.
+    Returns 1 on any failure or error.
+    """
+    primitives, layouts = Path(primitives), Path(layouts)
+    if not primitives.is_dir():
+        print(f"ERROR {primitives}: no such folder")
+        return 1
+
+    status = 0
+    names = set()
+    chosen = {}
+    for params_path in sorted(primitives.glob("*.toml")):
+        try:
+            kind, params = load_set(params_path)
+        except CheckError as error:
+            print(f"ERROR {params_path}: {error}")
+            status = 1
+            continue
+        if params.name in names:
+            print(f"ERROR {params_path}: a second set of cell {params.name}")
+            status = 1
+            continue
+        names.add(params.name)
+        if kind in kinds:
+            chosen[layouts / f"{params.name}.gds"] = (kind, params)
+        else:
+            print(f"SKIP {params.name}: kind {kind} {without}")
+    if not chosen:
+        print(f"ERROR {primitives}: no parameter set of kind {', '.join(kinds)}")
+        return 1
+
+    def check_one(path):
+        kind, params = chosen[path]
+        if not path.is_file():
+            raise CheckError(f"no layout was built for {params.name}, of kind {kind}")
+        return check_cell(path, kind, params)
+
+    return max(status, run_each(chosen, check_one, report))

@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from kiebit.checks.gds import (CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, counted, flat, flat_apart, read_top,
-                               run_each, set_kind)
+                               load_set, run_each, run_folder)
 
 # Kinds of parameter set drawn inside a ring. The capacitor array has no tap
-# ring (its dummy units are its edge), so its cells are refused here.
+# ring (its dummy units are its edge), so its kind is not one of them.
 RINGED = ("pair", "mirror", "resarray", "pnparray", "ring")
 
 # width of the strip along a broken ring's outline that is searched for the gap, in database units
@@ -180,20 +180,31 @@ def report(result):
 
 
 def ring_kind(params_path):
-    kind = set_kind(params_path)
+    kind, params = load_set(params_path)
     if kind not in RINGED:
-        raise CheckError(f"{Path(params_path).stem}: kind {kind!r} is drawn without a ring")
+        raise CheckError(f"{params.name}: kind {kind!r} is drawn without a ring")
     return kind
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiebit.checks.rings",
                                      description="Closed guard rings around the devices of a GDS.")
-    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("gds", nargs="*", type=Path)
     parser.add_argument("--primitives", type=Path, metavar="FOLDER",
                         help="take each NAME.gds as a cell of FOLDER/NAME.toml, whose kind must have a ring")
+    parser.add_argument("--layouts", type=Path, metavar="FOLDER",
+                        help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
+                             "whose kind has a ring")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
+    if args.layouts and (args.gds or not args.primitives):
+        parser.error("--layouts takes --primitives and no GDS files")
+    if not args.layouts and not args.gds:
+        parser.error("give GDS files, or --primitives and --layouts")
+
+    if args.layouts:
+        return run_folder(args.primitives, args.layouts, RINGED,
+                          lambda path, kind, params: check(path, args.cell), report, "is drawn without a ring")
 
     def check_one(path):
         if args.primitives:

@@ -13,16 +13,21 @@ KINDS = {"pair": validate_pair, "mirror": validate_mirror, "resarray": validate_
          "caparray": validate_caparray, "pnparray": validate_pnparray, "ring": validate_ring}
 
 
-def load(path):
-    """The parameter set in a file, of the kind that its kind field names."""
+def load_kind(path):
+    """The kind field of a file and its parameter set, of that kind."""
     data = load_table(path)
     kind = data.get("kind")
     if kind not in KINDS:
         raise ParamError(str(data.get("name", path)), "kind", f"{kind!r} is not one of {', '.join(KINDS)}")
-    return KINDS[kind](data)
+    return kind, KINDS[kind](data)
+
+
+def load(path):
+    """The parameter set in a file, of the kind that its kind field names."""
+    return load_kind(path)[1]
 
 
 __all__ = ["CapArrayParams", "ParamError", "MirrorParams", "PairParams", "PnpArrayParams", "ResArrayParams",
-           "RingParams", "load", "load_caparray", "load_mirror", "load_pair", "load_pnparray", "load_resarray",
-           "load_ring", "validate_caparray", "validate_mirror", "validate_pair", "validate_pnparray",
+           "RingParams", "load", "load_caparray", "load_kind", "load_mirror", "load_pair", "load_pnparray",
+           "load_resarray", "load_ring", "validate_caparray", "validate_mirror", "validate_pair", "validate_pnparray",
            "validate_resarray", "validate_ring"]
