@@ -281,9 +281,16 @@ dummies, so this is the only check that sees a missing one. Deleting an end
 dummy of any built array, or joining a dummy's gate to a signal net, makes it
 fail.
 
-The ring check merges the tap (65/44) of a cell and requires every piece to be
-one polygon with exactly one hole. Every diffusion, res_high_po body and MIM
-plate of the cell must lie inside a hole. A ring with a gap is reported with
+The ring check flattens the cell, so a ring is judged by its geometry wherever
+it is drawn, in the top cell or in a subcell such as the device cell that
+Magic's generator fills when called with guard 1. It merges the tap (65/44)
+and requires every piece to be one polygon with exactly one hole. Every
+diffusion, res_high_po body and MIM plate of the cell must lie inside a hole.
+A tap piece that overlaps the pnp marker (82/44) is taken as a pnp's own base
+or collector tap, which must lie inside a hole as well and is no ring. The
+marker of the kit's pnp cell covers the device to 5 nm inside the outer edge of
+its collector tap, and the ring of pnp_array keeps 305 nm clear of the markers.
+A ring with a gap is reported with
 the gap's length and ends on the ring's outline, for example "a gap of
 1.000 um on the bottom side from (10.000, 0.000) to (11.000, 0.000) um" when
 1 um of pair_cc_nfet's bottom side is cut away. The check runs on every cell

@@ -1,6 +1,8 @@
 """Parameter sets, Magic script text and GDS cases, as the tests use them."""
 
+import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PRIMITIVES = ROOT / "primitives"
 CASES = Path(__file__).parent / "cases"
 GDS = "build/gds/cell.gds"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# Magic still writes a GDS of about a hundred bytes when gencell places nothing
+LEAST_GDS = 1000
 
 
 # parameter sets
@@ -117,6 +123,17 @@ def build_case(source, target):
     return target
 
 
+def magic_built(script, folder):
+    """The GDS that a Magic script writes as NAME.gds into folder, NAME being the script's stem."""
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=folder,
+                         capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    path = folder / f"{script.stem}.gds"
+    if run.returncode != 0 or not path.is_file() or path.stat().st_size < LEAST_GDS:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-10:])
+        raise RuntimeError(f"magic wrote no layout for {script.name} (exit {run.returncode}):\n{tail}")
+    return path
+
+
 def built(cell):
     path = ROOT / "build" / "gds" / f"{cell}.gds"
     if not path.is_file():
@@ -131,17 +148,35 @@ def _one_instance(cell, point, where, x, y):
     return hits[0]
 
 
-def edit(source, folder):
+def _cut_all(layout, cell, layer, box):
+    """The box taken out of a layer in the cell and in every cell below it, at each placement."""
+    cuts = {}
+    shapes = cell.begin_shapes_rec(layer)
+    while not shapes.at_end():
+        local = db.Region(box).transformed(shapes.trans().inverted())
+        cuts.setdefault(shapes.cell_index(), db.Region()).insert(local)
+        shapes.next()
+    for index, region in cuts.items():
+        target = layout.cell(index).shapes(layer)
+        kept = db.Region(target) - region
+        target.clear()
+        target.insert(kept)
+
+
+def edit(source, folder, layouts=None):
     """Copy of a built GDS with the edits of a case applied.
 
     A case has one statement a line, coordinates in um: `gds CELL` (the built
-    cell to edit), `remove X Y` (the one instance of the top cell whose box
-    holds the point), `move X Y DX DY` (that instance, moved), `delete
-    LAYER/DATATYPE X Y` (the one shape of the top cell on that layer whose box
-    holds the point), `cut LAYER/DATATYPE X1 Y1 X2 Y2` (the box taken out of the
-    top cell's shapes on that layer), `rect LAYER/DATATYPE X1 Y1 X2 Y2` (a box
-    added to the top cell) and `truncate BYTES` (the written file cut off after
-    so many bytes). `#` starts a comment.
+    cell to edit, read from build/gds, or from the folder layouts when one is
+    given), `remove X Y` (the one instance of the top cell whose box holds the
+    point), `move X Y DX DY` (that instance, moved), `delete LAYER/DATATYPE X Y`
+    (the one shape of the top cell on that layer whose box holds the point),
+    `cut LAYER/DATATYPE X1 Y1 X2 Y2` (the box taken out of the top cell's shapes
+    on that layer), `cut_all LAYER/DATATYPE X1 Y1 X2 Y2` (the box taken out of
+    that layer in the top cell and in every cell below it, so a cell placed
+    more than once loses the piece at every placement), `rect LAYER/DATATYPE X1
+    Y1 X2 Y2` (a box added to the top cell) and `truncate BYTES` (the written
+    file cut off after so many bytes). `#` starts a comment.
     """
     layout = cell = target = None
     keep = None
@@ -154,7 +189,7 @@ def edit(source, folder):
         try:
             if keyword == "gds" and len(args) == 1:
                 layout = db.Layout()
-                layout.read(str(built(args[0])))
+                layout.read(str(layouts / f"{args[0]}.gds" if layouts else built(args[0])))
                 cell = layout.top_cells()[0]
                 target = folder / f"{args[0]}.gds"
             elif cell is None:
@@ -178,6 +213,8 @@ def edit(source, folder):
                 kept = db.Region(shapes) - db.Region(box)
                 shapes.clear()
                 shapes.insert(kept)
+            elif keyword == "cut_all" and len(args) == 5:
+                _cut_all(layout, cell, _layer(layout, args[0]), db.DBox(*map(float, args[1:])).to_itype(layout.dbu))
             elif keyword == "rect" and len(args) == 5:
                 cell.shapes(_layer(layout, args[0])).insert(db.DBox(*map(float, args[1:])))
             elif keyword == "truncate" and len(args) == 1:
@@ -205,8 +242,8 @@ class CaseFolder:
     def drawn(self, name, folder):
         return build_case(self.path / f"{name}.txt", folder / f"{name}.gds")
 
-    def edited(self, name, folder):
-        return edit(self.path / f"{name}.txt", folder)
+    def edited(self, name, folder, layouts=None):
+        return edit(self.path / f"{name}.txt", folder, layouts)
 
 
 def flipped(path, axis):

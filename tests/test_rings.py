@@ -2,10 +2,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from helpers import PRIMITIVES, ROOT, CaseFolder, built, flipped
-from kiebit.checks.gds import CheckError
+from helpers import PRIMITIVES, ROOT, CaseFolder, built, flipped, magic_built
+from kiebit.checks.gds import DIFF, DRAWN, KIT_CELLS, CheckError, flat
 from kiebit.checks.rings import RINGED, check, main, report, ring_kind
 from kiebit.params.common import load_table
 
@@ -16,6 +17,13 @@ CASE = CaseFolder(CASES)
 
 def lines(path):
     return report(check(path))
+
+
+@pytest.fixture(scope="module")
+def magic_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("magic")
+    magic_built(CASES / "nfet_guard.tcl", folder)
+    return folder
 
 
 # built cells
@@ -46,6 +54,75 @@ def test_capacitor_array_has_no_ring():
 def test_garbled_set_fails():
     with pytest.raises(CheckError, match="cannot read"):
         ring_kind(ROOT / "tests" / "cases" / "params" / "ring_garbled.toml")
+
+
+# a guard ring drawn by the kit's generator
+
+def test_guard_ring_inside_the_device_cell_passes(magic_layouts):
+    path = magic_layouts / "nfet_guard.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    (device,) = [layout.cell(index) for index in top.each_child_cell()]
+    assert device.name.startswith(f"{KIT_CELLS}nfet_01v8")
+    assert db.Region(top.shapes(layout.layer(*DRAWN["tap"]))).is_empty()
+
+    result = check(path)
+    assert report(result) == ["PASS nfet_guard: 1 ring, one polygon with one hole, holding 1 device"]
+    diffusion = flat(layout, top, DIFF)
+    assert diffusion.count() == 1
+    assert diffusion.not_inside(db.Region(result.rings[0].holes)).is_empty()
+
+
+def test_guard_ring_cut_inside_the_device_cell_fails(tmp_path, magic_layouts):
+    assert lines(CASE.edited("nfet_guard_right_cut", tmp_path, magic_layouts)) == [
+        "FAIL nfet_guard: ring 1 at (-0.085, -0.085) to (1.665, 2.075) um is open, a gap of 0.200 um "
+        "on the right side from (1.665, 0.900) to (1.665, 1.100) um"]
+
+
+def test_diffusion_outside_a_guard_ring_fails(tmp_path, magic_layouts):
+    assert lines(CASE.edited("nfet_guard_diffusion_outside", tmp_path, magic_layouts)) == [
+        "FAIL nfet_guard: the diffusion at (2.750, 1.000) um ((2.500, 0.750) to (3.000, 1.250) um) "
+        "lies in no ring's hole"]
+
+
+def test_cut_all_reaches_every_placement_of_a_subcell(tmp_path):
+    (tmp_path / "drawn").mkdir()
+    drawn = CASE.drawn("two_rings", tmp_path / "drawn")
+    path = CASE.edited("two_rings_cut_all", tmp_path, tmp_path / "drawn")
+
+    layouts = [db.Layout(), db.Layout()]
+    for layout, gds in zip(layouts, (drawn, path)):
+        layout.read(str(gds))
+    before, after = (flat(layout, layout.top_cells()[0], DRAWN["tap"]) for layout in layouts)
+    taken = (before - after).merged()
+    assert sorted(polygon.bbox() for polygon in taken.each()) == [db.Box(4500, 2000, 5000, 2500),
+                                                                  db.Box(12500, 2000, 13000, 2500)]
+
+
+def test_cut_leaves_the_device_cell_alone(tmp_path, magic_layouts):
+    assert lines(CASE.edited("nfet_guard_top_cut", tmp_path, magic_layouts)) == [
+        "PASS nfet_guard: 1 ring, one polygon with one hole, holding 1 device"]
+
+
+@pytest.mark.parametrize("script, status", [("nothing_drawn", "exit 0"), ("nokit_device", "exit 1")])
+def test_magic_build_without_a_layout_is_refused(tmp_path, script, status):
+    with pytest.raises(RuntimeError, match=f"magic wrote no layout for {script}.tcl \\({status}\\)"):
+        magic_built(CASES / f"{script}.tcl", tmp_path)
+
+
+# the pnp's own taps
+
+def test_pnp_taps_alone_are_no_ring(tmp_path):
+    with pytest.raises(CheckError, match="pnp_array: every tap .65/44. overlaps the pnp marker"):
+        check(CASE.edited("pnp_array_ring_gone", tmp_path))
+
+
+def test_ring_abutting_a_pnp_marker_passes_and_one_overlapping_it_is_no_ring(tmp_path):
+    touching = check(CASE.drawn("ring_marker_touching", tmp_path))
+    assert report(touching) == ["PASS ring: 1 ring, one polygon with one hole, holding 1 device"]
+    with pytest.raises(CheckError, match="ring: every tap .65/44. overlaps the pnp marker"):
+        check(CASE.drawn("ring_marker_overlapping", tmp_path))
 
 
 # a deleted segment of the ring

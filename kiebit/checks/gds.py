@@ -97,22 +97,6 @@ def flat(layout, cell, spec, kind=db.Region):
     return kind(cell.begin_shapes_rec(index))
 
 
-def flat_apart(layout, cell, spec):
-    """Shapes of a layer, flattened, as (our own, those inside the kit's device cells)."""
-    own, kit = db.Region(), db.Region()
-    index = layout.find_layer(*spec)
-    if index is None:
-        return own, kit
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_box() or shape.is_polygon() or shape.is_path():
-            inside_kit = layout.cell(shapes.cell_index()).name.startswith(KIT_CELLS)
-            (kit if inside_kit else own).insert(shape.polygon.transformed(shapes.trans()))
-        shapes.next()
-    return own, kit
-
-
 def texts(layout, cell, spec):
     """Texts of a layer, flattened, leaving out those inside the kit's fixed device cells.
 

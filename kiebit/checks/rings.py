@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import (CAPM, DIFF, DRAWN, POLY, POLY_RESISTOR, CheckError, counted, flat, flat_apart, read_top,
+from kiebit.checks.gds import (CAPM, DIFF, DRAWN, PNP_MARKER, POLY, POLY_RESISTOR, CheckError, counted, flat, read_top,
                                run_each, set_kind)
 
 # Kinds of parameter set drawn inside a ring. The capacitor array has no tap
@@ -63,7 +63,7 @@ def _devices(layout, cell, device_taps):
     for kind, region in (("diffusion", flat(layout, cell, DIFF).merged()),
                          ("resistor body", resistors),
                          ("MIM plate", flat(layout, cell, CAPM).merged()),
-                         ("device tap", device_taps.merged())):
+                         ("device tap", device_taps)):
         found.extend((kind, polygon) for polygon in region.each())
     return found
 
@@ -117,12 +117,17 @@ def _gap_ends(dbu, box, side, span):
 def check(path, cell_name=None):
     layout, cell = read_top(path, cell_name)
 
-    # The taps inside a kit device cell (a pnp's base and collector) belong to
-    # that device, so they must sit in a ring's hole and are no ring themselves.
-    tap, device_taps = flat_apart(layout, cell, DRAWN["tap"])
-    tap = tap.merged()
+    # Taps are judged flat, whichever cell draws them. A pnp's base and
+    # collector taps overlap its marker, so they are device taps that must sit
+    # in a ring's hole. A ring must keep clear of the marker to count as one.
+    tap = flat(layout, cell, DRAWN["tap"]).merged()
     if tap.is_empty():
         raise CheckError(f"{cell.name}: no tap (65/44), so no ring is found")
+    marker = flat(layout, cell, PNP_MARKER)
+    device_taps = tap.overlapping(marker)
+    tap = tap.not_overlapping(marker)
+    if tap.is_empty():
+        raise CheckError(f"{cell.name}: every tap (65/44) overlaps the pnp marker (82/44), so no ring is found")
 
     rings = []
     for piece in tap.each():
