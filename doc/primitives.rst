@@ -324,9 +324,8 @@ A tap piece that overlaps the pnp marker (82/44) is taken as a pnp's own base
 or collector tap, which must lie inside a hole as well and is no ring. The
 marker of the kit's pnp cell covers the device to 5 nm inside the outer edge of
 its collector tap, and the ring of pnp_array keeps 305 nm clear of the markers.
-A ring with a gap is reported with
-the gap's length and ends on the ring's outline, for example "a gap of
-1.000 um on the bottom side from (10.000, 0.000) to (11.000, 0.000) um" when
-1 um of pair_cc_nfet's bottom side is cut away. Every kind but caparray is
+A ring with a gap is reported with the gap's length and ends on the ring's
+outline, for example "a gap of 1.000 um on the bottom side from (10.000, 0.000)
+to (11.000, 0.000) um" when 1 um of pair_cc_nfet's bottom side is cut away. Every kind but caparray is
 drawn inside a ring. cap_array is left out because its edge is a ring of dummy
 units with no tap.
