@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from kiebit.checks.gds import CheckError, Shapes, load_set, read_top, run_each, run_folder, spot
+from kiebit.checks.gds import (CheckError, Shapes, load_set, read_top, refuse_mixed_sources, run_each, run_folder,
+                               spot)
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -229,10 +230,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.primitives and (args.group or args.by != "gate"):
         parser.error("--primitives takes the groups from the parameter sets, so --group and --by go without it")
-    if args.layouts and (args.gds or not args.primitives):
-        parser.error("--layouts takes --primitives and no GDS files")
-    if not args.layouts and not args.gds:
-        parser.error("give GDS files, or --primitives and --layouts")
+    refuse_mixed_sources(parser, args)
 
     if args.layouts:
         def check_cell(path, kind, params):

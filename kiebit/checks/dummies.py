@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import CheckError, Shapes, counted, load_set, read_top, run_each, run_folder
+from kiebit.checks.gds import (CheckError, Shapes, counted, load_set, read_top, refuse_mixed_sources, run_each,
+                               run_folder)
 
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
@@ -318,10 +319,7 @@ def main(argv=None):
                              "whose kind has end dummies")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
-    if args.layouts and (args.gds or not args.primitives):
-        parser.error("--layouts takes --primitives and no GDS files")
-    if not args.layouts and not args.gds:
-        parser.error("give GDS files, or --primitives and --layouts")
+    refuse_mixed_sources(parser, args)
 
     if args.layouts:
         return run_folder(args.primitives, args.layouts, ARRAYS,

@@ -225,6 +225,14 @@ def run_each(paths, check_one, report):
     return status
 
 
+def refuse_mixed_sources(parser, args):
+    """A check takes GDS files, or a primitives folder with its layouts folder, never both."""
+    if args.layouts and (args.gds or not args.primitives):
+        parser.error("--layouts takes --primitives and no GDS files")
+    if not args.layouts and not args.gds:
+        parser.error("give GDS files, or --primitives and --layouts")
+
+
 def run_folder(primitives, layouts, kinds, check_cell, report, without):
     """Check LAYOUTS/NAME.gds of every set in a primitives folder whose kind is one of kinds.
 
