@@ -63,6 +63,12 @@ the reference's drain wiring at one point each, so they carry no current. The
 shared source track of a mirror is six tracks wide, because its drop is what
 moves one group's sources against another's.
 
+A lone transistor whose gate is driven from elsewhere, such as the output
+device of an amplifier stage, is drawn as a mirror with a reference of 0. Its
+pattern then holds no R, and ref is only the common gate of the output units.
+The layout keeps the gate tracks and their lane on ref, and the ref port is
+labelled on the first row's gate track.
+
 The parameter set refuses a pattern whose group centroids differ (a plain
 ABAB row puts them one unit pitch apart), an odd count a side in one row, a
 pattern that names a group with no units, and an array with no dummies.
@@ -82,7 +88,12 @@ the kit's rules.
 The capacitor array draws every unit with the kit's cap_mim_m3_1 generator on
 one pitch, the inner grid inside a ring of dummy units whose plates are both
 on sub. Top plates are wired to ta and tb on met4 lanes at the array's left
-and right edges, and the bottom plates to bot on a met3 spine.
+and right edges, and the bottom plates to bot on a met3 spine. A lone
+capacitor (a Miller capacitor, for example) is an array with group A alone.
+Its ports are then ta, bot and sub, and no tb track, lane or label is drawn.
+Any other set of groups is refused. A lone resistor needs no form of its own,
+because a resistor array of one group (A = 1 with pattern A) has the ports pa,
+na and sub.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +309,13 @@ kinds all fail the check.
 The centroid check groups gates by gate net for a pair (ga, gb) and by drain
 net for a mirror (ref, da, db, dc), resistor bodies by the ends they reach
 (pa and na, pb and nb), capacitor units by their top plate (ta, tb) and pnp
-units by their emitter (e1, e8). The groups' area-weighted centroids must
-agree within half a 5 nm grid step on each axis. Every built cell passes at
-0.0 nm.
+units by their emitter (e1, e8). A mirror without reference units has no ref
+group. The groups' area-weighted centroids must agree within half a 5 nm grid
+step on each axis. A lone device has one group only, so the units on the
+dummy net (b or sub) are taken as a second group D, and the device must sit
+at the dummies' centroid. Every built cell passes at 0.0 nm, and so do the
+lone mirror, capacitor and resistor in tests/cases/lone, which the tests
+draw with Magic and run through all three checks.
 
 The dummy check sorts the unit bodies into rows (and columns, for the
 capacitor and pnp grids) and requires the outermost body at each end to have

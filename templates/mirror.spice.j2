@@ -1,4 +1,4 @@
-* {{ p.name }}: {{ p.device }} current mirror, reference of {{ p.reference }} unit{{ 's' if p.reference > 1 }}, outputs {% for letter, units in p.outputs %}{{ letter }} {{ units }}{{ ', ' if not loop.last }}{% endfor %}, pattern {{ p.pattern }}
+* {{ p.name }}: {{ p.device }} current mirror, {% if p.reference %}reference of {{ p.reference }} unit{{ 's' if p.reference > 1 }}{% else %}no reference, gates driven on ref{% endif %}, outputs {% for letter, units in p.outputs %}{{ letter }} {{ units }}{{ ', ' if not loop.last }}{% endfor %}, pattern {{ p.pattern }}
 .subckt {{ p.name }} {{ p.ports | join(' ') }}
 {%- for group, x, y in p.units %}
 {%- for finger in range(p.fingers) %}

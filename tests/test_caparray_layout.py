@@ -42,6 +42,8 @@ OTHER_SETS = [
     {"pattern": "B/A/B", "groups": {"A": 1, "B": 2}},
     {"pattern": "BAB", "groups": {"A": 1, "B": 2}},
     {"pattern": "ABBA/BAAB/BAAB/ABBA", "groups": {"A": 8, "B": 8}},
+    {"pattern": "AA/AA", "groups": {"A": 4}},
+    {"pattern": "A", "groups": {"A": 1}, "dummies": 2},
 ]
 
 
@@ -69,6 +71,21 @@ def test_one_stub_a_unit_and_one_net_a_track(changes):
 
 def test_every_port_labelled_and_made():
     assert labels(script()) == [("ta", "m4", 1), ("tb", "m4", 2), ("bot", "m3", 3), ("sub", "m3", 4)]
+
+
+def test_lone_capacitor_has_no_b_track_lane_or_label():
+    cell = params(pattern="AA/AA", groups={"A": 4})
+    layout = caparray.CapArrayLayout(cell)
+    assert list(layout.lanes) == ["ta"]
+    assert {track.net for track in layout.tracks} == {"ta"}
+    text = caparray.tcl(cell, GDS)
+    assert labels(text) == [("ta", "m4", 1), ("bot", "m3", 2), ("sub", "m3", 3)]
+    assert len(boxes(text, "m4")) == 4 + len(layout.tracks) + 1 + cell.dummy_count
+
+
+def test_lone_capacitor_outline_takes_in_every_unit():
+    layout = caparray.CapArrayLayout(params(pattern="AA/AA", groups={"A": 4}))
+    assert all(inside(layout.bounds(unit), layout.outer) for unit in layout.units)
 
 
 def test_port_labels_sit_on_their_own_metal():

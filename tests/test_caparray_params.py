@@ -45,9 +45,24 @@ def test_group_units_upper_bound():
                                                  pattern="B" + "A" * 257 + "B")
 
 
+def test_group_a_alone_accepted():
+    params = validate_caparray(with_(groups={"A": 4}, pattern="AA/AA"))
+    assert params.groups == (("A", 4),)
+    assert params.ports == ("ta", "bot", "sub")
+    with pytest.raises(ValueError, match="group A alone"):
+        params.ratio
+
+
+@pytest.mark.parametrize("groups, pattern, words", [
+    ({"B": 4}, "BB/BB", "B is not exactly the group A, or the groups A and B"),
+    ({"A": 4, "B": 12, "C": 2}, GOOD["pattern"], "A, B, C is not exactly the group A, or the groups A and B"),
+    ({"A": 4, "C": 12}, GOOD["pattern"], "A, C is not exactly"),
+])
+def test_other_group_sets_refused(groups, pattern, words):
+    assert words in refused("groups", groups=groups, pattern=pattern)
+
+
 @pytest.mark.parametrize("groups, words", [
-    ({"A": 4}, "exactly the groups A and B"),
-    ({"A": 4, "B": 12, "C": 2}, "exactly the groups A and B"),
     ({}, "nothing is not exactly"),
     ("A=4", "table of group letters"),
 ])
@@ -132,3 +147,14 @@ def test_caparray_netlist():
     assert plates == {("ta", "bot"): 4, ("tb", "bot"): 12, ("sub", "sub"): 20}
     assert all(row[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=10", "l=10"] for row in rows)
     assert not any(word.startswith("m=") for row in rows for word in row)
+
+
+def test_lone_caparray_netlist():
+    params = validate_caparray(with_(groups={"A": 4}, pattern="AA/AA"))
+    text = render("caparray.spice.j2", params)
+    assert "\n.subckt cap_array ta bot sub\n" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
+    plates = {}
+    for row in rows:
+        plates[tuple(row[1:3])] = plates.get(tuple(row[1:3]), 0) + 1
+    assert plates == {("ta", "bot"): 4, ("sub", "sub"): 12}

@@ -1,6 +1,7 @@
 import random
 import subprocess
 import sys
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -8,7 +9,9 @@ import klayout.db as db
 import pytest
 
 from kiebit.checks import centroid, gds
-from kiebit.checks.centroid import CheckError, check, main, matched_set
+from kiebit.checks.centroid import CheckError, check, groups_of, main, matched_set
+from kiebit.params.mirror import validate_mirror
+from kiebit.params.resarray import validate_resarray
 
 ROOT = Path(__file__).resolve().parent.parent
 MIRROR = {"R": "ref", "A": "da", "B": "db", "C": "dc"}
@@ -181,6 +184,47 @@ def test_pair_set_groups_by_gate():
 def test_mirror_set_groups_by_drain():
     groups, by = matched_set(ROOT / "primitives" / "mirror_nfet.toml")
     assert (list(groups.items()), by) == (list(MIRROR.items()), "drain")
+
+
+# a lone device: its one group against its dummies
+LONE = ROOT / "tests" / "cases" / "lone"
+
+
+@pytest.mark.parametrize("cell, groups, by", [
+    ("mirror_lone_pfet", {"A": "da", "D": "b"}, "drain"),
+    ("cap_lone", {"A": "ta", "D": "sub"}, "plate"),
+    ("res_lone", {"A": "pa/na", "D": "sub"}, "resistor"),
+])
+def test_lone_group_is_held_to_the_dummies(cell, groups, by):
+    assert matched_set(LONE / f"{cell}.toml") == (groups, by)
+
+
+def test_groups_read_from_the_set():
+    mirror = tomllib.loads((ROOT / "primitives" / "mirror_nfet.toml").read_text())
+    outputs = validate_mirror({**mirror, "reference": 0, "outputs": {"A": 2, "B": 2}, "pattern": "ABBA"})
+    assert groups_of("mirror", outputs) == ({"A": "da", "B": "db"}, "drain")
+    resistors = tomllib.loads((ROOT / "primitives" / "res_array.toml").read_text())
+    other = validate_resarray({**resistors, "groups": {"A": 2, "C": 6}, "pattern": "CCACCACC"})
+    assert groups_of("resarray", other) == ({"A": "pa/na", "C": "pc/nc"}, "resistor")
+
+
+@pytest.mark.parametrize("name, passed, dx", [
+    ("under_half", True, Fraction(2499, 1000)),
+    ("half_step", False, Fraction(5, 2)),
+    ("over_half", False, Fraction(2501, 1000)),
+])
+def test_lone_group_against_dummies_either_side_of_the_limit(case, name, passed, dx):
+    # B's gates alone stand for the lone device, the gates on b for its dummies
+    path = case(name)
+    for groups, sign in (({"B": "gb", "D": "b"}, -1), ({"D": "b", "B": "gb"}, 1)):
+        result = check(path, groups)
+        assert result.passed is passed
+        assert result.offset_nm(result.groups[1]) == (sign * dx, 0)
+
+
+def test_report_counts_one_unit_in_the_singular(case):
+    result = check(case("pnps"), {"S": "e1", "E": "e8"}, by="emitter")
+    assert centroid.report(result)[0].startswith("PASS pnps: centroid of E (e8, 8 emitters) minus S (e1, 1 emitter) ")
 
 
 def test_missing_or_garbled_set_fails(tmp_path):

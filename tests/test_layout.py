@@ -20,6 +20,7 @@ PRIMITIVES = ROOT / "primitives"
 PAIR = tomllib.loads((PRIMITIVES / "pair_cc_nfet.toml").read_text())
 MIRROR = tomllib.loads((PRIMITIVES / "mirror_nfet.toml").read_text())
 PFET = {"device": "pfet_01v8", "guard": "nwell"}
+LONE = {"reference": 0, "outputs": {"A": 4}, "pattern": "AA/AA", **PFET}
 
 
 def pair_script(**changes):
@@ -82,6 +83,7 @@ def test_changed_set_gives_other_script(script, changes):
     (validate_pair, PAIR, {**PFET, "pattern": "ABBA"}, 10),
     (validate_mirror, MIRROR, {}, 20),
     (validate_mirror, MIRROR, PFET, 20),
+    (validate_mirror, MIRROR, LONE, 8),
 ])
 def test_every_unit_drawn_once(validate, base, changes, count):
     params = validate({**base, **changes})
@@ -117,6 +119,27 @@ def test_mirror_gates_joined_on_one_side():
     assert len(ref_lanes) == 1
     assert ref_lanes[0].x1 < 0
     assert {track.net for row in layout.gate_tracks.values() for track in row.values()} == {"ref"}
+
+
+# a lone device: no reference units, ref only on the gate tracks
+def test_lone_mirror_ports_labelled_and_made():
+    assert labels(mirror_script(**LONE)) == [("ref", "m2", 1), ("da", "m2", 2), ("s", "m2", 3), ("b", "m1", 4)]
+
+
+def test_lone_mirror_ref_on_gate_tracks_and_a_lane():
+    layout = mirror.MirrorLayout(validate_mirror({**MIRROR, **LONE}))
+    assert all("ref" not in tracks for tracks in layout.drain_tracks.values())
+    assert layout.port_tracks()["ref"] is layout.gate_tracks[0]["ref"]
+    ref = layout.net_tracks("ref")
+    assert ref == [layout.gate_tracks[row]["ref"] for row in range(2)]
+    (lane,) = [(rect, tracks) for net, rect, tracks in layout.lanes if net == "ref"]
+    assert lane[1] == ref and lane[0].x1 < 0
+
+
+def test_lone_mirror_in_one_row_needs_no_ref_lane():
+    layout = mirror.MirrorLayout(validate_mirror({**MIRROR, **LONE, "pattern": "AAAA"}))
+    assert [net for net, _, _ in layout.lanes] == []
+    assert layout.port_tracks()["ref"].net == "ref"
 
 
 def test_mirror_drains_on_their_group_tracks():
@@ -192,6 +215,7 @@ def test_coordinates_on_grid(changes):
 
 def test_mirror_coordinates_on_grid():
     assert_on_grid(mirror_script(l=0.755, w=1.005, **PFET))
+    assert_on_grid(mirror_script(l=0.755, w=1.005, **LONE))
 
 
 def test_device_without_outline_refused():

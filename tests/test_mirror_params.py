@@ -25,10 +25,34 @@ def test_output_of_zero_units_refused():
 
 
 def test_reference_bounds_from_both_sides():
-    validate_mirror(with_(reference=1, outputs={"A": 2}, pattern="ARA"))
-    assert "below the minimum of 1" in refused("reference", reference=0)
+    validate_mirror(with_(reference=0, outputs={"A": 2}, pattern="AA"))
+    assert "below the minimum of 0" in refused("reference", reference=-1)
     validate_mirror(with_(reference=64, outputs={"A": 64}, pattern="A" * 32 + "R" * 64 + "A" * 32))
     assert "above the maximum of 64" in refused("reference", reference=65)
+
+
+# a lone device: no reference units, ref only the outputs' gate
+LONE = {"reference": 0, "outputs": {"A": 4}, "pattern": "AA/AA"}
+
+
+def test_reference_of_zero_accepted():
+    params = validate_mirror(with_(**LONE))
+    assert params.reference == 0
+    assert params.ports == ["ref", "da", "s", "b"]
+    assert {group for group, _, _ in params.units} == {"A", "D"}
+    with pytest.raises(ValueError, match="no reference units"):
+        params.ratio("A")
+
+
+@pytest.mark.parametrize("pattern", ["ARRA", "AA/RR", "RAAR"])
+def test_reference_letter_refused_without_reference_units(pattern):
+    assert "holds R, but a mirror with a reference of 0" in refused("pattern", reference=0, outputs={"A": 2},
+                                                                    pattern=pattern)
+
+
+def test_lone_pattern_still_centred():
+    assert "centroid of A" in refused("pattern", reference=0, outputs={"A": 2, "B": 2}, pattern="AABB")
+    validate_mirror(with_(reference=0, outputs={"A": 2, "B": 2}, pattern="ABBA"))
 
 
 def test_output_units_upper_bound():
@@ -81,3 +105,14 @@ def test_mirror_netlist():
     assert drains == {"ref": 4, "da": 4, "db": 8, "dc": 16, "b": 8}
     assert all(row[2:5] == ["ref", "s", "b"] for row in rows if row[1] != "b")
     assert all(row[5:] == ["sky130_fd_pr__nfet_01v8", "w=2", "l=2"] for row in rows)
+
+
+def test_lone_netlist_has_no_diode():
+    params = validate_mirror(with_(**LONE, device="pfet_01v8", guard="nwell"))
+    text = render("mirror.spice.j2", params)
+    assert "\n.subckt mirror_nfet ref da s b\n" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
+    units = [row for row in rows if row[1] != "b"]
+    assert len(units) == 4 * 2 and len(rows) == 8 * 2
+    assert all(row[1:5] == ["da", "ref", "s", "b"] for row in units)
+    assert not any(row[1] == row[2] for row in units)

@@ -46,6 +46,7 @@ def test_changed_set_gives_other_script(changes):
     ({"dummies": 2}, 12),
     (TWO_ROWS, 12),
     ({"connection": "parallel", "w": 0.35}, 10),
+    ({"groups": {"A": 1}, "pattern": "A", "w": 2.85, "l": 5.0}, 3),
 ])
 def test_every_body_drawn_once(changes, count):
     chosen = params(**changes)

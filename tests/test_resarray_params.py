@@ -177,3 +177,11 @@ def test_dummies_on_sub():
     assert [row[0] for row in dummies] == ["XD_0_0", "XD_9_0"]
     assert all(row[1:4] == ["sub", "sub", "sub"] for row in dummies)
     assert "m=" not in render("resarray.spice.j2", params)
+
+
+def test_lone_body_between_its_dummies():
+    params = validate_resarray(with_(groups={"A": 1}, pattern="A", w=2.85, l=5.0))
+    assert params.ports == ["pa", "na", "sub"]
+    assert [row[:3] for row in devices(params)] == [["XD_0_0", "sub", "sub"], ["XA_1_0", "pa", "na"],
+                                                    ["XD_2_0", "sub", "sub"]]
+    assert "\n.subckt res_array pa na sub\n" in render("resarray.spice.j2", params)

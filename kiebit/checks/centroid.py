@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
+from kiebit.checks.dummies import ARRAYS
 from kiebit.checks.gds import (CheckError, Shapes, load_set, read_top, refuse_mixed_sources, run_each, run_folder,
                                spot)
 from kiebit.params.mirror import REFERENCE
@@ -21,16 +22,19 @@ DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
 # Groups and grouping by kind of parameter set: a pair's gates by gate net,
 # resistor bodies by the ends they reach, MIM units by their top plate and pnp
 # units by their emitter. A mirror's groups are its reference and outputs, and
-# its gates are grouped by drain.
+# its gates are grouped by drain. Mirror, resistor and capacitor groups are
+# read from each parameter set.
 MATCHED = {
     "pair": (DEFAULT_GROUPS, "gate"),
     "mirror": (None, "drain"),
-    "resarray": ({"A": "pa/na", "B": "pb/nb"}, "resistor"),
-    "caparray": ({"A": "ta", "B": "tb"}, "plate"),
+    "resarray": (None, "resistor"),
+    "caparray": (None, "plate"),
     "pnparray": ({"S": "e1", "E": "e8"}, "emitter"),
 }
+DUMMIES = "D"
 MODES = ("gate", "drain", "resistor", "plate", "emitter")
 NOUNS = {"gate": "gates", "drain": "gates", "resistor": "bodies", "plate": "plates", "emitter": "emitters"}
+SINGULAR = {"gates": "gate", "bodies": "body", "plates": "plate", "emitters": "emitter"}
 
 
 @dataclass
@@ -98,7 +102,7 @@ def check(path, groups=None, cell_name=None, by="gate"):
     if len(set(named)) != len(named):
         raise CheckError("two groups name the same label")
     noun = NOUNS[by]
-    single = noun[:-1] if noun != "bodies" else "body"
+    single = SINGULAR[noun]
 
     layout, cell = read_top(path, cell_name)
     shapes = Shapes(layout, cell, through_resistors=by == "resistor")
@@ -176,13 +180,16 @@ def _nm(value):
 
 def report(result):
     """The lines printed for one checked cell."""
+    def units(group):
+        return f"{group.gates} {result.noun if group.gates != 1 else SINGULAR[result.noun]}"
+
     first = result.groups[0]
     lines = []
     for group in result.groups[1:]:
         dx, dy = result.offset_nm(group)
         verdict = "FAIL" if group in result.failures else "PASS"
-        lines.append(f"{verdict} {result.cell}: centroid of {group.name} ({group.label}, {group.gates} {result.noun}) "
-                     f"minus {first.name} ({first.label}, {first.gates} {result.noun}) is "
+        lines.append(f"{verdict} {result.cell}: centroid of {group.name} ({group.label}, {units(group)}) "
+                     f"minus {first.name} ({first.label}, {units(first)}) is "
                      f"dx {_nm(dx)} nm, dy {_nm(dy)} nm, limit under {float(LIMIT_NM)} nm an axis")
     return lines
 
@@ -193,9 +200,18 @@ def groups_of(kind, params):
         raise CheckError(f"{params.name}: no matched set is known for kind {kind!r}")
     groups, by = MATCHED[kind]
     if kind == "mirror":
-        letters = [REFERENCE] + [letter for letter, _ in params.outputs]
+        letters = ([REFERENCE] if params.reference else []) + [letter for letter, _ in params.outputs]
         groups = {letter: params.net(letter) for letter in letters}
-    return dict(groups), by
+    elif kind == "resarray":
+        groups = {letter: f"p{letter.lower()}/n{letter.lower()}" for letter, _ in params.groups}
+    elif kind == "caparray":
+        groups = {letter: params.net(letter) for letter, _ in params.groups}
+
+    # A lone device is held to its dummies, which are placed about the array's middle.
+    groups = dict(groups)
+    if len(groups) == 1:
+        groups[DUMMIES] = ARRAYS[kind][0]
+    return groups, by
 
 
 def matched_set(params_path):

@@ -45,9 +45,10 @@ class CapArrayLayout:
     channel below and its B units up to the channel above, and in the upper
     half the other way round, so every channel holds at most one track for the
     row under it and one for the row over it and no stub crosses a track. A
-    tracks run to a lane on the left and B tracks to one on the right. The
-    bottom plates of a row are strapped across the gaps, and one spine in the
-    middle gap joins the rows and runs down past the dummies to the bot port.
+    tracks run to a lane on the left and B tracks, if there is a group B, to
+    one on the right. The bottom plates of a row are strapped across the gaps,
+    and one spine in the middle gap joins the rows and runs down past the
+    dummies to the bot port.
     The dummies are strapped to each other on met3 and their top plates tied
     to their bottom plates on met4.
     """
@@ -79,7 +80,7 @@ class CapArrayLayout:
         self._bottom_plates()
         self._dummies()
 
-        shapes = list(self.lanes.values()) + [self.spine]
+        shapes = list(self.lanes.values()) + [self.spine, self.bounds(self.grid[self.columns - 1, 0])]
         self.outer = Rect(min(shape.x0 for shape in shapes), -TAIL,
                           max(shape.x1 for shape in shapes), (self.rows - 1) * self.pitch_y + self.unit_height)
 
@@ -138,6 +139,8 @@ class CapArrayLayout:
             self.tracks.append(Track(net, rect))
         for net, x0 in (("ta", left), ("tb", right)):
             tracks = [track.rect for track in self.tracks if track.net == net]
+            if not tracks:
+                continue
             self.lanes[net] = Rect(x0, min(rect.y0 for rect in tracks), x0 + LANE, max(rect.y1 for rect in tracks))
 
     # bottom plates: straps in each inner row and the spine
@@ -190,9 +193,8 @@ class CapArrayLayout:
         x, _ = self.centre(corner)
         sub = label_box(x, corner.y + self.unit_height + on_grid((self.pitch_y - self.unit_height) // 2, False))
         spine_x, _ = middle(self.spine)
-        return [
-            ("ta", label_box(*middle(self.lanes["ta"])), "m4"),
-            ("tb", label_box(*middle(self.lanes["tb"])), "m4"),
+        lanes = [(net, label_box(*middle(self.lanes[net])), "m4") for net in ("ta", "tb") if net in self.lanes]
+        return lanes + [
             ("bot", label_box(spine_x, -TAIL // 2), "m3"),
             ("sub", sub, "m3"),
         ]

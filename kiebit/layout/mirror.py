@@ -13,7 +13,9 @@ class MirrorLayout(ArrayLayout):
 
     The ref lanes are on the left only. The gate tracks then hang off the
     reference's drain wiring at one point each and carry no current, so every
-    gate of a row sits at one voltage.
+    gate of a row sits at one voltage. A mirror without reference units has
+    only the gate tracks and their lane on ref, and its ref port is on a gate
+    track.
     """
 
     source_width = SOURCE_TRACKS * TRACK
@@ -24,8 +26,11 @@ class MirrorLayout(ArrayLayout):
     def drain_net(self, group):
         return self.params.net(group)
 
+    def output_nets(self):
+        return [self.params.net(letter) for letter, _ in self.params.outputs]
+
     def drain_nets(self):
-        return [self.params.net(letter) for letter in "R" + "".join(letter for letter, _ in self.params.outputs)]
+        return (["ref"] if self.params.reference else []) + self.output_nets()
 
     def gate_order(self, row):
         return ["ref"]
@@ -35,13 +40,16 @@ class MirrorLayout(ArrayLayout):
         return [net for net in self.drain_nets() if net in present]
 
     def lane_nets(self):
-        return {"left": ["s", "ref"], "right": ["s"] + self.drain_nets()[1:]}
+        return {"left": ["s", "ref"], "right": ["s"] + self.output_nets()}
 
     def port_tracks(self):
         sources = self.net_tracks("s")
-        tracks = {net: self.net_tracks(net)[0] for net in self.drain_nets()[1:]}
-        tracks["ref"] = next(self.drain_tracks[row]["ref"] for row in range(self.rows)
-                             if "ref" in self.drain_tracks[row])
+        tracks = {net: self.net_tracks(net)[0] for net in self.output_nets()}
+        if self.params.reference:
+            tracks["ref"] = next(self.drain_tracks[row]["ref"] for row in range(self.rows)
+                                 if "ref" in self.drain_tracks[row])
+        else:
+            tracks["ref"] = self.gate_tracks[0]["ref"]
         tracks["s"] = sources[len(sources) // 2]
         return tracks
 

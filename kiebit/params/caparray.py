@@ -15,7 +15,8 @@ SIZE_GRID = 0.01
 
 UNITS_MAX = 256
 DUMMIES_MAX = 4
-GROUPS = ("A", "B")
+# a lone capacitor is group A alone, a matched pair A and B
+GROUP_SETS = (("A",), ("A", "B"))
 
 
 @dataclass(frozen=True)
@@ -28,7 +29,10 @@ class CapArrayParams(DummyRing):
     dummies: int
 
     model = "sky130_fd_pr__cap_mim_m3_1"
-    ports = ("ta", "tb", "bot", "sub")
+
+    @property
+    def ports(self):
+        return tuple(self.net(letter) for letter, _ in self.groups) + ("bot", "sub")
 
     def net(self, group):
         """Top-plate net of a group ('D' for the dummies)."""
@@ -40,6 +44,8 @@ class CapArrayParams(DummyRing):
     @property
     def ratio(self):
         """Drawn capacitance ratio of group A over group B."""
+        if len(self.groups) < 2:
+            raise ValueError(f"{self.name} has group A alone, so it has no ratio")
         return self.count("A") / self.count("B")
 
 
@@ -55,12 +61,13 @@ def _size(cell, field, value):
 def _check_groups(cell, groups):
     if not isinstance(groups, dict):
         raise ParamError(cell, "groups", f"{groups!r} is not a table of group letters to unit counts")
-    if sorted(groups) != list(GROUPS):
-        raise ParamError(cell, "groups", f"{', '.join(sorted(groups)) or 'nothing'} is not exactly "
-                         f"the groups {' and '.join(GROUPS)}, one for each top-plate port")
+    letters = tuple(sorted(groups))
+    if letters not in GROUP_SETS:
+        raise ParamError(cell, "groups", f"{', '.join(letters) or 'nothing'} is not exactly the group A, "
+                         "or the groups A and B, one for each top-plate port")
     return tuple((letter, bounded(cell, f"groups.{letter}",
                                   number(cell, f"groups.{letter}", groups[letter], int), 1, UNITS_MAX))
-                 for letter in GROUPS)
+                 for letter in letters)
 
 
 def validate_caparray(data):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, fields
 
 from kiebit.params.common import (UnitArray, bounded, centred_pattern, group_units, load_table, number, table,
                                   unit_device)
+from kiebit.params.errors import ParamError
 
 UNITS_MAX = 64
 REFERENCE = "R"
@@ -36,20 +37,30 @@ class MirrorParams(UnitArray):
         return "ref" if group == REFERENCE else f"d{group.lower()}"
 
     def ratio(self, letter):
+        if not self.reference:
+            raise ValueError(f"{self.name} has no reference units, so its outputs have no ratio")
         return dict(self.outputs)[letter] / self.reference
 
 
-def _units(cell, field, value):
-    return bounded(cell, field, number(cell, field, value, int), 1, UNITS_MAX)
+def _units(cell, field, value, least=1):
+    return bounded(cell, field, number(cell, field, value, int), least, UNITS_MAX)
 
 
 def validate_mirror(data):
     """A MirrorParams from a mapping, or a ParamError naming the field and the bound."""
     cell = table(data, [f.name for f in fields(MirrorParams)], "mirror")
     device, w, l, fingers, dummies, guard = unit_device(cell, data)
-    reference = _units(cell, "reference", data["reference"])
+    reference = _units(cell, "reference", data["reference"], least=0)
     outputs = group_units(cell, "outputs", data["outputs"], OUTPUT_LETTERS, UNITS_MAX)
-    pattern = centred_pattern(cell, data["pattern"], ((REFERENCE, reference),) + outputs)
+
+    # Without reference units ref is only the outputs' common gate, driven from outside.
+    groups = outputs
+    if reference:
+        groups = ((REFERENCE, reference),) + outputs
+    elif isinstance(data["pattern"], str) and REFERENCE in data["pattern"]:
+        raise ParamError(cell, "pattern", f"{data['pattern']!r} holds {REFERENCE}, "
+                         "but a mirror with a reference of 0 has no reference units")
+    pattern = centred_pattern(cell, data["pattern"], groups)
     return MirrorParams(cell, device, w, l, fingers, reference, outputs, pattern, dummies, guard)
 
 
