@@ -12,9 +12,9 @@ CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml)
+SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff study clean
+.PHONY: all venv netlists layouts checks test signoff study opamp-study clean
 
 all: signoff
 
@@ -26,9 +26,10 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# netlists and Magic scripts
+# netlists and Magic scripts of the primitives, then the block netlists
 build/.generated: $(SOURCES) $(VENV)/.installed
 	$(PYTHON) -m kiebit.build
+	$(PYTHON) -m kiebit.schematic
 	touch $@
 
 $(NETLISTS) $(SCRIPTS): build/.generated
@@ -63,6 +64,12 @@ STUDY_JOBS ?= 3
 
 study: $(VENV)/.installed
 	$(PYTHON) study/cascade/cascade.py --jobs $(STUDY_JOBS)
+
+# op-amp and in-amp stage study: seven corners of five benches and eight crossings of one
+OPAMP_JOBS ?= 8
+
+opamp-study: netlists
+	OMP_NUM_THREADS=1 $(PYTHON) study/opamp/opamp.py --jobs $(OPAMP_JOBS)
 
 clean:
 	rm -rf build

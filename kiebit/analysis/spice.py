@@ -32,6 +32,7 @@ def run(deck, folder, figures, timeout=600):
         raise SpiceError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from error
+    (folder / "deck.out").write_text(result.stdout)
     if result.returncode:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}: {result.stderr[-500:]}")
 

@@ -20,6 +20,8 @@ class PairParams(UnitArray):
     dummies: int
     guard: str
 
+    ports = ("da", "db", "ga", "gb", "s", "b")
+
     @property
     def rows(self):
         """Unit rows, the tile repeated across until each side has its units."""
