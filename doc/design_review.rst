@@ -5,7 +5,9 @@ Before any design work the front-end plan was read three times, each pass
 looking for one kind of failure: ordinary operation, limits and mode changes,
 and budgets. Each pass worked its cases with short ngspice runs or hand
 numbers. Every finding changed the plan, and no requirement was eased. A second
-reading later added C1 and C2, and the hand analysis added H1 and H2. The table keeps each finding next to the test or
+reading later added C1 and C2, and the hand analysis added H1 and H2. When a
+transistor sketch of the op-amp moved gain into stage 1, one more reading of
+that revision added D1 to D4. The table keeps each finding next to the test or
 run that will show that the fix holds. Where that test belongs to a part that is
 not built yet, the part is named, and the status gives the pending row that
 keeps the finding open.
@@ -66,7 +68,10 @@ Findings
        and both Rb, for a total of 3.4 nV/rtHz.
      - The op-amp's .noise run at 85 C, recorded in the design document, and
        the noise row after extraction.
-     - Not built yet (lna:spec:noise*).
+     - The op-amp's line is now 7 nV/rtHz (D2). The noise bench of
+       ``make opamp-study`` reads 6.49 to 6.71 nV/rtHz at the three 85 C
+       corners (doc/lna.rst). The block's noise row is not built yet
+       (lna:spec:noise*).
    * - R4
      - medium
      - For common mode each op-amp is a follower through R2 (beta = 1), not a
@@ -79,7 +84,12 @@ Findings
        common-mode steps.
      - The amplifier's step bench and the stability row at every corner, with
        the overshoot taken as C1 describes.
-     - Not built yet (lna:spec:stability*).
+     - The follower loop is measured by the cm bench of ``make opamp-study``
+       on two op-amps and the real network: 61.5 to 67.6 degrees at the
+       seven corners, 61.7 at ss with res low at 85 C, where the nulling
+       resistor (925 Ohm) still sits well above 1/gm of the output device.
+       The step bench and the stability row are not built yet
+       (lna:spec:stability*).
    * - R5
      - medium
      - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
@@ -89,8 +99,10 @@ Findings
        at tt.
      - The gain row at every corner and at the crossings.
      - The hand analysis computes abs(T/(1 + T)) from the complex T (0.990,
-       0.994 and 0.995 for abs(T) of 20, 30 and 40 at -80 degrees). The gain
-       row and the crossings are not built yet (lna:spec:gain*,
+       0.994 and 0.995 for abs(T) of 20, 30 and 40 at -80 degrees). The built
+       op-amp has abs(T) of 21 to 31 at 1 MHz but at -43 to -57 degrees, so
+       ``make opamp-study`` reads G2 at 0.971 to 0.980 of 1 + R2/R1 (D3). The
+       gain row and the crossings are not built yet (lna:spec:gain*,
        plan:lna:crossings).
    * - R6
      - medium
@@ -112,8 +124,12 @@ Findings
        replica of the input device plus about 0.25 V, and 100 mV of margin on
        every device at every corner and crossing.
      - A headroom test of the op-amp schematic at every corner and crossing.
-     - Not built yet. The headroom test comes with the op-amp and has no
-       pending row of its own.
+     - Closed for the in-amp stage. The stage bench of ``make opamp-study``
+       runs the headroom check (``kiebit.headroom``) on every transistor of
+       both op-amps and the replica. The least margin is 151 mV over the seven
+       corners and 108 mV over the sf and fs crossings (the mirror load's
+       output side at fs, 85 C, 1.98 V). Stage 1 and its bleed gates join the
+       check when they are built (D1).
    * - R8
      - medium
      - The op-amp table asked for 60 dB of DC gain, but with the 1.9 kOhm
@@ -124,7 +140,12 @@ Findings
        with lengths of 1 um or more, and at most 0.4 pF of input capacitance.
      - The op-amp's loop-gain run, recorded in the design document, and the
        gain row.
-     - Not built yet (lna:spec:gain*).
+     - ``make opamp-study`` reads abs(T) at 1 MHz of 21.0 to 30.9 and a DC
+       gain of 44 to 48 dB with the network as load, 64 to 69 fF at the
+       input and 97 to 104 fF of input-device gate. The mirror loads are
+       1.5 um long, but the input pair is 0.35 um, shorter than the finding
+       asked, to hold its gate near 100 fF at the gm that the noise needs.
+       The gain row is not built yet (lna:spec:gain*).
    * - R9
      - medium, stretch
      - Rb's noise current flows into Cc, so the total input noise rises as 1/f
@@ -181,6 +202,55 @@ Findings
        simulation was run for this case because the amplifier does not exist
        yet.
      - Not built yet (lna:spec:gain*).
+   * - D1
+     - high
+     - At ss, -40 C, 1.62 V the survey's 10/2 pfet bleeds need their gate
+       79 mV below ground to carry 65 %. Fed from a real nfet mirror the bleed
+       falls to 40 %, A1 to 3.45 and the chain to 16.3 V/V against 18.4.
+     - The bleeds are sized for headroom, with a source-gate voltage of at
+       most about 1.35 V at that corner (W/L near 200 at L = 4 um gave A1 of
+       4.12 to 4.55), and the bleed gate is in the headroom check.
+     - The headroom check of the block's schematic at every corner and
+       crossing, and the gain row.
+     - The headroom check exists and runs on the in-amp stage (R7). Stage 1
+       is not built yet (lna:spec:gain*).
+   * - D2
+     - high
+     - With R2 of 1.1 kOhm the op-amp sketch gives 51.6 degrees as a follower
+       at ss_hot and 47.5 at the res-low crossing (19.6 % overshoot). A lead
+       capacitor across R2 leaves the network's pole below its zero and buys
+       1 to 5 degrees.
+     - No lead capacitor. The margin comes from the op-amp: a larger Miller
+       capacitor (the gain-bandwidth line is 120 MHz), output-stage current
+       and gm/ID, the mirror's pole, and the nulling resistor sized at res
+       low. The noise line goes to 7 nV/rtHz to pay for it.
+     - The follower margin of the op-amp study at ss_hot, ff_cold and the
+       res-low crossing, and the stability row.
+     - Met in the study. ``make opamp-study`` reads 67.6 degrees at ss_hot,
+       66.1 at ff_cold and 61.7 at ss with res low at 85 C, with 130 MHz of
+       gain-bandwidth at ss_hot and 0.65 mA an op-amp (doc/lna.rst). The
+       stability row is not built yet (lna:spec:stability*).
+   * - D3
+     - medium
+     - The chain centred G2 at tt, where A1 is 4.485, so ff_cold sits 5.5 %
+       low. With the real bleed A1 spans 4.12 to 4.55 and the chain reaches
+       18.41 V/V at ss_cold, and the tail's shortfall takes it to 18.15.
+     - G2 is set at the middle of A1's spread with the real bleed and tail
+       (about 4.85). The bleeds and the tail are copies from one mirror array
+       at matched drain voltages, and their ratio has its own budget line.
+     - The gain row at every corner and the crossings, and the hand
+       comparison of the chain.
+     - The network is drawn for 1 + R2/R1 = 4.857. The study reads G2 at
+       0.971 to 0.980 of that, not 0.99, so the set point moves about 1.4 %
+       when stage 1 fixes A1. Open (lna:spec:gain*).
+   * - D4
+     - low
+     - The noise line called the survey's 2.55 nV/rtHz a figure with ideal
+       bleeds, but it holds the 10/2 bleeds' noise. Headroom-sized 4 um bleeds
+       give 2.60.
+     - The line is relabelled and carries 2.6 nV/rtHz from the 4 um run.
+     - The noise row after extraction.
+     - Not built yet (lna:spec:noise*).
    * - H1
      - medium
      - The hand analysis finds the plan's square-law A1 off at the planned

@@ -11,13 +11,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from kiebit import blocks
 from kiebit.analysis.spice import SpiceError
 from kiebit.analysis.spice import run as run_figures
 from kiebit.headroom import check_headroom
 from kiebit.loop import measure_loop
-from kiebit.measure import MeasureError
+from kiebit.measure import MeasureError, read_wrdata
 from kiebit.netlist import environment
-from kiebit.schematic import block_netlist, load_sets
+from kiebit.schematic import load_sets
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -32,9 +35,7 @@ IBIAS = 10e-6
 R2 = 1155
 R1 = 300
 
-# targets of the plan's op-amp table
-TARGETS = {"gbw_mhz": 120, "pm_follower": 55, "pm_differential": 60, "t_1m": 20, "cin_ff": 400, "cgg_ff": 150,
-           "iout_ua": 220, "vn_1m_nv": 7, "idd_ua": 700, "headroom_mv": 100}
+BLOCK = ROOT / "blocks" / "lna" / "lna.toml"
 FOLLOWER_CORNERS = ("ss_hot", "ff_cold", "ss_rlo_hot")
 NOISE_TEMPERATURE = 85
 
@@ -42,7 +43,8 @@ FIGURES = {
     "stage": ("vos_mv", "vcm2", "vtail", "iout_ua", "cgg_ff", "g2_1m", "g2_re", "cin_ff"),
     "cm": (),
     "dm": (),
-    "open": ("idd_ua", "gm1_ms", "rz_ohm", "gbw_mhz", "a0_db", "gbw_unloaded_mhz", "cc_pf"),
+    "open": ("idd_ua", "gm1_ms", "rz_ohm", "r2_ohm", "gbw_mhz", "a0_db", "gbw_unloaded_mhz", "cc_pf", "gm3", "gm6",
+             "c_mirror", "c_first", "c_out", "c_gate"),
     "noise": ("noise_at_hz", "vn_1m_nv"),
 }
 
@@ -66,9 +68,9 @@ class Corner:
         return "nom" if self.res == "typical" else self.res
 
 
-def lock_corners():
+def lock_corners(path=LIMITS):
     corners = []
-    for row in tomllib.loads(LIMITS.read_text())["corner"]:
+    for row in tomllib.loads(Path(path).read_text())["corner"]:
         res = row.get("res", "typical")
         if row.get("cap", res) != res:
             raise SystemExit(f"{row['name']}: res {res} and cap {row.get('cap')} differ, which the study cannot pair")
@@ -141,6 +143,41 @@ def mosfets(text, top="lna_inamp", prefix="xs"):
     return found
 
 
+# (key, name, path of its fingers) of every transistor group of the first op-amp and of the replica
+GROUPS = (("pair_a", "input pair, inverting side", ".xampp.xpair.xa_"),
+          ("pair_b", "input pair, non-inverting side", ".xampp.xpair.xb_"),
+          ("load_r", "mirror load, diode", ".xampp.xload.xr_"), ("load_a", "mirror load, output", ".xampp.xload.xa_"),
+          ("out", "output device", ".xampp.xout.xa_"), ("bias_r", "bias diode", ".xampp.xbias.xr_"),
+          ("tail", "tail", ".xampp.xbias.xa_"), ("sink", "output sink", ".xampp.xbias.xb_"),
+          ("replica", "vcm2 replica", ".xreplica.x"))
+
+
+def group_fingers(devices, part):
+    fingers = [device["vector"] for device in devices if part in device["vector"]]
+    if not fingers:
+        raise SystemExit(f"no transistor of the stage matches {part}")
+    return fingers
+
+
+def operating_table(path, devices):
+    """Markdown table of each group at one finger's voltages, with the group's current and gm, from a stage run."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "point":
+            values.setdefault(words[1], {})[words[2]] = float(words[3])
+    lines = ["| group | fingers | current (uA) | vgs (V) | vds (V) | vdsat (V) | gm (mS) | gm/id (1/V) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for key, name, part in GROUPS:
+        point = values.get(key)
+        if not point or set(point) != {"id", "vgs", "vds", "vdsat", "gm"}:
+            raise MeasureError(f"{path} has no complete operating point of {name}")
+        count = len(group_fingers(devices, part))
+        lines.append(f"| {name} | {count} | {1e6 * count * point['id']:.1f} | {point['vgs']:.3f} | {point['vds']:.3f} "
+                     f"| {point['vdsat']:.3f} | {1e3 * count * point['gm']:.3f} | {point['gm'] / point['id']:.1f} |")
+    return "\n".join(lines)
+
+
 def deck(corner, bench, netlist, library):
     text = netlist.read_text()
     devices = [{"name": name, "vector": vector} for name, vector in mosfets(text)]
@@ -154,12 +191,29 @@ def deck(corner, bench, netlist, library):
     pair = opamp["opamp_pair"]
     irep = tail / 2 / (pair.multiplicity * pair.fingers) * 2 * replica.multiplicity * replica.fingers
     template = environment().from_string((HERE / "opamp.sp.j2").read_text())
-    return template.render(
+    # small-signal sums of the lone op-amp for the hand estimate of the follower margin
+    def pick(part, quantity):
+        return [(vector, quantity) for vector in unloaded if part in vector]
+    sums = [("gm3", pick(".xload.xr_", "gm")), ("gm6", pick(".xout.xa_", "gm")),
+            ("c_mirror", pick(".xload.", "cgg") + pick(".xload.xr_", "capbd") + pick(".xpair.xa_", "capbd")),
+            ("c_first", pick(".xload.xa_", "capbd") + pick(".xpair.xb_", "capbd") + pick(".xout.xa_", "cgg")),
+            ("c_out", pick(".xout.xa_", "capbd") + pick(".xbias.xb_", "capbd")),
+            ("c_gate", pick(".xpair.xa_", "cgg"))]
+    # one finger of each group of the first op-amp and the replica, for the operating-point table
+    points = [(key, group_fingers(devices, part)[0]) for key, _, part in GROUPS]
+    return template.render(points=points, 
         corner=corner, bench=bench, library=library, netlist=netlist, full=corner.full, devices=devices,
         output_devices=[vector for vector in amplifier if ".xout." in vector],
         input_devices=[vector for vector in amplifier if ".xpair.xb_" in vector],
-        unloaded_input_devices=[vector for vector in unloaded if ".xpair.xb_" in vector],
+        unloaded_input_devices=[vector for vector in unloaded if ".xpair.xb_" in vector], sums=sums,
         ibias=IBIAS, irep=irep, load=LOAD, cc=CC, rb=RB, r1=R1, r2=R2)
+
+
+def loop_phase(path, name, at):
+    """Phase of a loop gain in degrees at one frequency, unwrapped from the first point."""
+    columns = read_wrdata(path, ["frequency", f"{name}_re", f"{name}_im"])
+    phase = np.degrees(np.unwrap(np.angle(columns[f"{name}_re"] + 1j * columns[f"{name}_im"])))
+    return float(np.interp(np.log10(at), np.log10(columns["frequency"]), phase))
 
 
 def benches(corner):
@@ -187,6 +241,7 @@ def run_bench(corner, bench, folder, netlist):
         figures[f"fc_{name}_mhz"] = loop.crossover / 1e6
         if bench == "dm":
             figures["t_1m"] = loop.gain_at
+            figures["t_1m_deg"] = loop_phase(folder / "loop.txt", bench, loop.at)
     elif bench == "noise" and abs(figures["noise_at_hz"] - 1e6) > 1:
         raise MeasureError(f"the noise point is at {figures['noise_at_hz']} Hz, not 1 MHz")
     return figures
@@ -208,6 +263,31 @@ def run(jobs, folder, netlist, workers):
     return results
 
 
+def margin_estimate(figures):
+    """Follower margin from the pole and zero positions of the lone op-amp's operating point.
+
+    fu is gm1/(2 pi Cc). The second pole and the nulling zero are the usual
+    two-stage results, the third pole is Rz on the first stage's node, the
+    mirror gives a pole and a zero at twice it, and R2 makes a pole on half
+    the input device's gate capacitance.
+    """
+    gm1, gm3, gm6 = figures["gm1_ms"] * 1e-3, figures["gm3"], figures["gm6"]
+    cc, rz, r2 = figures["cc_pf"] * 1e-12, figures["rz_ohm"], figures["r2_ohm"]
+    first, out = figures["c_first"], LOAD + figures["c_out"]
+    unity = gm1 / (2 * math.pi * cc)
+    poles = {"second": gm6 * cc / (2 * math.pi * (first * out + cc * (first + out))),
+             "nulling": 1 / (2 * math.pi * rz * first),
+             "mirror": gm3 / (2 * math.pi * figures["c_mirror"]),
+             "feedback": 1 / (2 * math.pi * r2 * figures["c_gate"] / 2)}
+    zeros = {"mirror": 2 * poles["mirror"]}
+    margin = 90 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
+    margin += math.degrees(math.atan(unity / zeros["mirror"]))
+    # the nulling zero is in the left half-plane once Rz is above 1/gm6
+    nulling = 1 / (2 * math.pi * cc * abs(rz - 1 / gm6))
+    margin += math.copysign(math.degrees(math.atan(unity / nulling)), rz - 1 / gm6)
+    return margin, unity, poles, nulling
+
+
 def network_gain():
     network = load_sets(ROOT / "blocks/lna/inamp")["inamp_network"]
     return 1 + 2 * network.ratio("A", "B")
@@ -215,45 +295,50 @@ def network_gain():
 
 COLUMNS = (("gbw_mhz", "GBW (MHz)", "{:.0f}"), ("pm_follower", "PM follower (deg)", "{:.1f}"),
            ("fc_follower_mhz", "follower crossover (MHz)", "{:.0f}"), ("pm_differential", "PM differential (deg)", "{:.1f}"),
-           ("t_1m", "abs(T) at 1 MHz", "{:.1f}"), ("cin_ff", "Cin (fF)", "{:.0f}"), ("cgg_ff", "input gate (fF)", "{:.0f}"),
+           ("t_1m", "abs(T) at 1 MHz", "{:.1f}"), ("t_1m_deg", "phase of T at 1 MHz (deg)", "{:.0f}"), ("cin_ff", "Cin (fF)", "{:.0f}"), ("cgg_ff", "input gate (fF)", "{:.0f}"),
            ("iout_ua", "output stage (uA)", "{:.0f}"), ("vn_1m_nv", "noise (nV/rtHz)", "{:.2f}"),
            ("idd_ua", "supply (uA)", "{:.0f}"), ("headroom_mv", "least headroom (mV)", "{:.0f}"),
            ("g2_1m", "G2 at 1 MHz", "{:.3f}"), ("vos_mv", "offset (mV)", "{:.2f}"), ("a0_db", "A0 (dB)", "{:.1f}"))
 
 
-def misses(corner, figures):
-    """Targets of the plan's op-amp table that a corner misses."""
+def targets(path=BLOCK):
+    """The op-amp table of the block spec, in the units of the study's figures."""
+    opamp = blocks.load(path)["opamp"]
+    return {"gbw_mhz": opamp["gbw_mhz_min"], "pm_follower": opamp["pm_follower_deg_min"],
+            "pm_differential": opamp["pm_differential_deg_min"], "t_1m": opamp["loop_gain_1m_min"],
+            "cin_ff": 1e3 * opamp["cin_pf_max"], "cgg_ff": 1e3 * opamp["gate_pf_max"],
+            "iout_ua": opamp["output_ua_min"], "vn_1m_nv": opamp["noise_nv_max"],
+            "idd_ua": 1e3 * opamp["supply_ma_max"], "headroom_mv": opamp["headroom_mv_min"]}
+
+
+def misses(corner, figures, limits):
+    """Targets that a corner misses: every corner for headroom, current and capacitance, ss_hot for the
+    gain-bandwidth and loop gain, the follower corners for its margin and 85 C for noise."""
     found = []
-
-    def low(key, least):
-        if figures[key] < least:
-            found.append(f"{key} {figures[key]:.4g} < {least}")
-
-    def high(key, most):
-        if figures[key] > most:
-            found.append(f"{key} {figures[key]:.4g} > {most}")
-
-    low("headroom_mv", TARGETS["headroom_mv"])
-    if not corner.full:
-        return found
-    high("idd_ua", TARGETS["idd_ua"])
-    high("cin_ff", TARGETS["cin_ff"])
-    high("cgg_ff", TARGETS["cgg_ff"])
-    low("iout_ua", TARGETS["iout_ua"])
-    low("pm_differential", TARGETS["pm_differential"])
-    if corner.name == "ss_hot":
-        low("gbw_mhz", TARGETS["gbw_mhz"])
-        low("t_1m", TARGETS["t_1m"])
-    if corner.name in FOLLOWER_CORNERS:
-        low("pm_follower", TARGETS["pm_follower"])
-    if corner.temp == NOISE_TEMPERATURE:
-        high("vn_1m_nv", TARGETS["vn_1m_nv"])
-    if figures["g2_re"] <= 0:
-        found.append("G2 is inverted")
+    least = ["headroom_mv"]
+    most = []
+    if corner.full:
+        least += ["iout_ua", "pm_differential"]
+        most += ["idd_ua", "cin_ff", "cgg_ff"]
+        if corner.name == "ss_hot":
+            least += ["gbw_mhz", "t_1m"]
+        if corner.name in FOLLOWER_CORNERS:
+            least.append("pm_follower")
+        if corner.temp == NOISE_TEMPERATURE:
+            most.append("vn_1m_nv")
+    for key in least + most:
+        if key not in figures:
+            found.append(f"{key} was not measured")
+        elif key in least and figures[key] < limits[key]:
+            found.append(f"{key} {figures[key]:.4g} is below {limits[key]:g}")
+        elif key in most and figures[key] > limits[key]:
+            found.append(f"{key} {figures[key]:.4g} is above {limits[key]:g}")
+    if corner.full and figures.get("g2_re", 0) <= 0:
+        found.append("G2 at 1 MHz is not a positive gain")
     return found
 
 
-def table(results):
+def table(results, limits):
     lines = ["| corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |",
              "| --- " * (len(COLUMNS) + 1) + "|"]
     notes = []
@@ -263,7 +348,7 @@ def table(results):
             continue
         cells = [form.format(figures[key]) if key in figures else "" for key, _, form in COLUMNS]
         lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
-        for miss in misses(corner, figures):
+        for miss in misses(corner, figures, limits):
             notes.append(f"{corner.name}: {miss}")
     return "\n".join(lines), notes
 
@@ -289,12 +374,24 @@ def main(argv=None):
     jobs = [(corner, bench) for corner in chosen for bench in benches(corner)]
     found = run(jobs, args.build, args.netlist.resolve(), args.jobs)
     results = [(corner, found[corner]) for corner in chosen]
-    text, notes = table(results)
+    text, notes = table(results, targets())
     print(text)
     print(f"\n1 + R2/R1 of the network: {network_gain():.4f}")
     for corner, figures in results:
+        if "c_gate" in figures and "pm_follower" in figures:
+            margin, unity, poles, nulling = margin_estimate(figures)
+            print(f"{corner.name}: follower margin {figures['pm_follower']:.1f} deg, hand estimate {margin:.1f} deg "
+                  f"(fu {unity / 1e6:.0f} MHz, poles " + ", ".join(f"{name} {pole / 1e6:.0f}" for name, pole in poles.items())
+                  + f" MHz, nulling zero {nulling / 1e6:.0f} MHz); GBW without the network {figures['gbw_unloaded_mhz']:.0f} MHz, "
+                  f"gm1/(2 pi Cc) {unity / 1e6:.0f} MHz")
+    for corner, figures in results:
         if "headroom_device" in figures:
             print(f"{corner.name}: least headroom {figures['headroom_mv']:.0f} mV on {figures['headroom_device']}")
+    for corner, figures in results:
+        if corner.name == "tt" and "error" not in figures:
+            stage = args.build / "tt" / "stage"
+            devices = [{"name": name, "vector": vector} for name, vector in mosfets(args.netlist.read_text())]
+            print("\nOperating point at tt\n\n" + operating_table(stage / "deck.out", devices))
     for note in notes:
         print(note)
     print(f"\n{len(chosen)} corners in {time.monotonic() - start:.0f} s with {args.jobs} jobs")

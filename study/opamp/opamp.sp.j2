@@ -83,6 +83,8 @@ Vcc tcc 0 DC 0 AC 1
 Xcc tcc 0 0 opamp_cc
 Vrz trz 0 DC 1
 Xrz trz 0 0 opamp_rz
+Vr2 tr2 0 DC 1
+Xr2 tr2 0 0 0 0 0 0 inamp_network
 {%- elif bench == "noise" %}
 
 * one op-amp as a non-inverting amplifier on noiseless R2 and R1, for its own noise
@@ -104,6 +106,11 @@ op
 {%- for device in devices %}
 echo "op {{ device.name }} vds $&@{{ device.vector }}[vds]"
 echo "op {{ device.name }} vdsat $&@{{ device.vector }}[vdsat]"
+{%- endfor %}
+{%- for label, vector in points %}
+{%- for quantity in ("id", "vgs", "vds", "vdsat", "gm") %}
+echo "point {{ label }} {{ quantity }} $&@{{ vector }}[{{ quantity }}]"
+{%- endfor %}
 {%- endfor %}
 let vos = (v(inp) - v(xs.fbp)) * 1e3
 echo "vos_mv = $&vos"
@@ -157,6 +164,15 @@ let gm1 = gm1 * 1e3
 echo "gm1_ms = $&gm1"
 let rz = 1 / abs(i(vrz))
 echo "rz_ohm = $&rz"
+let r2 = 1 / abs(i(vr2))
+echo "r2_ohm = $&r2"
+{%- for name, terms in sums %}
+let {{ name }} = 0
+{%- for device, quantity in terms %}
+let {{ name }} = {{ name }} + abs(@{{ device }}[{{ quantity }}])
+{%- endfor %}
+echo "{{ name }} = $&{{ name }}"
+{%- endfor %}
 ac dec 20 1e4 1e8
 let aol = mag((v(op) - v(on)) / (v(ip) - v(in)))
 meas ac a0 find aol at=1e4
