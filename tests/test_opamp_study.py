@@ -13,10 +13,10 @@ spec = importlib.util.spec_from_file_location("opamp_study", SCRIPT)
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
-LIMITS = {"gbw_mhz": 120, "pm_follower": 55, "pm_differential": 60, "t_1m": 20, "cin_ff": 400, "cgg_ff": 150,
+LIMITS = {"gbw_mhz": 120, "pm_follower": 55, "pm_differential": 60, "t_1m": 20, "cin_ff": 400, "cgg_ac_ff": 150,
           "iout_ua": 220, "vn_1m_nv": 7, "idd_ua": 700, "headroom_mv": 100}
 # a corner that meets every target with a little room
-GOOD = {"gbw_mhz": 130, "pm_follower": 60, "pm_differential": 80, "t_1m": 22, "cin_ff": 70, "cgg_ff": 100,
+GOOD = {"gbw_mhz": 130, "pm_follower": 60, "pm_differential": 80, "t_1m": 22, "cin_ff": 70, "cgg_ac_ff": 130,
         "iout_ua": 400, "vn_1m_nv": 6.5, "idd_ua": 650, "headroom_mv": 150, "g2_re": 4.7}
 
 
@@ -73,7 +73,7 @@ def test_replica_puts_the_tail_on_the_step(typical):
 
 @pytest.mark.parametrize("key, value", [("gbw_mhz", 119.9), ("t_1m", 19.99), ("pm_follower", 54.9),
                                         ("pm_differential", 59.9), ("iout_ua", 219.9), ("headroom_mv", 99.9),
-                                        ("cin_ff", 400.1), ("cgg_ff", 150.1), ("idd_ua", 700.1),
+                                        ("cin_ff", 400.1), ("cgg_ac_ff", 150.1), ("idd_ua", 700.1),
                                         ("vn_1m_nv", 7.01)])
 def test_just_past_a_target_is_a_miss(key, value):
     found = study.misses(corner("ss_hot"), {**GOOD, key: value}, LIMITS)
@@ -158,3 +158,49 @@ def test_operating_table_without_a_group_fails(tmp_path):
     devices = [{"name": name, "vector": vector} for name, vector in study.mosfets(NETLIST.read_text())]
     with pytest.raises(MeasureError, match="no complete operating point of input pair"):
         study.operating_table(log, devices)
+
+
+# the typical corner against hand figures and against its other benches
+
+def test_supply_and_output_stage_from_the_mirror_ratios(typical):
+    bias = study.load_sets(ROOT / "blocks/lna/opamp")["opamp_bias"]
+    # the diode's 10 uA, the tail and the sink, each a copy of it
+    assert typical["idd_ua"] == pytest.approx(10 * (1 + bias.ratio("A") + bias.ratio("B")), rel=0.05)
+    assert typical["iout_ua"] == pytest.approx(10 * bias.ratio("B"), rel=0.05)
+
+
+def test_differential_loop_gain_against_the_open_loop_gain(typical):
+    beta = study.network_beta(typical)
+    assert beta == pytest.approx(1 / 4.857, rel=1e-3)
+    assert typical["t_1m"] == pytest.approx(typical["a_1m"] * beta, rel=0.1)
+
+
+def test_input_capacitance_against_the_divider_with_cc(typical):
+    assert typical["cin_ff"] == pytest.approx(typical["cin_divider_ff"], rel=0.1)
+
+
+def test_offset_against_the_loop_benches(typical):
+    # the same op-amp as a follower and in the differential loop, in benches of their own
+    assert typical["vos_mv"] == pytest.approx(typical["vos_cm_mv"], abs=0.2)
+    assert typical["vos_mv"] == pytest.approx(typical["vos_dm_mv"], abs=0.2)
+
+
+def test_stage_gain_against_the_loop_gain(typical):
+    loop = typical["t_1m"] * complex(math.cos(math.radians(typical["t_1m_deg"])),
+                                     math.sin(math.radians(typical["t_1m_deg"])))
+    assert typical["g2_1m"] == pytest.approx(study.network_gain() * abs(loop / (1 + loop)), rel=0.01)
+
+
+def test_noise_against_the_thermal_noise_of_pair_and_mirror(typical):
+    # 2 * 4kT * gamma * (1/gm1 + gm3/gm1^2), gamma of the lvt device at tt from the block spec
+    gamma = study.blocks.load(study.BLOCK)["stage1"]["gamma_tt"]
+    four_kt = 4 * 1.380649e-23 * 300.15
+    gm1, gm3 = typical["gm1_ms"] * 1e-3, typical["gm3"]
+    hand = math.sqrt(2 * four_kt * gamma * (1 / gm1 + gm3 / gm1 ** 2)) * 1e9
+    assert typical["vn_1m_nv"] == pytest.approx(hand, rel=0.2)
+
+
+def test_gate_capacitance_against_the_operating_point(typical):
+    # the gate current of a lone pair holds the overlap capacitances too, which the
+    # operating point's cgg leaves out, so it must lie above cgg but not by half again
+    assert typical["cgg_ff"] < typical["cgg_ac_ff"] < 1.5 * typical["cgg_ff"]

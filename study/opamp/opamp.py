@@ -40,11 +40,11 @@ FOLLOWER_CORNERS = ("ss_hot", "ff_cold", "ss_rlo_hot")
 NOISE_TEMPERATURE = 85
 
 FIGURES = {
-    "stage": ("vos_mv", "vcm2", "vtail", "iout_ua", "cgg_ff", "g2_1m", "g2_re", "cin_ff"),
-    "cm": (),
-    "dm": (),
-    "open": ("idd_ua", "gm1_ms", "rz_ohm", "r2_ohm", "gbw_mhz", "a0_db", "gbw_unloaded_mhz", "cc_pf", "gm3", "gm6",
-             "c_mirror", "c_first", "c_out", "c_gate"),
+    "stage": ("vos_mv", "vcm2", "vtail", "iout_ua", "cgg_ff", "g2_1m", "g2_re", "cin_ff", "cin_divider_ff"),
+    "cm": ("vos_cm_mv",),
+    "dm": ("vos_dm_mv",),
+    "open": ("idd_ua", "gm1_ms", "rz_ohm", "r2_ohm", "gbw_mhz", "a0_db", "a_1m", "gbw_unloaded_mhz", "cc_pf",
+             "cgg_ac_ff", "gm3", "gm6", "c_mirror", "c_first", "c_out", "c_gate"),
     "noise": ("noise_at_hz", "vn_1m_nv"),
 }
 
@@ -288,6 +288,13 @@ def margin_estimate(figures):
     return margin, unity, poles, nulling
 
 
+def network_beta(figures):
+    """R1/(R1 + R2) of the differential loop, R1 being half of 2R1."""
+    network = load_sets(ROOT / "blocks/lna/inamp")["inamp_network"]
+    r1 = figures["r2_ohm"] / network.ratio("A", "B") / 2
+    return r1 / (r1 + figures["r2_ohm"])
+
+
 def network_gain():
     network = load_sets(ROOT / "blocks/lna/inamp")["inamp_network"]
     return 1 + 2 * network.ratio("A", "B")
@@ -295,7 +302,8 @@ def network_gain():
 
 COLUMNS = (("gbw_mhz", "GBW (MHz)", "{:.0f}"), ("pm_follower", "PM follower (deg)", "{:.1f}"),
            ("fc_follower_mhz", "follower crossover (MHz)", "{:.0f}"), ("pm_differential", "PM differential (deg)", "{:.1f}"),
-           ("t_1m", "abs(T) at 1 MHz", "{:.1f}"), ("t_1m_deg", "phase of T at 1 MHz (deg)", "{:.0f}"), ("cin_ff", "Cin (fF)", "{:.0f}"), ("cgg_ff", "input gate (fF)", "{:.0f}"),
+           ("t_1m", "abs(T) at 1 MHz", "{:.1f}"), ("t_1m_deg", "phase of T at 1 MHz (deg)", "{:.0f}"),
+           ("cin_ff", "Cin (fF)", "{:.0f}"), ("cgg_ac_ff", "input gate (fF)", "{:.0f}"),
            ("iout_ua", "output stage (uA)", "{:.0f}"), ("vn_1m_nv", "noise (nV/rtHz)", "{:.2f}"),
            ("idd_ua", "supply (uA)", "{:.0f}"), ("headroom_mv", "least headroom (mV)", "{:.0f}"),
            ("g2_1m", "G2 at 1 MHz", "{:.3f}"), ("vos_mv", "offset (mV)", "{:.2f}"), ("a0_db", "A0 (dB)", "{:.1f}"))
@@ -306,7 +314,7 @@ def targets(path=BLOCK):
     opamp = blocks.load(path)["opamp"]
     return {"gbw_mhz": opamp["gbw_mhz_min"], "pm_follower": opamp["pm_follower_deg_min"],
             "pm_differential": opamp["pm_differential_deg_min"], "t_1m": opamp["loop_gain_1m_min"],
-            "cin_ff": 1e3 * opamp["cin_pf_max"], "cgg_ff": 1e3 * opamp["gate_pf_max"],
+            "cin_ff": 1e3 * opamp["cin_pf_max"], "cgg_ac_ff": 1e3 * opamp["gate_pf_max"],
             "iout_ua": opamp["output_ua_min"], "vn_1m_nv": opamp["noise_nv_max"],
             "idd_ua": 1e3 * opamp["supply_ma_max"], "headroom_mv": opamp["headroom_mv_min"]}
 
@@ -319,7 +327,7 @@ def misses(corner, figures, limits):
     most = []
     if corner.full:
         least += ["iout_ua", "pm_differential"]
-        most += ["idd_ua", "cin_ff", "cgg_ff"]
+        most += ["idd_ua", "cin_ff", "cgg_ac_ff"]
         if corner.name == "ss_hot":
             least += ["gbw_mhz", "t_1m"]
         if corner.name in FOLLOWER_CORNERS:

@@ -85,6 +85,13 @@ Vrz trz 0 DC 1
 Xrz trz 0 0 opamp_rz
 Vr2 tr2 0 DC 1
 Xr2 tr2 0 0 0 0 0 0 inamp_network
+
+* lone input pair with its nodes held, for the gate capacitance of its non-inverting side
+Vgd gd 0 DC 0.9
+Vgs gs 0 DC 0.3
+Vga ga cm DC 0
+Vgb gb cm DC 0 AC 1
+Xgate gd gd ga gb gs 0 opamp_pair
 {%- elif bench == "noise" %}
 
 * one op-amp as a non-inverting amplifier on noiseless R2 and R1, for its own noise
@@ -139,8 +146,13 @@ meas ac g2_1m find g2m at=1e6
 meas ac g2_re find g2r at=1e6
 let cin = imag(-i(vsp) / v(inp)) / (2 * pi * frequency) * 1e15
 meas ac cin_ff find cin at=1e6
+* the same capacitance from the divider that it makes with Cc
+let divider = ({{ cc }} * (mag(v(sp) / v(inp)) - 1)) * 1e15
+meas ac cin_divider_ff find divider at=1e6
 {%- endif %}
 {%- elif bench in ("cm", "dm") %}
+let vos = (v(pin) - v(fbp)) * 1e3
+echo "vos_{{ bench }}_mv = $&vos"
 ac dec 20 1e4 1e10
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
@@ -177,6 +189,7 @@ ac dec 20 1e4 1e8
 let aol = mag((v(op) - v(on)) / (v(ip) - v(in)))
 meas ac a0 find aol at=1e4
 meas ac a10 find aol at=1e7
+meas ac a_1m find aol at=1e6
 let gbw = a10 * 10
 echo "gbw_mhz = $&gbw"
 let a0db = 20 * log10(a0)
@@ -187,6 +200,8 @@ let gbwu = au10 * 10
 echo "gbw_unloaded_mhz = $&gbwu"
 let ccv = mag(i(vcc)) / (2 * pi * frequency) * 1e12
 meas ac cc_pf find ccv at=1e6
+let cgate = imag(-i(vgb)) / (2 * pi * frequency) * 1e15
+meas ac cgg_ac_ff find cgate at=1e6
 {%- elif bench == "noise" %}
 noise v(o) vi dec 10 1e5 1e7
 setplot noise1
