@@ -4,6 +4,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from kiebit.params.resarray import CONNECTIONS
+
 
 class BlockError(ValueError):
     """A block spec file with a missing, unknown or garbled field."""
@@ -16,10 +18,11 @@ SECTIONS = {
                "bleed_share": float, "bleed_l_min": float, "gain": float, "gamma_tt": float,
                "gamma_hot": float, "gm_id_hot": float, "noise_nv": float},
     "coupling": {"cc_pf": float, "rb_mohm": float, "cin_max_pf": float},
-    "stage2": {"unit_w": float, "unit_l": float, "units_2r1": int, "units_r2": int, "loop_gain": float,
-               "loop_phase_deg": float},
+    "stage2": {"unit_w": float, "unit_l": float, "units_2r1": int, "units_r2": int, "connection": str,
+               "loop_gain": float, "loop_phase_deg": float},
     "opamp": {"gbw_mhz_min": float, "pm_follower_deg_min": float, "pm_differential_deg_min": float,
-              "loop_gain_1m_min": float, "cin_pf_max": float, "output_ua_min": float, "noise_nv_max": float},
+              "loop_gain_1m_min": float, "cin_pf_max": float, "output_ua_min": float, "noise_nv_max": float,
+              "gate_pf_max": float, "supply_ma_max": float, "headroom_mv_min": float},
 }
 
 # fields that may be zero or negative
@@ -66,7 +69,7 @@ def check(data, name="block"):
                 raise BlockError(f"{name}: {section}.{field} is missing")
             spec[section][field] = _value(f"{name}: {section}.{field}", kind, table[field])
 
-    conditions, stage1 = spec["conditions"], spec["stage1"]
+    conditions, stage1, stage2 = spec["conditions"], spec["stage1"], spec["stage2"]
     for low, high in (("vdd_min", "vdd_max"), ("temp_min", "temp_max")):
         if conditions[low] >= conditions[high]:
             raise BlockError(f"{name}: conditions.{low} {conditions[low]} is not below {high} {conditions[high]}")
@@ -74,6 +77,8 @@ def check(data, name="block"):
         raise BlockError(f"{name}: conditions.input_cm {conditions['input_cm']} V is not below vdd_min")
     if not stage1["bleed_share"] < 1:
         raise BlockError(f"{name}: stage1.bleed_share {stage1['bleed_share']} leaves the loads no current")
+    if stage2["connection"] not in CONNECTIONS:
+        raise BlockError(f"{name}: stage2.connection {stage2['connection']!r} is not one of {', '.join(CONNECTIONS)}")
     return spec
 
 
@@ -92,4 +97,6 @@ def load(path):
 def stage2_gain(spec):
     """1 + R2/R1 of the in-amp stage from its unit counts."""
     stage2 = spec["stage2"]
-    return 1 + 2 * stage2["units_r2"] / stage2["units_2r1"]
+    if stage2["connection"] == "series":
+        return 1 + 2 * stage2["units_r2"] / stage2["units_2r1"]
+    return 1 + 2 * stage2["units_2r1"] / stage2["units_r2"]

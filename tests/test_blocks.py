@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 from kiebit import blocks
+from kiebit.params import load as load_set
 
 ROOT = Path(__file__).resolve().parent.parent
 LNA = ROOT / "blocks" / "lna" / "lna.toml"
+NETWORK = ROOT / "blocks" / "lna" / "inamp" / "inamp_network.toml"
 CASES = Path(__file__).parent / "cases" / "blocks"
 
 
@@ -20,7 +22,31 @@ def test_lna_spec_loads():
     spec = blocks.load(LNA)
     assert spec["block"] == "lna"
     assert spec["stage1"]["pair_fingers"] == 80
-    assert blocks.stage2_gain(spec) == 6.5
+    assert spec["stage2"]["connection"] == "parallel"
+    assert blocks.stage2_gain(spec) == pytest.approx(1 + 54 / 14)
+    assert spec["opamp"]["gate_pf_max"] == 0.15
+
+
+def test_stage2_matches_the_network_set():
+    stage2 = blocks.load(LNA)["stage2"]
+    network = load_set(NETWORK)
+    groups = dict(network.groups)
+    assert (network.w, network.l) == (stage2["unit_w"], stage2["unit_l"])
+    assert groups["A"] == groups["C"] == stage2["units_r2"]
+    assert groups["B"] == stage2["units_2r1"]
+    assert network.connection == stage2["connection"]
+
+
+@pytest.mark.parametrize("connection, units_2r1, units_r2, gain", [
+    ("series", 4, 11, 6.5),
+    ("series", 11, 4, 1 + 8 / 11),
+    ("parallel", 4, 11, 1 + 8 / 11),
+    ("parallel", 11, 4, 6.5),
+])
+def test_stage2_gain_of_each_connection(data, connection, units_2r1, units_r2, gain):
+    changed = copy.deepcopy(data)
+    changed["stage2"].update(connection=connection, units_2r1=units_2r1, units_r2=units_r2)
+    assert blocks.stage2_gain(blocks.check(changed)) == pytest.approx(gain)
 
 
 @pytest.mark.parametrize("case, message", [("garbled", "cannot read"), ("missing_field", "stage1.noise_nv is missing"),
@@ -61,6 +87,13 @@ def edit(data, section, field, value):
     ("conditions", "temp_max", -40.0, "not below"),
     ("conditions", "input_cm", 1.62, "not below vdd_min"),
     ("coupling", "colour", 1.0, "not a field"),
+    ("stage2", "connection", "ladder", "'ladder' is not one of series, parallel"),
+    ("stage2", "connection", "Parallel", "is not one of series, parallel"),
+    ("stage2", "connection", "", "not a name"),
+    ("stage2", "connection", 1.0, "not a name"),
+    ("opamp", "supply_ma_max", 0.0, "above zero"),
+    ("opamp", "headroom_mv_min", -100.0, "above zero"),
+    ("opamp", "gate_pf_max", "0.15 pF", "not a number"),
 ])
 def test_garbled_fields_are_refused(data, section, field, value, message):
     with pytest.raises(blocks.BlockError, match=message):
@@ -96,3 +129,12 @@ def test_missing_section_and_unknown_section_are_refused(data):
 def test_block_name_is_checked(data):
     with pytest.raises(blocks.BlockError, match="block name"):
         blocks.check({**data, "block": "no name"})
+
+
+@pytest.mark.parametrize("section, field", [("stage2", "connection"), ("opamp", "gate_pf_max"),
+                                            ("opamp", "supply_ma_max"), ("opamp", "headroom_mv_min")])
+def test_new_fields_are_required(data, section, field):
+    without = copy.deepcopy(data)
+    del without[section][field]
+    with pytest.raises(blocks.BlockError, match=f"{section}.{field} is missing"):
+        blocks.check(without)

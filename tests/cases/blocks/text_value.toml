@@ -31,19 +31,23 @@ rb_mohm = 2.0
 cin_max_pf = 0.4
 
 [stage2]
-# 2R1 of 4 units and each R2 of 11, all in series, so 1 + R2/R1 = 6.5
-unit_w = 5.73
-unit_l = 1.61
-units_2r1 = 4
-units_r2 = 11
+# the inamp_network set: 2R1 of 27 units and each R2 of 14, all in parallel, so 1 + R2/R1 = 1 + 54/14 = 4.86
+unit_w = 0.69
+unit_l = 33.53
+units_2r1 = 27
+units_r2 = 14
+connection = "parallel"
 loop_gain = 20.0
 loop_phase_deg = -80.0
 
 [opamp]
-gbw_mhz_min = 250.0
+gbw_mhz_min = 120.0
 pm_follower_deg_min = 55.0
 pm_differential_deg_min = 60.0
 loop_gain_1m_min = 20.0
 cin_pf_max = 0.4
-output_ua_min = 150.0
-noise_nv_max = 5.0
+output_ua_min = 220.0
+noise_nv_max = 7.0
+gate_pf_max = 0.15
+supply_ma_max = 0.7
+headroom_mv_min = 100.0
