@@ -221,7 +221,8 @@ def audit(text, primitives):
         called = cell.lower()
         if parent in primitives:
             if called not in KIT_DEVICES:
-                faults.append(f"{where}: {element} places {cell}, which is not one of the kit devices a primitive may place")
+                faults.append(f"{where}: {element} places {cell}, "
+                              "which is not one of the kit devices a primitive may place")
         elif called in KIT_DEVICES:
             faults.append(f"{where}: {element} places kit device {cell} directly in a block, outside a primitive")
         elif called not in defined:
@@ -230,7 +231,8 @@ def audit(text, primitives):
             faults.append(f"{where}: {element} wires {len(nodes)} nets to {cell}, "
                           f"which has {defined[called][1]} ports")
         if called in defined and "m" in parameters:
-            faults.append(f"{where}: {element} has m={parameters['m']} on subcircuit {cell} (repeat the instance instead)")
+            faults.append(f"{where}: {element} has m={parameters['m']} on subcircuit {cell} "
+                          "(repeat the instance instead)")
     return faults
 
 

@@ -65,7 +65,8 @@ def test_subckt_opened_inside_another_fails():
 
 
 def test_stray_and_mismatched_ends_fail():
-    assert audit(case("good") + ".ends\n", PRIMITIVES) == ["line 20, outside any subcircuit: .ends with no .subckt open"]
+    faults = audit(case("good") + ".ends\n", PRIMITIVES)
+    assert faults == ["line 20, outside any subcircuit: .ends with no .subckt open"]
     text = case("good").replace(".ends amp_rz", ".ends amp_pair")
     assert audit(text, PRIMITIVES) == ["line 10, amp_rz: .ends amp_pair closes amp_rz"]
 
@@ -73,7 +74,8 @@ def test_stray_and_mismatched_ends_fail():
 def test_unreadable_input_fails():
     assert audit(case("good").encode(), PRIMITIVES) == ["the netlist is bytes, not text"]
     assert audit(" \n* comment only\n", PRIMITIVES) == ["the netlist defines no subcircuit"]
-    assert audit(case("good").replace("Xamp inp", "Xamp w=1 inp"), PRIMITIVES)[0].startswith("line 13, stage: cannot read")
+    faults = audit(case("good").replace("Xamp inp", "Xamp w=1 inp"), PRIMITIVES)
+    assert faults == ["line 13, stage: cannot read 'Xamp w=1 inp inm out vdd vss amp'"]
 
 
 def test_write_audits_the_netlist(tmp_path, monkeypatch, capsys):
