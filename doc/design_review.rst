@@ -142,9 +142,9 @@ Findings
        gain row.
      - ``make opamp-study`` reads abs(T) at 1 MHz of 21.0 to 30.9 and a DC
        gain of 44 to 48 dB with the network as load, 64 to 69 fF at the
-       input and 97 to 104 fF of input-device gate. The mirror loads are
+       input and 126 to 137 fF of input-device gate. The mirror loads are
        1.5 um long, but the input pair is 0.35 um, shorter than the finding
-       asked, to hold its gate near 100 fF at the gm that the noise needs.
+       asked, to hold its gate under 150 fF at the gm that the noise needs.
        The gain row is not built yet (lna:spec:gain*).
    * - R9
      - medium, stretch

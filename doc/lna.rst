@@ -161,7 +161,8 @@ mode and cancels in the differential output.
 The mirror loads are 1.5 um long because their output conductance sets the
 first stage's gain, and the output device is 0.5 um long because its gate
 capacitance sets the nulling resistor's pole. The input pair is 0.35 um long
-to keep its gate at about 100 fF at the gm that the noise needs.
+to keep its gate near 135 fF, overlaps included, at the gm that the noise
+needs.
 
 Operating point at tt
 ---------------------
@@ -271,9 +272,12 @@ rendered netlist:
   injection (voltage, then current) at both outputs, in phase for the
   follower loop and in antiphase for the differential loop;
 - open: both op-amps open loop with the same load, their inverting inputs held
-  by a slow servo, for the gain-bandwidth |A(10 MHz)| * 10 MHz; and one op-amp
+  by a slow servo, for the gain-bandwidth abs(A(10 MHz)) * 10 MHz; one op-amp
   on 1 pF alone, on a supply of its own, for its supply current (ibias
-  included) and gm1/(2 pi Cc);
+  included) and gm1/(2 pi Cc); and a lone input pair with its drains, sources
+  and other gate held, whose gate current gives the input device's gate
+  capacitance. The operating point's cgg (98 to 104 fF) leaves out the overlap
+  capacitances, so the table takes the gate current;
 - noise: one op-amp as a non-inverting amplifier on noiseless R2 and R1, for
   its input-referred noise at 1 MHz.
 
@@ -284,30 +288,31 @@ kit's parameter and rescap includes, with res and cap both low or both high as
 the lock pairs them. The sf and fs crossings, at both temperature ends and both
 supply ends, run the stage bench for headroom only.
 
-Results of ``make opamp-study`` (15 corners in 26 s with 8 jobs). Blank cells
+Results of ``make opamp-study`` (15 corners in 34 s with 8 jobs). Blank cells
 are figures that the crossing runs do not take. The targets are the op-amp
 table of ``blocks/lna/lna.toml``, and the study prints any that a corner
 misses. This run missed none.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 7 8 8 8 7 7 6 6 7 7 7 8 7 7
+   :widths: 12 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6
 
    * - Corner
      - GBW (MHz)
      - PM follower (deg)
      - Follower crossover (MHz)
-     - PM diff. (deg)
+     - PM differential (deg)
      - abs(T) at 1 MHz
      - Phase of T at 1 MHz (deg)
      - Cin (fF)
-     - Gate (fF)
+     - Input gate (fF)
      - Output stage (uA)
      - Noise (nV/rtHz)
      - Supply (uA)
      - Least headroom (mV)
      - G2 at 1 MHz
      - Offset (mV)
+     - A0 (dB)
    * - tt
      - 163
      - 67.3
@@ -316,13 +321,14 @@ misses. This run missed none.
      - 26.2
      - -52
      - 66
-     - 100
+     - 134
      - 410
      - 5.54
      - 649
      - 208
      - 4.757
      - -1.29
+     - 47.1
    * - ss_cold
      - 190
      - 61.5
@@ -331,13 +337,14 @@ misses. This run missed none.
      - 29.1
      - -49
      - 64
-     - 104
+     - 135
      - 411
      - 4.51
      - 647
      - 212
      - 4.759
      - -0.88
+     - 47.3
    * - ss_hot
      - 130
      - 67.6
@@ -346,13 +353,14 @@ misses. This run missed none.
      - 22.2
      - -57
      - 64
-     - 98
+     - 137
      - 411
      - 6.66
      - 653
      - 237
      - 4.750
      - -1.03
+     - 46.6
    * - ff_cold
      - 211
      - 66.1
@@ -361,13 +369,14 @@ misses. This run missed none.
      - 30.9
      - -46
      - 68
-     - 103
+     - 130
      - 408
      - 4.33
      - 644
      - 183
      - 4.762
      - -1.54
+     - 47.5
    * - ff_hot_low
      - 140
      - 66.6
@@ -376,13 +385,14 @@ misses. This run missed none.
      - 21.0
      - -47
      - 69
-     - 98
+     - 135
      - 409
      - 6.49
      - 650
      - 181
      - 4.717
      - -1.75
+     - 44.2
    * - ss_rlo_cold
      - 208
      - 66.1
@@ -391,13 +401,14 @@ misses. This run missed none.
      - 29.0
      - -43
      - 66
-     - 104
+     - 127
      - 409
      - 4.53
      - 642
      - 170
      - 4.749
      - -0.90
+     - 46.4
    * - ss_rlo_hot
      - 154
      - 61.7
@@ -406,13 +417,14 @@ misses. This run missed none.
      - 22.9
      - -47
      - 69
-     - 99
+     - 126
      - 408
      - 6.71
      - 645
      - 151
      - 4.729
      - -1.07
+     - 45.0
    * - sf_cold_low
      -
      -
@@ -421,13 +433,14 @@ misses. This run missed none.
      -
      -
      -
-     - 104
+     -
      - 410
      -
      -
      - 215
      -
      - -1.02
+     -
    * - sf_cold_high
      -
      -
@@ -436,13 +449,14 @@ misses. This run missed none.
      -
      -
      -
-     - 104
+     -
      - 410
      -
      -
      - 220
      -
      - -1.15
+     -
    * - sf_hot_low
      -
      -
@@ -451,13 +465,14 @@ misses. This run missed none.
      -
      -
      -
-     - 99
+     -
      - 409
      -
      -
      - 199
      -
      - -1.21
+     -
    * - sf_hot_high
      -
      -
@@ -466,13 +481,14 @@ misses. This run missed none.
      -
      -
      -
-     - 98
+     -
      - 409
      -
      -
      - 204
      -
      - -1.35
+     -
    * - fs_cold_low
      -
      -
@@ -481,13 +497,14 @@ misses. This run missed none.
      -
      -
      -
-     - 104
+     -
      - 411
      -
      -
      - 218
      -
      - -1.24
+     -
    * - fs_cold_high
      -
      -
@@ -496,13 +513,14 @@ misses. This run missed none.
      -
      -
      -
-     - 103
+     -
      - 411
      -
      -
      - 223
      -
      - -1.40
+     -
    * - fs_hot_low
      -
      -
@@ -511,13 +529,14 @@ misses. This run missed none.
      -
      -
      -
-     - 98
+     -
      - 410
      -
      -
      - 124
      -
      - -1.82
+     -
    * - fs_hot_high
      -
      -
@@ -526,13 +545,102 @@ misses. This run missed none.
      -
      -
      -
-     - 97
+     -
      - 410
      -
      -
      - 108
      -
      - -2.16
+     -
+   * - group
+     - fingers
+     - current (uA)
+     - vgs (V)
+     - vds (V)
+     - vdsat (V)
+     - gm (mS)
+     - gm/id (1/V)
+   * - ---
+     - ---
+     - ---
+     - ---
+     - ---
+     - ---
+     - ---
+     - ---
+   * - input pair, inverting side
+     - 8
+     - 114.8
+     - 0.609
+     - 0.845
+     - 0.075
+     - 2.233
+     - 19.4
+   * - input pair, non-inverting side
+     - 8
+     - 114.1
+     - 0.607
+     - 0.914
+     - 0.074
+     - 2.219
+     - 19.5
+   * - mirror load, diode
+     - 16
+     - 114.8
+     - 0.645
+     - 0.645
+     - 0.183
+     - 1.115
+     - 9.7
+   * - mirror load, output
+     - 16
+     - 114.1
+     - 0.645
+     - 0.577
+     - 0.183
+     - 1.109
+     - 9.7
+   * - output device
+     - 26
+     - 409.7
+     - 0.577
+     - 0.881
+     - 0.170
+     - 3.824
+     - 9.3
+   * - bias diode
+     - 2
+     - 10.0
+     - 0.670
+     - 0.670
+     - 0.101
+     - 0.159
+     - 15.9
+   * - tail
+     - 48
+     - 228.9
+     - 0.670
+     - 0.309
+     - 0.101
+     - 3.654
+     - 16.0
+   * - output sink
+     - 80
+     - 409.7
+     - 0.670
+     - 0.918
+     - 0.101
+     - 6.468
+     - 15.8
+   * - vcm2 replica
+     - 4
+     - 60.0
+     - 0.613
+     - 0.613
+     - 0.077
+     - 1.159
+     - 19.3
 
 The least headroom is on the tail, except at ff_hot_low and the fs hot
 crossings, where it is the mirror load's output side, whose drain sits one
