@@ -136,14 +136,20 @@ def test_wrong_kind_refused():
 
 
 # netlist
-def test_caparray_netlist():
-    params = load(ROOT / "primitives" / "cap_array.toml")
-    text = render("caparray.spice.j2", params)
-    assert "\n.subckt cap_array ta tb bot sub\n" in text
+def plate_counts(text):
+    """Unit rows of a rendered array, and the number of units on each pair of plate nets."""
     rows = [line.split() for line in text.splitlines() if line.startswith("X")]
     plates = {}
     for row in rows:
         plates[tuple(row[1:3])] = plates.get(tuple(row[1:3]), 0) + 1
+    return rows, plates
+
+
+def test_caparray_netlist():
+    params = load(ROOT / "primitives" / "cap_array.toml")
+    text = render("caparray.spice.j2", params)
+    assert "\n.subckt cap_array ta tb bot sub\n" in text
+    rows, plates = plate_counts(text)
     assert plates == {("ta", "bot"): 4, ("tb", "bot"): 12, ("sub", "sub"): 20}
     assert all(row[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=10", "l=10"] for row in rows)
     assert not any(word.startswith("m=") for row in rows for word in row)
@@ -153,8 +159,5 @@ def test_lone_caparray_netlist():
     params = validate_caparray(with_(groups={"A": 4}, pattern="AA/AA"))
     text = render("caparray.spice.j2", params)
     assert "\n.subckt cap_array ta bot sub\n" in text
-    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
-    plates = {}
-    for row in rows:
-        plates[tuple(row[1:3])] = plates.get(tuple(row[1:3]), 0) + 1
+    _, plates = plate_counts(text)
     assert plates == {("ta", "bot"): 4, ("sub", "sub"): 12}
