@@ -70,7 +70,7 @@ Findings
        the noise row after extraction.
      - The op-amp's line is now 7 nV/rtHz (D2). The noise bench of
        ``make opamp-study`` reads 6.49 to 6.71 nV/rtHz at the three 85 C
-       corners (doc/lna.rst). The block's noise row is not built yet
+       corners ("Front end (lna)", "Study"). The block's noise row is not built yet
        (lna:spec:noise*).
    * - R4
      - medium
@@ -228,7 +228,7 @@ Findings
        res-low crossing, and the stability row.
      - Met in the study. ``make opamp-study`` reads 67.6 degrees at ss_hot,
        66.1 at ff_cold and 61.7 at ss with res low at 85 C, with 130 MHz of
-       gain-bandwidth at ss_hot and 0.65 mA an op-amp (doc/lna.rst). The
+       gain-bandwidth at ss_hot and 0.65 mA an op-amp ("Front end (lna)", "Study"). The
        stability row is not built yet (lna:spec:stability*).
    * - D3
      - medium

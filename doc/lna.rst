@@ -6,8 +6,8 @@ diode-loaded nfet_01v8_lvt pair, coupled through 10 pF capacitors to the
 in-amp stage, which takes the rest of the gain as a ratio of res_high_po
 resistors. The in-amp stage and its op-amp are built and studied so far.
 Stage 1, the coupling and the bias come next, and then the whole block goes
-through sign-off. The plan's figures are in ``blocks/lna/lna.toml`` and the
-hand analysis in ``doc/analysis.rst``.
+through sign-off. The plan's figures are in ``blocks/lna/lna.toml``, and the
+hand analysis is in "Hand analysis of the front end".
 
 Every device below sits inside one of the project's primitives. The parameter
 sets are in ``blocks/lna/opamp`` and ``blocks/lna/inamp``, and
@@ -53,7 +53,7 @@ The network is one res_high_po array (inamp_network) of units w 0.69 um by
 l 33.53 um, all in parallel within a group. Each R2 has 14 units and 2R1 has
 27, so 1 + R2/R1 = 1 + 2 * 27/14 = 4.857 and 2R1 is about 600 Ohm (604 Ohm at
 tt). The three groups share one common-centroid pattern of 5 rows by 11 with
-2R1 in the middle unit, and a ring of dummies. Parallel units are needed
+2R1 in the middle unit, and a dummy body at each row end. Parallel units are needed
 because a series string would want units of 43 Ohm, which res_high_po cannot
 draw. The narrow unit keeps the array's capacitance to the substrate small,
 which matters for the follower loop (see the design record below).
@@ -262,7 +262,7 @@ Study
 
 ``make opamp-study`` runs ``study/opamp/opamp.py``, which writes plain
 ngspice decks from ``study/opamp/opamp.sp.j2`` and runs each with one
-thread. It takes about 30 s with 8 jobs. Each corner has five benches on the
+thread. It takes about 35 s with 8 jobs. Each corner has five benches on the
 rendered netlist:
 
 - stage: the in-amp stage with 1 pF on each output, fed through 10 pF and

@@ -24,9 +24,9 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
 Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. Two studies are kept out of the tests and CI:
 
     make study          # cascade study of doc/study/cascade.md, about 3.5 minutes of ngspice for each of its three corners
-    make opamp-study    # op-amp and in-amp stage study of doc/lna.rst, about 30 s with 8 jobs (OPAMP_JOBS)
+    make opamp-study    # op-amp and in-amp stage study of the front end's design document, about 35 s with 8 jobs (OPAMP_JOBS)
 
-The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. Its in-amp stage and op-amp are built from the parameter sets in blocks/lna, and `make netlists` writes them to build/netlist/lna_inamp.spice and lna_opamp.spice (doc/lna.rst). Stage 1, the coupling and the bias are not built yet.
+The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. Its in-amp stage and op-amp are built from the parameter sets in blocks/lna, and `make netlists` writes them to build/netlist/lna_inamp.spice and lna_opamp.spice. Stage 1, the coupling and the bias are not built yet.
 
 ## Tools
 
