@@ -17,6 +17,7 @@ class Loop:
     margin: float
     at: float
     gain_at: float
+    phase_at: float
     gain_first: float
     crossings: tuple
 
@@ -25,8 +26,8 @@ def measure_loop(path, name, at=1e6):
     """Loop gain T of the columns NAME_re and NAME_im of a wrdata file, over its frequency scale.
 
     Every crossing of |T| = 1 is judged, rising ones too, since the Nyquist
-    locus comes as close to -1 there as at a falling one. Crossings, |T| at
-    `at` and the phase are interpolated linearly in log frequency, with |T| in
+    locus comes as close to -1 there as at a falling one. Crossings, |T| and
+    the phase at `at`, and the margins are interpolated linearly in log frequency, with |T| in
     dB and the phase unwrapped from the first point.
     """
     columns = read_wrdata(path, ["frequency", f"{name}_re", f"{name}_im"])
@@ -69,7 +70,8 @@ def measure_loop(path, name, at=1e6):
     crossover, margin = min(crossings, key=lambda pair: pair[1])
 
     gain_at = 10 ** (np.interp(np.log10(at), log_frequency, decibels) / 20)
-    return Loop(name, crossover, margin, at, float(gain_at), gain_first, tuple(crossings))
+    phase_at = np.interp(np.log10(at), log_frequency, phase)
+    return Loop(name, crossover, margin, at, float(gain_at), float(phase_at), gain_first, tuple(crossings))
 
 
 def main(argv=None):

@@ -50,6 +50,8 @@ def test_two_pole_loop(tmp_path, gain, first, second):
     assert loop.margin == pytest.approx(margin, abs=1.0)
     assert loop.crossover == pytest.approx(crossover, rel=0.01)
     assert loop.gain_at == pytest.approx(abs(poles(gain, first, second, frequency=[1e6])[0]), rel=0.01)
+    phase = -math.degrees(math.atan(1e6 / first) + math.atan(1e6 / second))
+    assert loop.phase_at == pytest.approx(phase, abs=1.0)
     assert loop.gain_first == pytest.approx(gain, rel=1e-3)
     assert len(loop.crossings) == 1
 

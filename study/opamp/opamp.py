@@ -11,14 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from kiebit import blocks
 from kiebit.analysis.spice import SpiceError
 from kiebit.analysis.spice import run as run_figures
 from kiebit.headroom import check_headroom
 from kiebit.loop import measure_loop
-from kiebit.measure import MeasureError, read_wrdata
+from kiebit.measure import MeasureError
 from kiebit.netlist import environment
 from kiebit.schematic import load_sets
 
@@ -209,13 +207,6 @@ def deck(corner, bench, netlist, library):
         ibias=IBIAS, irep=irep, load=LOAD, cc=CC, rb=RB, r1=R1, r2=R2)
 
 
-def loop_phase(path, name, at):
-    """Phase of a loop gain in degrees at one frequency, unwrapped from the first point."""
-    columns = read_wrdata(path, ["frequency", f"{name}_re", f"{name}_im"])
-    phase = np.degrees(np.unwrap(np.angle(columns[f"{name}_re"] + 1j * columns[f"{name}_im"])))
-    return float(np.interp(np.log10(at), np.log10(columns["frequency"]), phase))
-
-
 def benches(corner):
     return ("stage", "cm", "dm", "open", "noise") if corner.full else ("stage",)
 
@@ -241,7 +232,7 @@ def run_bench(corner, bench, folder, netlist):
         figures[f"fc_{name}_mhz"] = loop.crossover / 1e6
         if bench == "dm":
             figures["t_1m"] = loop.gain_at
-            figures["t_1m_deg"] = loop_phase(folder / "loop.txt", bench, loop.at)
+            figures["t_1m_deg"] = loop.phase_at
     elif bench == "noise" and abs(figures["noise_at_hz"] - 1e6) > 1:
         raise MeasureError(f"the noise point is at {figures['noise_at_hz']} Hz, not 1 MHz")
     return figures
