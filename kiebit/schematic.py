@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = {
     "lna_opamp": ("opamp.spice.j2", "blocks/lna/opamp", ()),
     "lna_inamp": ("inamp.spice.j2", "blocks/lna/inamp", ("lna_opamp",)),
+    "lna": ("lna.spice.j2", "blocks/lna/top", ("lna_inamp",)),
 }
 
 

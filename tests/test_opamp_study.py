@@ -164,9 +164,10 @@ def test_operating_table_without_a_group_fails(tmp_path):
 
 def test_supply_and_output_stage_from_the_mirror_ratios(typical):
     bias = study.load_sets(ROOT / "blocks/lna/opamp")["opamp_bias"]
-    # the diode's 10 uA, the tail and the sink, each a copy of it
-    assert typical["idd_ua"] == pytest.approx(10 * (1 + bias.ratio("A") + bias.ratio("B")), rel=0.05)
-    assert typical["iout_ua"] == pytest.approx(10 * bias.ratio("B"), rel=0.05)
+    # the diode's current, the tail and the sink, each a copy of it
+    ibias = 1e6 * study.UNIT_BIAS * bias.reference
+    assert typical["idd_ua"] == pytest.approx(ibias * (1 + bias.ratio("A") + bias.ratio("B")), rel=0.05)
+    assert typical["iout_ua"] == pytest.approx(ibias * bias.ratio("B"), rel=0.05)
 
 
 def test_differential_loop_gain_against_the_open_loop_gain(typical):

@@ -29,7 +29,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 LOAD = 1e-12
 CC = 10e-12
 RB = 2e6
-IBIAS = 10e-6
+# current of one bias unit; each op-amp's diode takes opamp_bias.reference units
+UNIT_BIAS = 10e-6
 R2 = 1155
 R1 = 300
 
@@ -184,7 +185,8 @@ def deck(corner, bench, netlist, library):
     inamp = load_sets(ROOT / "blocks/lna/inamp")
     replica = inamp["inamp_replica"]
     opamp = load_sets(ROOT / "blocks/lna/opamp")
-    tail = opamp["opamp_bias"].ratio("A") * IBIAS
+    ibias = opamp["opamp_bias"].reference * UNIT_BIAS
+    tail = opamp["opamp_bias"].ratio("A") * ibias
     # the replica carries the pair's current per finger
     pair = opamp["opamp_pair"]
     irep = tail / 2 / (pair.multiplicity * pair.fingers) * 2 * replica.multiplicity * replica.fingers
@@ -204,7 +206,7 @@ def deck(corner, bench, netlist, library):
         output_devices=[vector for vector in amplifier if ".xout." in vector],
         input_devices=[vector for vector in amplifier if ".xpair.xb_" in vector],
         unloaded_input_devices=[vector for vector in unloaded if ".xpair.xb_" in vector], sums=sums,
-        ibias=IBIAS, irep=irep, load=LOAD, cc=CC, rb=RB, r1=R1, r2=R2)
+        ibias=ibias, irep=irep, load=LOAD, cc=CC, rb=RB, r1=R1, r2=R2)
 
 
 def benches(corner):
