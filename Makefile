@@ -56,8 +56,12 @@ test: netlists layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) checks
 
+# both configurations, even when the first fails
 signoff: netlists layouts
-	signoff run signoff/primitives.toml
+	status=0; \
+	signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/lna.toml || status=$$?; \
+	exit $$status
 
 # cascade study, outside test and CI: three corners of about 3.5 minutes of ngspice each
 STUDY_JOBS ?= 3
