@@ -146,8 +146,8 @@ def test_corner_with_passives_apart_is_refused():
 def test_every_working_transistor_is_listed():
     devices = study.mosfets(NETLIST.read_text())
     names = [name for name, _ in devices]
-    # per op-amp: 16 pair, 130 bias, 32 load and 26 output fingers; 4 replica fingers
-    assert len(names) == len(set(names)) == 2 * (16 + 130 + 32 + 26) + 4
+    # per op-amp: 16 pair, 132 bias, 32 load and 26 output fingers; 4 replica fingers
+    assert len(names) == len(set(names)) == 2 * (16 + 132 + 32 + 26) + 4
     assert not any(".xd_" in name for name in names)
     assert ("xs.xampp.xpair.xa_1_0_0", "m.xs.xampp.xpair.xa_1_0_0.msky130_fd_pr__nfet_01v8_lvt") in devices
 
