@@ -14,7 +14,7 @@ SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff study opamp-study clean
+.PHONY: all venv netlists layouts checks test signoff study opamp-study lna-study clean
 
 all: signoff
 
@@ -74,6 +74,12 @@ OPAMP_JOBS ?= 8
 
 opamp-study: netlists
 	OMP_NUM_THREADS=1 $(PYTHON) study/opamp/opamp.py --jobs $(OPAMP_JOBS)
+
+# front-end study: stage 1, coupling and bias at seventeen corners and crossings, 30 mismatch samples at tt
+LNA_JOBS ?= 8
+
+lna-study: netlists
+	OMP_NUM_THREADS=1 $(PYTHON) study/lna/lna.py --jobs $(LNA_JOBS)
 
 clean:
 	rm -rf build

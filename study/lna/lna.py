@@ -43,7 +43,7 @@ SUMS = (("iload_p_ua", "xdut.xload.xb_"), ("iload_n_ua", "xdut.xload.xa_"),
         ("ibleed_p_ua", "xdut.xpbias.xb_"), ("ibleed_n_ua", "xdut.xpbias.xa_"),
         ("itail_ua", "xdut.xtail.xa_"))
 
-STAGE = ("a1_1m", "divider_1m", "g2_1m", "gain_1m", "gain_re", "vsg_bleed", "idd_ma") \
+STAGE = ("a1_1m", "divider_1m", "g2_1m", "gain_1m", "gain_re", "cc_pf", "vsg_bleed", "idd_ma") \
     + tuple(f"v_{node}" for node in NODES) + tuple(label for label, _ in SUMS)
 
 
@@ -74,6 +74,44 @@ def deck(corner, bench, netlist, library, samples=SAMPLES):
     template = environment().from_string((HERE / "lna.sp.j2").read_text())
     return template.render(corner=corner, bench=bench, library=library, netlist=netlist, devices=devices,
                            points=points, sums=sums, nodes=NODES, samples=samples)
+
+
+def read_points(path):
+    """{group: {quantity: value}} of the point lines of a stage run, every group complete."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "point":
+            if len(words) != 4:
+                raise MeasureError(f"{path}: cannot read {line!r}")
+            try:
+                values.setdefault(words[1], {})[words[2]] = float(words[3])
+            except ValueError as error:
+                raise MeasureError(f"{path}: cannot read {line!r}") from error
+    quantities = {"id", "vgs", "vds", "vdsat", "gm", "gmbs", "gds"}
+    for key, name, _ in GROUPS:
+        if set(values.get(key, ())) != quantities:
+            raise MeasureError(f"{path} has no complete operating point of the {name}")
+    return values
+
+
+def a1_estimate(points, netlist):
+    """A1 from the operating point: the pair's gm over the conductance at each stage-1 output."""
+    devices = [{"name": name, "vector": vector} for name, vector in opamp.mosfets(netlist.read_text(), "lna", "xdut")]
+
+    def count(part):
+        return len(opamp.group_fingers(devices, part))
+
+    pair, load, bleed = points["pair"], points["load"], points["bleed"]
+    gm = count("xdut.xpair.xa_") * pair["gm"]
+    conductance = (count("xdut.xload.xa_") * (load["gm"] + load["gmbs"] + load["gds"])
+                   + count("xdut.xpair.xa_") * pair["gds"] + count("xdut.xpbias.xa_") * bleed["gds"])
+    return gm / conductance
+
+
+def chain(a1, cc, cin, closed, loop_gain):
+    """A1 * Cc/(Cc + Cin) * (1 + R2/R1) * abs(T/(1 + T)), with T complex."""
+    return a1 * cc / (cc + cin) * closed * abs(loop_gain / (1 + loop_gain))
 
 
 def mismatch_library(corner):

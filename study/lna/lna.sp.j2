@@ -12,6 +12,12 @@ Ibias vdd bias 10u
 Xdut inp inn outp outn bias vdd 0 lna
 Clp outp 0 1p
 Cln outn 0 1p
+{%- if bench == "stage" %}
+
+* lone coupling capacitor, for its value at this corner
+Vcc tcc 0 DC 0 AC 1
+Xcc tcc 0 0 coupling_ccp
+{%- endif %}
 
 .control
 set num_threads=1
@@ -52,6 +58,8 @@ let divider_1m = mag(divider)
 let g2_1m = mag(g2)
 let gain_1m = mag(gain)
 let gain_re = real(gain)
+let cc_pf = imag(-i(vcc)) / (2 * pi * 1e6) * 1e12
+echo "cc_pf = $&cc_pf"
 echo "a1_1m = $&a1_1m"
 echo "divider_1m = $&divider_1m"
 echo "g2_1m = $&g2_1m"
