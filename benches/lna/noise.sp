@@ -22,6 +22,8 @@ print en_1m_nv
 * the spectrum with every device's own terms, one summary point a frequency,
 * for the 1/f corner and the Rb term
 noise v(outp, outn) vin dec 10 1k 10meg 1
+* the analysis leaves its integrated noise current, and the spectrum is the plot before it
+setplot previous
 write noise.raw all
 .endc
 
