@@ -39,11 +39,16 @@ def typical(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def noise(tmp_path_factory):
+    return study.run_noise(corner("tt"), tmp_path_factory.mktemp("lna"), NETLIST)
+
+
+@pytest.fixture(scope="module")
 def stage2(tmp_path_factory):
-    """The op-amp study's figures at tt that the gain chain needs: T at 1 MHz and Cin."""
+    """The op-amp study's figures at tt: T at 1 MHz and Cin for the gain chain, one op-amp's noise."""
     folder = tmp_path_factory.mktemp("opamp")
     tt = next(found for found in opamp.corners() if found.name == "tt")
-    found = opamp.run([(tt, "dm"), (tt, "stage")], folder, INAMP, 2)[tt]
+    found = opamp.run([(tt, "dm"), (tt, "stage"), (tt, "noise")], folder, INAMP, 3)[tt]
     assert "error" not in found, found.get("error")
     return found
 
@@ -101,6 +106,27 @@ def test_supply_against_the_mirror_tally(typical):
     tally = (10e-6 + unit * pbias.reference + unit * units["G"] * (1 + tail.ratio("A"))
              + 2 * per_opamp + unit * units["F"])
     assert typical["idd_ma"] == pytest.approx(1e3 * tally, rel=0.05)
+
+
+def test_noise_split_within_the_budget_lines(noise):
+    found = study.budget_groups(noise["split"])
+    for line, budget in study.BUDGET.items():
+        assert found[line] < budget, line
+
+
+def test_pair_noise_against_its_gm(typical, noise):
+    # both sides of the pair, 2 * 4kT gamma/gm1 referred to the differential input
+    gamma = study.blocks.load(study.BLOCK)["stage1"]["gamma_tt"]
+    pair = study.load_sets(ROOT / "blocks" / "lna" / "top")["stage1_pair"]
+    gm = pair.fingers * pair.multiplicity * typical["points"]["pair"]["gm"]
+    hand = math.sqrt(2 * 4 * 1.380649e-23 * 300.15 * gamma / gm)
+    assert noise["split"]["stage-1 pair"] == pytest.approx(hand, rel=0.1)
+
+
+def test_op_amp_noise_against_the_op_amp_study(noise, stage2):
+    # two op-amps in power, each through Cc and stage 1 back to the input
+    hand = math.sqrt(2) * stage2["vn_1m_nv"] * 1e-9 / (noise["a1_1m"] * noise["divider_1m"])
+    assert noise["split"]["op-amps"] == pytest.approx(hand, rel=0.05)
 
 
 # readers

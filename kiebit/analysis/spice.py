@@ -25,6 +25,8 @@ def run(deck, folder, figures, timeout=600):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
+    # as signoff's own runs; skipping the model checks halves the time of a deck on the whole block
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout, stdin=subprocess.DEVNULL)

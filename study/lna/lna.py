@@ -2,17 +2,20 @@
 
 import argparse
 import importlib.util
+import math
 import statistics
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kiebit import blocks
 from kiebit.analysis.spice import SpiceError
 from kiebit.analysis.spice import run as run_figures
 from kiebit.headroom import check_headroom
 from kiebit.measure import MeasureError
 from kiebit.netlist import environment
+from kiebit.noise import group_split, read_spectrum
 from kiebit.schematic import load_sets
 
 HERE = Path(__file__).resolve().parent
@@ -24,6 +27,7 @@ opamp = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(opamp)
 Corner = opamp.Corner
 
+BLOCK = ROOT / "blocks" / "lna" / "lna.toml"
 SAMPLES = 30
 HEADROOM_MIN = 0.1
 NODES = ("o1p", "o1n", "tail", "pgate", "tref", "vcm2", "cp", "cn")
@@ -156,6 +160,17 @@ def run_stage(corner, folder, netlist):
     return figures
 
 
+def run_noise(corner, folder, netlist):
+    """Input-referred density at 1 MHz by device group, with A1 and the divider of the same corner."""
+    folder = folder / corner.name / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "corner.lib"
+    library.write_text(opamp.corner_library(corner))
+    figures = run_figures(deck(corner, "noise", netlist, library), folder, ("a1_1m", "divider_1m"))
+    figures["split"] = group_split(read_spectrum(folder / "noise.raw"))
+    return figures
+
+
 def run_mismatch(folder, netlist, samples=SAMPLES):
     corner = opamp.lock_corners()[0]
     folder = folder / "mismatch"
@@ -164,6 +179,34 @@ def run_mismatch(folder, netlist, samples=SAMPLES):
     library.write_text(mismatch_library(corner))
     run_figures(deck(corner, "mismatch", netlist, library, samples), folder, (), timeout=3600)
     return read_samples(folder / "deck.out", samples)
+
+
+# the plan's noise budget at 1 MHz, referred to the input, in nV/sqrt(Hz)
+BUDGET = {"stage 1": 2.6, "op-amps": 2.4, "network": 0.72, "Rb": 0.67, "total": 3.7}
+
+
+def budget_groups(split):
+    """The split in the budget's lines, in nV/sqrt(Hz): stage 1 is the pair, loads and bleeds together."""
+    stage1 = math.sqrt(sum(split[name] ** 2 for name in ("stage-1 pair", "stage-1 loads", "bleeds")))
+    total = math.sqrt(sum(value ** 2 for value in split.values()))
+    return {"stage 1": 1e9 * stage1, "op-amps": 1e9 * split["op-amps"], "network": 1e9 * split["network"],
+            "Rb": 1e9 * split["Rb"], "total": 1e9 * total}
+
+
+def noise_table(spectra):
+    names = ("stage-1 pair", "stage-1 loads", "bleeds", "op-amps", "network", "Rb")
+    lines = ["| corner | " + " | ".join(names) + " | stage 1 | total |",
+             "| --- |" + " --- |" * (len(names) + 2)]
+    for corner, figures in spectra:
+        if "error" in figures:
+            lines.append(f"| {corner.name} | {figures['error']} |")
+            continue
+        split, lines_of_budget = figures["split"], budget_groups(figures["split"])
+        lines.append(f"| {corner.name} | " + " | ".join(f"{1e9 * split[name]:.2f}" for name in names)
+                     + f" | {lines_of_budget['stage 1']:.2f} | {lines_of_budget['total']:.2f} |")
+    lines.append("| budget | | | | " + " | ".join(f"{BUDGET[name]}" for name in ("op-amps", "network", "Rb"))
+                 + f" | {BUDGET['stage 1']} | {BUDGET['total']} |")
+    return "\n".join(lines)
 
 
 def table(results):
@@ -209,10 +252,20 @@ def main(argv=None):
         except (SpiceError, MeasureError) as error:
             return corner, {"error": str(error)}
 
+    def noise(corner):
+        try:
+            return corner, run_noise(corner, args.build, netlist)
+        except (SpiceError, MeasureError) as error:
+            return corner, {"error": str(error)}
+
     with ThreadPoolExecutor(args.jobs) as pool:
         mismatch = pool.submit(run_mismatch, args.build, netlist, args.samples) if args.samples else None
+        lock = {corner.name for corner in opamp.lock_corners()}
+        spectra = pool.map(noise, [corner for corner in chosen if corner.name in lock])
         results = list(pool.map(one, chosen))
+        spectra = list(spectra)
     print(table(results))
+    print("\n" + noise_table(spectra))
     misses = []
     for corner, figures in results:
         if "error" in figures:

@@ -65,6 +65,16 @@ echo "divider_1m = $&divider_1m"
 echo "g2_1m = $&g2_1m"
 echo "gain_1m = $&gain_1m"
 echo "gain_re = $&gain_re"
+{%- elif bench == "noise" %}
+op
+noise v(outp, outn) vin dec 10 1k 10meg 1
+setplot previous
+write noise.raw all
+ac lin 1 1meg 1meg
+let a1 = mag((v(xdut.o1p) - v(xdut.o1n)) / (v(inp) - v(inn)))
+let divider = mag((v(xdut.cp) - v(xdut.cn)) / (v(xdut.o1p) - v(xdut.o1n)))
+echo "a1_1m = $&a1"
+echo "divider_1m = $&divider"
 {%- elif bench == "mismatch" %}
 * one sample a seed, the same in every run
 let sample = 1
