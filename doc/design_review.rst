@@ -57,7 +57,11 @@ Findings
        80 x 10/1 lvt pair at 1 mA reads 1.828 nV/rtHz at 10 MHz against
        1.812 from 2 * 4kT * gamma / gm. The same deck driven +1 on inp and -1
        on inn reads 0.914 nV/rtHz, and the test requires that comparison to
-       fail. The amplifier's noise row is not built yet (lna:spec:noise*).
+       fail. The amplifier's noise bench drives one differential source and
+       reads 2.44 to 3.54 nV/rtHz on the schematic (``signoff run
+       signoff/lna.toml``). At tt its pair term of 1.91 nV/rtHz compares with
+       1.84 from 2 * 4kT * gamma / gm1 ("Front end (lna)", "Noise"). The row
+       after extraction waits for the layout (lna:spec:noise).
    * - R3
      - high
      - The op-amp noise line held only the input pair's thermal noise. With
@@ -69,9 +73,11 @@ Findings
      - The op-amp's .noise run at 85 C, recorded in the design document, and
        the noise row after extraction.
      - The op-amp's line is now 7 nV/rtHz (D2). The noise bench of
-       ``make opamp-study`` reads 6.49 to 6.71 nV/rtHz at the three 85 C
-       corners ("Front end (lna)", "Study"). The block's noise row is not built yet
-       (lna:spec:noise*).
+       ``make opamp-study`` reads 6.49 to 6.70 nV/rtHz at the three 85 C
+       corners ("Front end (lna)", "Study"). In the whole block the two
+       op-amps add 2.13 to 2.16 nV/rtHz at the input at 85 C against the
+       budget's 2.4, and the total is 3.54 nV/rtHz on the schematic. The row
+       after extraction waits for the layout (lna:spec:noise).
    * - R4
      - medium
      - For common mode each op-amp is a follower through R2 (beta = 1), not a
@@ -85,11 +91,11 @@ Findings
      - The amplifier's step bench and the stability row at every corner, with
        the overshoot taken as C1 describes.
      - The follower loop is measured by the cm bench of ``make opamp-study``
-       on two op-amps and the real network: 61.5 to 67.6 degrees at the
-       seven corners, 61.7 at ss with res low at 85 C, where the nulling
+       on two op-amps and the real network: 61.5 to 67.5 degrees at the
+       seven corners, 61.6 at ss with res low at 85 C, where the nulling
        resistor (925 Ohm) still sits well above 1/gm of the output device.
        The step bench and the stability row are not built yet
-       (lna:spec:stability*).
+       (lna:spec:stability).
    * - R5
      - medium
      - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
@@ -101,9 +107,11 @@ Findings
      - The hand analysis computes abs(T/(1 + T)) from the complex T (0.990,
        0.994 and 0.995 for abs(T) of 20, 30 and 40 at -80 degrees). The built
        op-amp has abs(T) of 21 to 31 at 1 MHz but at -43 to -57 degrees, so
-       ``make opamp-study`` reads G2 at 0.971 to 0.980 of 1 + R2/R1 (D3). The
-       gain row and the crossings are not built yet (lna:spec:gain*,
-       plan:lna:crossings).
+       ``make opamp-study`` reads G2 at 0.971 to 0.980 of 1 + R2/R1 (D3).
+       The gain row reads 19.39 to 20.82 on the schematic at the lock's
+       corners, and the stage bench of ``make lna-study`` reads 19.43 to 20.72
+       at the crossings. The row after extraction waits for the layout
+       (lna:spec:gain).
    * - R6
      - medium
      - The W0p68L0p68 pnp unit puts delta-VBE 4 to 13 % above (kT/q) ln 8 at
@@ -128,8 +136,11 @@ Findings
        runs the headroom check (``kiebit.headroom``) on every transistor of
        both op-amps and the replica. The least margin is 151 mV over the seven
        corners and 108 mV over the sf and fs crossings (the mirror load's
-       output side at fs, 85 C, 1.98 V). Stage 1 and its bleed gates join the
-       check when they are built (D1).
+       output side at fs, 85 C, 1.98 V). ``make lna-study`` runs the same
+       check on every transistor of the whole block but the stage-1 loads,
+       which are diodes. Its least margin is 109 mV at the lock's corners and
+       crossings (the same mirror load), and 132 mV for stage 1 and the bias
+       (D1).
    * - R8
      - medium
      - The op-amp table asked for 60 dB of DC gain, but with the 1.9 kOhm
@@ -145,7 +156,9 @@ Findings
        input and 126 to 137 fF of input-device gate. The mirror loads are
        1.5 um long, but the input pair is 0.35 um, shorter than the finding
        asked, to hold its gate under 150 fF at the gm that the noise needs.
-       The gain row is not built yet (lna:spec:gain*).
+       In the whole block the divider Cc/(Cc + Cin) reads 0.990 to 0.992,
+       and the gain row is met on the schematic (lna:spec:gain for the
+       extracted netlist).
    * - R9
      - medium, stretch
      - Rb's noise current flows into Cc, so the total input noise rises as 1/f
@@ -156,7 +169,14 @@ Findings
        term is printed as rb_1m_nv, and the budget carries both sides.
      - The amplifier's noise bench with its three figures (en_1m_nv,
        flicker_corner_khz, rb_1m_nv).
-     - Not built yet (lna:spec:noise*). The flicker row is a stretch row.
+     - The noise bench prints all three, the last two from the spectrum's
+       per-device terms (``kiebit.noise``): the MOSFETs' 1/f corner is 37 to
+       48 kHz against the stretch row's 20 kHz, and rb_1m_nv 0.41 to 0.52
+       nV/rtHz. At tt the Rb term reads 0.457 against 0.455 from
+       sqrt(4kT/Rb)/(2 pi f Cc) over the gain to the op-amp inputs. The
+       flicker row is unmet. It is a stretch row, which signoff prints as a
+       note in every run, and the locked pending list takes no new row for
+       it.
    * - R10
      - medium, stretch
      - The area line counted capacitor plates only. At the generators' pitch
@@ -187,7 +207,7 @@ Findings
        1828, 1748 and 1560 % by the locked definition, and 25.1, 13.5 and
        0.94 % by the bench's rule. The amplifier's step bench applies the
        rule.
-     - Not built yet (lna:spec:stability*).
+     - Not built yet (lna:spec:stability).
    * - C2
      - medium
      - The plan does not say which stage-1 drain feeds which op-amp. The
@@ -198,10 +218,11 @@ Findings
        op-amps. ac.gain_1m is the magnitude with the sign of the real part of
        (outp - outn)/(inp - inn), so that an inverted block reads -20 and
        fails the gain row (18.4 to 21.6).
-     - The amplifier's ac bench, through the gain row at every corner. No
-       simulation was run for this case because the amplifier does not exist
-       yet.
-     - Not built yet (lna:spec:gain*).
+     - The amplifier's ac bench, through the gain row at every corner.
+     - Closed on the schematic. The ac bench reads +19.39 to +20.82, and
+       ``tests/test_lna_benches.py`` runs the same bench on a copy of the
+       netlist with the stage-1 drains wired straight through, which reads
+       a negative gain.
    * - D1
      - high
      - At ss, -40 C, 1.62 V the survey's 10/2 pfet bleeds need their gate
@@ -212,8 +233,14 @@ Findings
        4.12 to 4.55), and the bleed gate is in the headroom check.
      - The headroom check of the block's schematic at every corner and
        crossing, and the gain row.
-     - The headroom check exists and runs on the in-amp stage (R7). Stage 1
-       is not built yet (lna:spec:gain*).
+     - Met on the schematic. The bleeds are 64 units of two 8/4 fingers a
+       side (W/L 256). Their source-gate voltage is 1.38 V at that corner,
+       over the finding's "about 1.35 V", but that figure stood for 100 mV of
+       headroom on the nfet that sinks the pfet array's reference, and that
+       device keeps 159 mV there and 132 mV at sf, -40 C, 1.62 V
+       (``make lna-study``). A1 is 4.11 to 4.42 over the lock's corners with
+       a bleed share of 0.65 to 0.67, and the gain row is met on the
+       schematic (lna:spec:gain for the extracted netlist).
    * - D2
      - high
      - With R2 of 1.1 kOhm the op-amp sketch gives 51.6 degrees as a follower
@@ -226,10 +253,10 @@ Findings
        low. The noise line goes to 7 nV/rtHz to pay for it.
      - The follower margin of the op-amp study at ss_hot, ff_cold and the
        res-low crossing, and the stability row.
-     - Met in the study. ``make opamp-study`` reads 67.6 degrees at ss_hot,
-       66.1 at ff_cold and 61.7 at ss with res low at 85 C, with 130 MHz of
-       gain-bandwidth at ss_hot and 0.65 mA an op-amp ("Front end (lna)", "Study"). The
-       stability row is not built yet (lna:spec:stability*).
+     - Met in the study. ``make opamp-study`` reads 67.5 degrees at ss_hot,
+       66.0 at ff_cold and 61.6 at ss with res low at 85 C, with 130 MHz of
+       gain-bandwidth at ss_hot and 0.66 mA an op-amp ("Front end (lna)", "Study"). The
+       stability row is not built yet (lna:spec:stability).
    * - D3
      - medium
      - The chain centred G2 at tt, where A1 is 4.485, so ff_cold sits 5.5 %
@@ -240,9 +267,19 @@ Findings
        at matched drain voltages, and their ratio has its own budget line.
      - The gain row at every corner and the crossings, and the hand
        comparison of the chain.
-     - The network is drawn for 1 + R2/R1 = 4.857. The study reads G2 at
-       0.971 to 0.980 of that, not 0.99, so the set point moves about 1.4 %
-       when stage 1 fixes A1. Open (lna:spec:gain*).
+     - Partly done. G2 reads 4.715 to 4.762 in the block, and the load
+       width puts the gain's middle at 20.1 (19.39 to 20.82). The bleeds and
+       the tail's reference are copies from one pfet array, but the tail
+       mirror's output sits at 0.33 to 0.44 V against its diode's 0.70 V and
+       delivers 1.6 to 5.1 % under its ratio. A replica of the input device
+       that held the two drains equal took that error within 0.3 %, but it
+       widened the gain's spread from 7.4 to 8.6 %, because the shortfall is
+       largest where A1 is lowest, and it kept only 88 mV of headroom at sf,
+       85 C, 1.62 V, so the design keeps the plain diode ("Front end (lna)",
+       "Stage-1 design record"). Under mismatch the ratio spreads by 1.1 %
+       (one sigma, 30 samples). At tt the chain from the operating point
+       gives 20.32 against 20.36 (``tests/test_lna_study.py``). The row after
+       extraction waits for the layout (lna:spec:gain).
    * - D4
      - low
      - The noise line called the survey's 2.55 nV/rtHz a figure with ideal
@@ -250,7 +287,11 @@ Findings
        give 2.60.
      - The line is relabelled and carries 2.6 nV/rtHz from the 4 um run.
      - The noise row after extraction.
-     - Not built yet (lna:spec:noise*).
+     - Stage 1 with its 4 um bleeds reads 2.67 nV/rtHz at ss_hot and 2.65 at
+       ff_hot_low on the schematic against the 2.6 line, the bleeds' own
+       share being 0.88. The whole block reads 3.54 against the budget's 3.7
+       ("Front end (lna)", "Noise"). The row after extraction waits for the
+       layout (lna:spec:noise).
    * - H1
      - medium
      - The hand analysis finds the plan's square-law A1 off at the planned
@@ -263,18 +304,26 @@ Findings
      - The hand analysis's A1 test against ngspice (2.856 hand, 2.765
        simulated, on a deck where both devices are in strong inversion), and
        the amplifier's gain row.
-     - Open for the amplifier (lna:spec:gain*).
+     - Closed on the schematic. Stage 1 was sized from the gm/ID form with
+       gm/ID from the operating point (pair 17.0, loads 9.8, eta 0.11 at tt),
+       which gives A1 = 4.31 against 4.32 from the ac run
+       (``tests/test_lna_study.py``, within 3 %). The row after extraction
+       waits for the layout (lna:spec:gain).
    * - H2
      - medium
      - With the gamma that the kit's nfet_01v8_lvt model shows (1.65 at tt,
        1.8 at ss and 85 C), the hand estimate of stage 1 at 1 mA a side is
        2.47 nV/rtHz at 85 C, loads included and bleeds left out, against the
        budget's 2.3 nV/rtHz line.
-     - Not decided yet. The hand analysis puts the current that meets
-       2.3 nV/rtHz at 1.16 mA a side. The plan already allows the split to
-       move (more tail current, more bleed) within the supply row.
+     - Settled at 0.95 mA a side (a tail of 50 units, 1.90 mA at tt). The
+       pair and loads read 2.53 nV/rtHz at ss_hot on the schematic, near the
+       hand estimate, and the bleeds add 0.88. A tail of 56 units (1.09 mA a
+       side) took the block from 3.54 to 3.48 nV/rtHz for 0.23 mA more, so
+       the current stays where it is and the noise row keeps 11 % ("Front end
+       (lna)", "Noise").
      - The amplifier's noise row after extraction, at every corner.
-     - Open for the amplifier (lna:spec:noise*).
+     - Met on the schematic (2.44 to 3.54 nV/rtHz). The row after extraction
+       waits for the layout (lna:spec:noise).
 
 Overshoot definition (C1)
 -------------------------

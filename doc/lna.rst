@@ -2,20 +2,476 @@ Front end (lna)
 ===============
 
 The front end amplifies a differential input by 20 in two stages. Stage 1 is a
-diode-loaded nfet_01v8_lvt pair, coupled through 10 pF capacitors to the
-in-amp stage, which takes the rest of the gain as a ratio of res_high_po
-resistors. The in-amp stage and its op-amp are built and studied so far.
-Stage 1, the coupling and the bias come next, and then the whole block goes
-through sign-off. The plan's figures are in ``blocks/lna/lna.toml``, and the
-hand analysis is in "Hand analysis of the front end".
+diode-loaded nfet_01v8_lvt pair with pfet bleeds, which gives a gain A1 near
+4.3 that depends little on process. Its outputs are coupled through 10 pF
+capacitors to the in-amp stage, which takes the rest of the gain as a ratio of
+res_high_po resistors. A copy of the 10 uA ibias feeds every current. The
+plan's figures are in ``blocks/lna/lna.toml``, and the hand analysis is in
+"Hand analysis of the front end".
 
-Every device below sits inside one of the project's primitives. The parameter
-sets are in ``blocks/lna/opamp`` and ``blocks/lna/inamp``, and
-``make netlists`` renders them with ``templates/opamp.spice.j2`` and
-``templates/inamp.spice.j2`` into ``build/netlist/lna_opamp.spice`` and
-``build/netlist/lna_inamp.spice``. Each of those files stands alone, and
-``kiebit.schematic`` refuses to write one that holds an element outside a
-primitive, an ideal element or an ``m=`` on a subcircuit of our own.
+Every device sits inside one of the project's primitives. The parameter sets
+are in ``blocks/lna/top`` (stage 1, coupling and bias), ``blocks/lna/inamp``
+and ``blocks/lna/opamp``, and ``make netlists`` renders them with
+``templates/lna.spice.j2`` and the in-amp and op-amp templates into
+``build/netlist/lna.spice``, which stands alone. ``kiebit.schematic`` refuses
+to write a netlist that holds an element outside a primitive, an ideal element
+or an ``m=`` on a subcircuit of our own. The block has no layout yet, so every
+figure below is of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - differential input, common mode 1.0 V from the source
+   * - outp, outn
+     - out
+     - differential output, 1 pF to ground on each; outp rises with inp
+   * - ibias
+     - in
+     - 10 uA into the block
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, and ground
+
+Stage 1
+-------
+
+The input pair works into diode-connected nfet_01v8_lvt loads from each output
+to vdd. A pfet bleed in parallel with each load takes 66 % of the branch
+current away from the diode, so the loads carry a third of the pair's current
+and the stage gains
+
+    A1 = gm1 / (gmL (1 + eta) + gds1 + gdsL)
+
+The pair and the loads are one device type, so mobility cancels between them.
+The drain of the device on inp (o1n) falls as inp rises, so o1n feeds the
+op-amp that drives outn and outp rises with inp.
+
+.. list-table:: Devices of stage 1, the coupling and the bias. Current at tt
+   from the operating point below.
+   :header-rows: 1
+   :widths: 20 14 12 8 26 14
+
+   * - Part (set)
+     - Type
+     - W/L (um) a finger
+     - Fingers a unit
+     - Units
+     - Current
+   * - input pair (stage1_pair)
+     - nfet_01v8_lvt
+     - 10 / 1
+     - 4
+     - 20 a side, ABBA/BAAB
+     - 949 uA a side
+   * - loads (stage1_load)
+     - nfet_01v8_lvt
+     - 13.9 / 1
+     - 2
+     - 2 a side, AB/BA
+     - 323 uA a side
+   * - tail (stage1_tail)
+     - nfet_01v8
+     - 5 / 1
+     - 4
+     - 1 diode, 50 tail, 3 rows of 17
+     - 39 uA, 1.90 mA
+   * - bias head (bias_head)
+     - nfet_01v8
+     - 4 / 1
+     - 2
+     - 1 diode, 2 out, ARA
+     - 10 uA, 19.6 uA
+   * - pfet bias array (bias_pfet)
+     - pfet_01v8
+     - 8 / 4
+     - 2
+     - 2 diode, 64 + 64 bleeds, 2 + 2 op-amp biases, 6 vcm2, 4 tail reference,
+       12 x 12
+     - 9.8 uA a unit
+   * - coupling capacitors (coupling_ccp, coupling_ccn)
+     - cap_mim_m3_1
+     - 14 x 14
+     -
+     - 25 a side, 5 x 5 with a dummy ring
+     - 10.01 pF a side at tt
+   * - bias resistors (coupling_rb)
+     - res_high_po
+     - 0.35 x 100
+     -
+     - 22 a side in series, two rows of 22
+     - 2.21 MOhm a side at tt
+
+Every array has a dummy unit at each row end (a dummy ring for the
+capacitors). The loads are a pair instance with its common terminal and both
+gates on vdd and its two drains on the outputs. The devices are symmetric, so
+ngspice sees each load with source and drain swapped, and the headroom check
+leaves the loads out and reads their current instead.
+
+We sized the stage from the gm/ID form of A1 (H1 in the design review), with
+gm/ID read from the operating point. At tt the pair runs at gm/ID 17.0 and
+the loads at 9.8 with eta of 0.11, so 16.12 mS over 3.74 mS gives 4.31 against
+4.32 from the ac run. The load width sets A1 continuously, and the network's
+ratio stays at 4.857. The first load width, 12.5 um, put the gain at 20.33 to
+21.90 over the five corners, and 13.9 um puts it at 19.39 to 20.82, centred
+on 20.1.
+
+The bleeds are long (4 um) for their 1/f noise and wide for headroom. Their
+source-gate voltage is at most 1.38 V at the lock's corners and 1.42 V at sf,
+-40 C, 1.98 V, and the nfet that sinks the pfet array's reference current
+keeps at least 132 mV above its saturation voltage (sf, -40 C, 1.62 V). The
+first width, 6.25 um, left 105 mV there.
+
+Coupling
+--------
+
+Each stage-1 output reaches its op-amp input through a cap_mim_m3_1 array of
+25 units, 10.01 pF at tt, with the bottom plates on the stage-1 output and
+the top plates on the op-amp input. Each op-amp input is biased from vcm2
+through 22 res_high_po units in series, 2.21 MOhm at tt. The high-pass corner
+1/(2 pi Rb Cc) is then 7.2 kHz, and the divider Cc/(Cc + Cin) reads 0.990 to
+0.992 in the ac run, where the plan allowed 0.96.
+
+Bias
+----
+
+ibias enters the diode of bias_head, whose two output units sink 19.6 uA from
+the two diode units of the pfet array. Every pfet unit then carries 9.8 uA.
+The pfet array copies that into both bleeds (64 units each), each op-amp's
+bias diode (2 units, 20 uA), the vcm2 replica (6 units, 60 uA) and the tail's
+diode (4 units). The tail mirror multiplies that by 50 into the pair's tail.
+The bleeds and the tail therefore come from one pfet array, and the
+bleed-to-tail ratio holds in the pfet array's matching and the tail mirror.
+
+The tail's drain sits at 0.33 to 0.44 V against its diode's 0.70 V, and it
+delivers 1.6 to 5.1 % less than its ratio, most of it at the cold corners.
+That raises the bleed share there, which is where A1 is lowest, so the
+shortfall narrows the gain's spread over the corners (see "Stage-1 design
+record"). Under mismatch the bleed-to-tail ratio spreads by 1.1 % (one sigma
+of 30 samples at tt), which moves A1 by about 1 %.
+
+Operating point of stage 1 and the bias at tt
+---------------------------------------------
+
+From the stage bench of ``make lna-study`` at tt (1.80 V, 27 C), one finger of
+each group with the group's current and gm. The load's vgs and vds are read
+with its terminals swapped (gate to vdd, drain on the output).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 9 9 9 9 10
+
+   * - Group
+     - Fingers
+     - Current (uA)
+     - vgs (V)
+     - vds (V)
+     - vdsat (V)
+     - gm (mS)
+     - gm/id (1/V)
+   * - input pair, inp side
+     - 80
+     - 949.4
+     - 0.614
+     - 0.603
+     - 0.100
+     - 16.119
+     - 17.0
+   * - load, o1n
+     - 4
+     - 323.4
+     - 0.810
+     - 0.810
+     - 0.198
+     - 3.180
+     - 9.8
+   * - bleed, o1n
+     - 128
+     - 625.9
+     - 1.298
+     - 0.811
+     - 0.234
+     - 4.502
+     - 7.2
+   * - pfet bias diode
+     - 4
+     - 19.6
+     - 1.298
+     - 1.298
+     - 0.234
+     - 0.141
+     - 7.2
+   * - tail
+     - 200
+     - 1898.8
+     - 0.700
+     - 0.385
+     - 0.118
+     - 26.458
+     - 13.9
+   * - tail diode
+     - 4
+     - 39.2
+     - 0.700
+     - 0.700
+     - 0.118
+     - 0.543
+     - 13.9
+   * - ibias diode
+     - 2
+     - 10.0
+     - 0.670
+     - 0.670
+     - 0.101
+     - 0.159
+     - 15.9
+   * - pfet bias sink
+     - 4
+     - 19.6
+     - 0.670
+     - 0.501
+     - 0.101
+     - 0.313
+     - 15.9
+
+The stage-1 outputs sit at 0.989 V, the tail node at 0.386 V and vcm2 at
+0.908 V. The pfet voltages are source-gate and source-drain magnitudes.
+
+Rows on the schematic
+---------------------
+
+``signoff run signoff/lna.toml`` at commit 59dfa1e, on the schematic at the
+lock's five corners. The design has not changed since, except in the study
+decks and their tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 16 14 14
+
+   * - Corner
+     - Gain at 1 MHz (V/V)
+     - -1 dB (MHz)
+     - Noise at 1 MHz (nV/rtHz)
+     - Supply (mA)
+     - 1/f corner (kHz)
+   * - tt
+     - 20.36
+     - 18.5
+     - 3.01
+     - 3.32
+     - 41.2
+   * - ss_cold
+     - 19.77
+     - 19.1
+     - 2.51
+     - 3.10
+     - 46.5
+   * - ss_hot
+     - 20.82
+     - 13.8
+     - 3.54
+     - 3.28
+     - 37.1
+   * - ff_cold
+     - 19.39
+     - 25.6
+     - 2.44
+     - 3.33
+     - 48.0
+   * - ff_hot_low
+     - 20.41
+     - 16.8
+     - 3.51
+     - 3.31
+     - 37.2
+   * - specification
+     - 18.4 to 21.6
+     - 10 or more
+     - 4 or less
+     - 4 or less
+     - 20 or less (stretch)
+
+Every binding row is met on the schematic with at least 3 % to spare on the
+gain, 38 % on the bandwidth, 11 % on the noise and 17 % on the supply. The
+stretch rows are not: the gain spans 19.39 to 20.82 where gain_tight asks for 19.4 to 20.6, and
+the MOSFETs' 1/f corner is 37 to 48 kHz against 20 kHz. Rb's own term
+(rb_1m_nv) is 0.41 to 0.52 nV/rtHz. The planted fault halve_rdeg (2R1 at half
+its value) takes the gain to 34.0 to 36.4 and is caught at every corner.
+
+The crossings run in ``make lna-study`` with its stage bench (the gain at
+1 MHz and the headroom of every device). The gain there stays within 19.43 to
+20.72: sf and fs at both temperature ends and both supply ends, ss with res
+low and ff with res high at both temperature ends. The least headroom of
+stage 1 and the bias is 132 mV (sf, -40 C, 1.62 V, the pfet array's sink) and
+of the whole block 109 mV (fs, 85 C, 1.98 V, an op-amp's mirror load).
+
+Gain chain
+----------
+
+At tt the chain from the operating point is A1 = 4.31, Cc/(Cc + Cin) =
+10.01/(10.01 + 0.066) = 0.9934, 1 + R2/R1 = 4.857 and abs(T/(1 + T)) =
+0.977 with T of 26.3 at -52 degrees from the op-amp study, which gives 20.32
+against 20.36 from the ac run. The ac run's own divider is 0.9909, because the
+bias resistors and the capacitor array add about 25 fF at each op-amp input.
+``tests/test_lna_study.py`` holds this comparison within 2 % and A1 against
+the operating point within 3 %.
+
+Over the corners A1 spans 4.11 (ff_cold) to 4.42 (ss_hot), 7.5 %, and the
+rest of the chain moves by less than 1 %. A1 rises with temperature (4.20 at
+ss_cold against 4.42 at ss_hot), and that is most of the spread.
+
+Noise
+-----
+
+The input-referred density at 1 MHz by device group, from ngspice's own
+per-device terms (``make lna-study``, ``kiebit.noise``), in nV/rtHz. Stage 1
+is the pair, the loads and the bleeds together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - Pair
+     - Loads
+     - Bleeds
+     - Op-amps
+     - Network
+     - Rb
+     - Stage 1
+     - Total
+   * - tt
+     - 1.91
+     - 0.94
+     - 0.75
+     - 1.83
+     - 0.66
+     - 0.46
+     - 2.25
+     - 3.01
+   * - ss_cold
+     - 1.53
+     - 0.77
+     - 0.63
+     - 1.57
+     - 0.58
+     - 0.43
+     - 1.82
+     - 2.51
+   * - ss_hot
+     - 2.28
+     - 1.09
+     - 0.88
+     - 2.16
+     - 0.75
+     - 0.41
+     - 2.67
+     - 3.54
+   * - ff_cold
+     - 1.48
+     - 0.78
+     - 0.60
+     - 1.50
+     - 0.56
+     - 0.52
+     - 1.77
+     - 2.44
+   * - ff_hot_low
+     - 2.26
+     - 1.09
+     - 0.86
+     - 2.13
+     - 0.73
+     - 0.48
+     - 2.65
+     - 3.51
+   * - budget
+     -
+     -
+     -
+     - 2.4
+     - 0.72
+     - 0.67
+     - 2.6
+     - 3.7
+
+At 85 C stage 1 sits 0.07 nV/rtHz over its line and the network 0.03 over
+its, while the op-amps and Rb stay under theirs, so the total is 3.54 against
+the budget's 3.7. Nothing in the bias adds noise, because every bias device
+sits in the common mode. At tt the pair's 1.91 nV/rtHz compares with
+sqrt(2 * 4kT gamma / gm1) = 1.84 nV/rtHz for gamma of 1.65 and gm1 of
+16.1 mS, and the op-amps' 1.83 with sqrt(2) times one op-amp's 5.54 nV/rtHz
+over A1 and the divider, 1.83. Both comparisons are in
+``tests/test_lna_study.py``, and the Rb term's comparison with
+sqrt(4kT/Rb)/(2 pi f Cc) is in ``tests/test_noise.py``.
+
+The stage-1 current was settled here (H2). Raising the tail from 50 to 56
+units (1.09 mA a side, bleed share 59 %, load width 12.5 um for the same gain)
+took the noise at ss_hot from 3.54 to 3.48 nV/rtHz and the supply from 3.32 to
+3.56 mA at ff_cold, and widened the gain's spread (largest over least) from
+7.4 to 8.7 %. The pair
+is only 40 % of the noise power, so more current buys little, and the design
+keeps 0.95 mA a side.
+
+Supply
+------
+
+.. list-table:: Supply current at tt by branch, from the drawn ratios and the
+   operating point.
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Branch
+     - Current (mA)
+   * - stage-1 tail (the bleeds and loads return through it)
+     - 1.90
+   * - two op-amps, with their 20 uA bias each
+     - 1.29
+   * - vcm2 replica
+     - 0.06
+   * - tail diode, pfet array diode and ibias
+     - 0.07
+   * - total, ac run
+     - 3.32
+
+The bias is a copy of ibias, so the supply current moves only with the
+mirrors' output conductance: 3.10 mA at ss_cold to 3.33 mA at ff_cold and
+3.45 mA at the sf, 85 C, 1.98 V crossing.
+
+Mismatch
+--------
+
+``make lna-study`` draws 30 fixed-seed mismatch samples at tt. The least load
+current is 300 uA against a mean of 324, the bleed share stays within 0.645 to
+0.673, and the bleed-to-tail ratio spreads by 1.1 % (one sigma), so every
+load keeps most of its current and none is starved.
+
+Stage-1 design record
+---------------------
+
+Each step is a run of the committed netlist, changing one parameter set.
+
+1. Loads of 12.5 um, bleed units of 6.25 um: gain 20.33 to 21.90, noise 3.46
+   nV/rtHz at ss_hot, supply 3.32 mA.
+2. Loads of 13.9 um: gain 19.37 to 20.79, centred. The study then showed
+   105 mV of headroom on the bleed gate's sink at sf, -40 C, 1.62 V.
+3. Bleed units of 8 um: 132 mV at that crossing, gain 19.39 to 20.82, noise
+   unchanged.
+4. Tail of 56 units with loads of 12.5 um: see "Noise". Not kept.
+5. Tail mirror of l 2 um (w 10 um): the tail's shortfall moved from 1.6 to
+   5.1 % to 1.1 to 4.3 %, and the gain's spread from 7.4 to 7.5 %. Not kept.
+6. A replica of the input device (two fingers on each input, at the pair's
+   current per finger) held the tail diode's drain at the tail node's voltage,
+   from a tail mirror whose reference unit is not diode-connected. The
+   bleed-to-tail error fell to within 0.3 %, but the gain's spread grew from
+   7.4 to 8.6 % (18.87 to 20.50), because the shortfall it removed had been
+   largest at the cold corners, where A1 is lowest. The replica also kept only
+   88 mV above saturation at sf, 85 C, 1.62 V. Not kept.
 
 In-amp stage
 ------------
@@ -44,7 +500,7 @@ the output common mode is vcm2.
      - takes the replica's current (60 uA) and returns the common mode for the Rb
    * - ibiasp, ibiasn
      - in
-     - 10 uA into each op-amp's bias diode
+     - 20 uA into each op-amp's bias diode
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V, and ground
@@ -71,7 +527,7 @@ Op-amp
 The op-amp (lna_opamp) is a two-stage Miller amplifier. The nfet_01v8_lvt
 input pair works into pfet_01v8_lvt mirror loads, a pfet_01v8_lvt
 common-source device drives the output, and an nfet_01v8 mirror copies the
-op-amp's 10 uA into the tail and the output sink. Compensation is a
+op-amp's 20 uA into the tail and the output sink. Compensation is a
 cap_mim_m3_1 capacitor in series with a res_high_po nulling resistor from the
 first stage's output to the op-amp output.
 
@@ -90,7 +546,7 @@ first stage's output to the op-amp output.
      - output
    * - ibias
      - in
-     - 10 uA into the bias diode
+     - 20 uA into the bias diode, two units
    * - vdd, vss
      - supply
      - supply and ground
@@ -116,8 +572,8 @@ first stage's output to the op-amp output.
      - nfet_01v8
      - 4 / 1
      - 2
-     - 1 diode, 24 tail, 40 sink, 5 rows of 13
-     - 10, 229, 410
+     - 2 diode, 24 tail, 40 sink, 6 rows of 11
+     - 20, 229, 410
    * - mirror loads (opamp_load)
      - pfet_01v8_lvt
      - 12 / 1.5
@@ -150,7 +606,7 @@ first stage's output to the op-amp output.
      - 60 in all
 
 Every array has a dummy unit at each row end (a dummy ring for the capacitor).
-The tail is 24 units against the diode's one but carries 229 uA, not 240,
+The tail is 24 units against the diode's two but carries 229 uA, not 240,
 because its drain sits at 0.31 V against the diode's 0.67 V. The output device
 runs at 0.99 uA a square against the loads' 0.90, close to the loads' current
 density. Its shorter channel still puts its vgs 68 mV under the loads', which
@@ -223,12 +679,12 @@ of each group of the first op-amp, with the group's current and gm.
      - 3.824
      - 9.3
    * - bias diode
-     - 2
-     - 10.0
+     - 4
+     - 20.0
      - 0.670
      - 0.670
      - 0.101
-     - 0.159
+     - 0.317
      - 15.9
    * - tail
      - 48
@@ -288,7 +744,8 @@ kit's parameter and rescap includes, with res and cap both low or both high as
 the lock pairs them. The sf and fs crossings, at both temperature ends and both
 supply ends, run the stage bench for headroom only.
 
-Results of ``make opamp-study`` (15 corners in 34 s with 8 jobs). Blank cells
+Results of ``make opamp-study`` (15 corners in 14 s with 8 jobs), run again
+after the op-amp's bias diode went to two units and 20 uA. Blank cells
 are figures that the crossing runs do not take. The targets are the op-amp
 table of ``blocks/lna/lna.toml``, and the study prints any that a corner
 misses. This run missed none.
@@ -315,16 +772,16 @@ misses. This run missed none.
      - A0 (dB)
    * - tt
      - 163
-     - 67.3
+     - 67.2
      - 191
      - 87.4
-     - 26.2
+     - 26.3
      - -52
      - 66
      - 134
      - 410
      - 5.54
-     - 649
+     - 659
      - 208
      - 4.757
      - -1.29
@@ -334,20 +791,20 @@ misses. This run missed none.
      - 61.5
      - 289
      - 91.9
-     - 29.1
-     - -49
+     - 29.0
+     - -48
      - 64
      - 135
      - 411
-     - 4.51
-     - 647
+     - 4.50
+     - 657
      - 212
      - 4.759
-     - -0.88
-     - 47.3
+     - -0.91
+     - 47.2
    * - ss_hot
      - 130
-     - 67.6
+     - 67.5
      - 183
      - 90.9
      - 22.2
@@ -356,75 +813,75 @@ misses. This run missed none.
      - 137
      - 411
      - 6.66
-     - 653
+     - 663
      - 237
-     - 4.750
-     - -1.03
+     - 4.749
+     - -1.05
      - 46.6
    * - ff_cold
-     - 211
-     - 66.1
+     - 210
+     - 66.0
      - 216
-     - 84.3
-     - 30.9
+     - 84.4
+     - 31.0
      - -46
      - 68
      - 130
      - 408
      - 4.33
-     - 644
+     - 653
      - 183
      - 4.762
-     - -1.54
-     - 47.5
+     - -1.50
+     - 47.6
    * - ff_hot_low
      - 140
-     - 66.6
-     - 145
-     - 85.4
-     - 21.0
+     - 66.4
+     - 146
+     - 85.5
+     - 21.1
      - -47
      - 69
      - 135
      - 409
      - 6.49
-     - 650
-     - 181
+     - 660
+     - 182
      - 4.717
-     - -1.75
+     - -1.73
      - 44.2
    * - ss_rlo_cold
      - 208
-     - 66.1
-     - 238
+     - 65.9
+     - 237
      - 87.1
      - 29.0
      - -43
      - 66
      - 127
      - 409
-     - 4.53
-     - 642
+     - 4.52
+     - 652
      - 170
      - 4.749
-     - -0.90
+     - -0.93
      - 46.4
    * - ss_rlo_hot
-     - 154
-     - 61.7
+     - 153
+     - 61.6
      - 145
-     - 82.8
+     - 82.9
      - 22.9
      - -47
      - 69
      - 126
      - 408
-     - 6.71
-     - 645
+     - 6.70
+     - 655
      - 151
      - 4.729
-     - -1.07
-     - 45.0
+     - -1.08
+     - 44.9
    * - sf_cold_low
      -
      -
@@ -553,94 +1010,6 @@ misses. This run missed none.
      -
      - -2.16
      -
-   * - group
-     - fingers
-     - current (uA)
-     - vgs (V)
-     - vds (V)
-     - vdsat (V)
-     - gm (mS)
-     - gm/id (1/V)
-   * - ---
-     - ---
-     - ---
-     - ---
-     - ---
-     - ---
-     - ---
-     - ---
-   * - input pair, inverting side
-     - 8
-     - 114.8
-     - 0.609
-     - 0.845
-     - 0.075
-     - 2.233
-     - 19.4
-   * - input pair, non-inverting side
-     - 8
-     - 114.1
-     - 0.607
-     - 0.914
-     - 0.074
-     - 2.219
-     - 19.5
-   * - mirror load, diode
-     - 16
-     - 114.8
-     - 0.645
-     - 0.645
-     - 0.183
-     - 1.115
-     - 9.7
-   * - mirror load, output
-     - 16
-     - 114.1
-     - 0.645
-     - 0.577
-     - 0.183
-     - 1.109
-     - 9.7
-   * - output device
-     - 26
-     - 409.7
-     - 0.577
-     - 0.881
-     - 0.170
-     - 3.824
-     - 9.3
-   * - bias diode
-     - 2
-     - 10.0
-     - 0.670
-     - 0.670
-     - 0.101
-     - 0.159
-     - 15.9
-   * - tail
-     - 48
-     - 228.9
-     - 0.670
-     - 0.309
-     - 0.101
-     - 3.654
-     - 16.0
-   * - output sink
-     - 80
-     - 409.7
-     - 0.670
-     - 0.918
-     - 0.101
-     - 6.468
-     - 15.8
-   * - vcm2 replica
-     - 4
-     - 60.0
-     - 0.613
-     - 0.613
-     - 0.077
-     - 1.159
-     - 19.3
 
 The least headroom is on the tail, except at ff_hot_low and the fs hot
 crossings, where it is the mirror load's output side, whose drain sits one
@@ -650,14 +1019,14 @@ closest any device comes to the 100 mV line.
 Gain-bandwidth against gm1/(2 pi Cc)
 ------------------------------------
 
-At tt the lone op-amp on 1 pF reads 199 MHz, against gm1/(2 pi Cc) of 221 MHz
+At tt the lone op-amp on 1 pF reads 198 MHz, against gm1/(2 pi Cc) of 221 MHz
 from its operating point (gm1 2.22 mS, Cc 1.60 pF). The 10 % between them is
 the output stage's finite gain at 10 MHz. With the network as load the
 gain-bandwidth falls to 163 MHz, because the network takes the output stage's
 gain down to about 4.
 
 The follower margin from the pole positions at tt is 63.5 degrees against
-67.3 simulated: fu of 221 MHz, the second pole at 333 MHz, the nulling
+67.2 simulated: fu of 221 MHz, the second pole at 333 MHz, the nulling
 resistor's pole on the first stage's node at 335 MHz and its zero at 125 MHz,
 the mirror's pole at 74 MHz with its zero at twice that, and R2 on half the
 input gate at 2.7 GHz. ``tests/test_opamp_study.py`` runs tt in CI and holds
@@ -697,7 +1066,12 @@ resistors, which is not kept. The runs below are of the committed netlist with
 Not covered yet
 ---------------
 
-The study runs no mismatch, so the op-amp's random offset and the network's
-ratio spread are not measured. The crossings are run for headroom only. No
-layout exists, so parasitics are not in any figure. The step response of the
-stability row and the block's own rows wait for the whole front end.
+Two stretch rows are unmet on the schematic: gain_tight (19.39 to 20.82
+against 19.4 to 20.6) and flicker (37 to 48 kHz against 20 kHz). signoff
+prints both as notes in every run, and the locked pending list takes no new
+row for them. The offset, linearity, stability and start-up rows have no bench yet, so the
+op-amps' random offset, the network's ratio spread, the gain's deviation at
+large signals and the step response are not measured. Mismatch runs only in
+the front-end study's check of the load currents. No layout exists, so
+parasitics are not in any figure, and the noise row's 11 % margin has to hold
+the wiring's share.
