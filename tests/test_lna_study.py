@@ -163,6 +163,12 @@ def test_samples_missing_or_twice_fail(tmp_path, numbers, message):
         study.read_samples(tmp_path / "deck.out", 3)
 
 
+def test_sample_with_a_garbled_number_fails(tmp_path):
+    (tmp_path / "deck.out").write_text(sample_line(1) + "\n" + sample_line(2).replace("640", "6x0") + "\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        study.read_samples(tmp_path / "deck.out", 2)
+
+
 def test_garbled_sample_fails(tmp_path):
     (tmp_path / "deck.out").write_text(sample_line(1) + "\nsample 2 iload_p_ua\n" + sample_line(3) + "\n")
     with pytest.raises(MeasureError, match="cannot read"):

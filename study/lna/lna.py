@@ -131,10 +131,14 @@ def read_samples(path, count):
             continue
         if len(words) != 2 + 2 * len(SUMS):
             raise MeasureError(f"{path}: cannot read {line!r}")
-        number = int(words[1])
+        try:
+            number = int(words[1])
+            values = {words[i]: float(words[i + 1]) for i in range(2, len(words), 2)}
+        except ValueError as error:
+            raise MeasureError(f"{path}: cannot read {line!r}") from error
         if number in found:
             raise MeasureError(f"{path}: sample {number} twice")
-        found[number] = {words[i]: float(words[i + 1]) for i in range(2, len(words), 2)}
+        found[number] = values
     if sorted(found) != list(range(1, count + 1)):
         raise MeasureError(f"{path}: {len(found)} of {count} samples")
     return [found[number] for number in sorted(found)]
@@ -246,27 +250,23 @@ def main(argv=None):
     start = time.monotonic()
     netlist = args.netlist.resolve()
 
-    def one(corner):
-        try:
-            return corner, run_stage(corner, args.build, netlist)
-        except (SpiceError, MeasureError) as error:
-            return corner, {"error": str(error)}
-
-    def noise(corner):
-        try:
-            return corner, run_noise(corner, args.build, netlist)
-        except (SpiceError, MeasureError) as error:
-            return corner, {"error": str(error)}
+    def guarded(bench):
+        def one(corner):
+            try:
+                return corner, bench(corner, args.build, netlist)
+            except (SpiceError, MeasureError) as error:
+                return corner, {"error": str(error)}
+        return one
 
     with ThreadPoolExecutor(args.jobs) as pool:
         mismatch = pool.submit(run_mismatch, args.build, netlist, args.samples) if args.samples else None
         lock = {corner.name for corner in opamp.lock_corners()}
-        spectra = pool.map(noise, [corner for corner in chosen if corner.name in lock])
-        results = list(pool.map(one, chosen))
+        spectra = pool.map(guarded(run_noise), [corner for corner in chosen if corner.name in lock])
+        results = list(pool.map(guarded(run_stage), chosen))
         spectra = list(spectra)
     print(table(results))
     print("\n" + noise_table(spectra))
-    misses = []
+    misses = [f"{corner.name}, noise: {figures['error']}" for corner, figures in spectra if "error" in figures]
     for corner, figures in results:
         if "error" in figures:
             misses.append(f"{corner.name}: {figures['error']}")
