@@ -129,8 +129,12 @@ def deviation_crossing(amplitudes, gains, limit=0.01, reference=None):
     return Crossing(limit, float(reference), None, 0, float(largest), float(amplitudes[-1]))
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, rows=2):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    rows is the least count of data rows; an operating point or a one-point ac
+    run writes a single row.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -143,7 +147,7 @@ def read_wrdata(path, names):
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} (header {' '.join(header)})")
 
-    rows = []
+    table_rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if not words:
@@ -154,10 +158,10 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}") from error
         if len(values) != len(header):
             raise MeasureError(f"{path}:{number}: {len(values)} values under {len(header)} names")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds fewer than two rows of data")
-    table = np.array(rows)
+        table_rows.append(values)
+    if len(table_rows) < rows:
+        raise MeasureError(f"{path} holds {len(table_rows)} rows of data, fewer than {rows}")
+    table = np.array(table_rows)
     return {name: table[:, header.index(name)] for name in names}
 
 

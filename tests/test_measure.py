@@ -210,6 +210,12 @@ def test_bad_data_file_fails(case, message):
         read_wrdata(MEASURE / case, ["time", "in1", "out1"])
 
 
+def test_row_count_bound():
+    assert len(read_wrdata(MEASURE / "point_good.txt", ["out1"], rows=3)["out1"]) == 3
+    with pytest.raises(MeasureError, match="3 rows of data, fewer than 4"):
+        read_wrdata(MEASURE / "point_good.txt", ["out1"], rows=4)
+
+
 def test_sweep_log_read():
     assert read_sweep_log(MEASURE / "sweep_good.log", 2) == [0.01, 0.2]
 
