@@ -17,8 +17,9 @@ let vout_mv = (v(outp) - v(outn)) * 1e3
 ac lin 1 1meg 1meg
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_1m = mag(gain)
-let vos_mv = op1.vout_mv / gain_1m
-print op1.vout_mv
+let vout_mv = op1.vout_mv
+let vos_mv = vout_mv / gain_1m
+print vout_mv
 print gain_1m
 print vos_mv
 .endc
