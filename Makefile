@@ -14,7 +14,7 @@ SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff study opamp-study lna-study clean
+.PHONY: all venv netlists layouts checks test signoff study opamp-study lna-study mc startup-plot clean
 
 all: signoff
 
@@ -80,6 +80,20 @@ LNA_JOBS ?= 8
 
 lna-study: netlists
 	OMP_NUM_THREADS=1 $(PYTHON) study/lna/lna.py --jobs $(LNA_JOBS)
+
+# front-end offset over 300 mismatch samples at tt, about 8 minutes on 8 cores, histogram in build/mc;
+# the schematic is simulated until the front end has a layout
+mc: netlists
+	signoff sim signoff/lna.toml offset --schematic --corner tt --samples 300
+	$(PYTHON) -m kiebit.montecarlo --samples 300
+
+# front-end start-up figure for the design document at one corner
+CORNER ?= ss_cold
+
+startup-plot: netlists
+	signoff sim signoff/lna.toml startup --schematic --corner $(CORNER)
+	$(PYTHON) study/lna/startup_plot.py build/signoff/lna.sim.startup/spec/startup/$(CORNER) \
+	  doc/figures/lna_startup_$(CORNER).svg
 
 clean:
 	rm -rf build

@@ -21,11 +21,12 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
     make          # build every netlist and layout, then sign off the primitive library and the front end
     make test     # build, run the unit tests and the layout invariants
 
-Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. Three studies are kept out of the tests and CI:
+Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. Four studies are kept out of the tests and CI:
 
     make study          # cascade study of doc/study/cascade.md, about 3.5 minutes of ngspice for each of its three corners
     make opamp-study    # op-amp and in-amp stage study of the front end's design document, about 35 s with 8 jobs (OPAMP_JOBS)
     make lna-study      # stage 1, coupling and bias study of the same document, about 100 s with 8 jobs (LNA_JOBS)
+    make mc             # front-end offset over 300 mismatch samples at tt with its histogram in build/mc, about 8 minutes on 8 cores
 
 The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. The whole front end is built from the parameter sets in blocks/lna. `make netlists` writes it to build/netlist/lna.spice, with its in-amp stage and op-amp also in lna_inamp.spice and lna_opamp.spice. It has no layout yet, so signoff simulates the schematic for each row of the specification, and the rows stay open until the layout exists.
 
@@ -39,7 +40,7 @@ The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and it
 | ngspice | benches, called by signoff |
 | KLayout and its Python module | DRC deck (through signoff), and the project's GDS checks |
 | OpenVAF, xschem | the amplifier's Verilog-A and symbol views |
-| Python 3.11 with Jinja2, sympy, numpy, klayout and pytest | parameter sets, templates, generators, checks and tests |
+| Python 3.11 with Jinja2, sympy, numpy, matplotlib, klayout and pytest | parameter sets, templates, generators, checks, figures and tests |
 | SKY130 (sky130A) under PDK_ROOT | models, Magic technology and device generators, DRC and LVS set-up |
 
 Every Python package that the project imports is installed from PyPI under its own name. The primitive library is signed off by `signoff run signoff/primitives.toml` and the front end by `signoff run signoff/lna.toml`, and each verdict is the last line of its run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet.
