@@ -14,7 +14,7 @@ SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff study opamp-study lna-study mc startup-plot clean
+.PHONY: all venv netlists layouts checks test signoff twotone study opamp-study lna-study mc startup-plot clean
 
 all: signoff
 
@@ -63,6 +63,11 @@ signoff: netlists layouts
 	signoff run signoff/lna.toml || status=$$?; \
 	exit $$status
 
+# two-tone IM3 at every corner; no row holds it, so signoff run leaves the bench out.
+# The schematic is simulated until the front end has a layout.
+twotone: netlists
+	signoff sim signoff/lna.toml twotone --schematic
+
 # cascade study, outside test and CI: three corners of about 3.5 minutes of ngspice each
 STUDY_JOBS ?= 3
 
@@ -75,7 +80,7 @@ OPAMP_JOBS ?= 8
 opamp-study: netlists
 	OMP_NUM_THREADS=1 $(PYTHON) study/opamp/opamp.py --jobs $(OPAMP_JOBS)
 
-# front-end study: stage 1, coupling and bias at seventeen corners and crossings, 30 mismatch samples at tt
+# front-end study: stage 1, coupling and bias at eighteen corners and crossings, 30 mismatch samples at tt
 LNA_JOBS ?= 8
 
 lna-study: netlists
@@ -88,7 +93,7 @@ mc: netlists
 	$(PYTHON) -m kiebit.montecarlo --samples 300
 
 # front-end start-up figure for the design document at one corner
-CORNER ?= ss_cold
+CORNER ?= ss_hot
 
 startup-plot: netlists
 	signoff sim signoff/lna.toml startup --schematic --corner $(CORNER)

@@ -90,12 +90,16 @@ Findings
        common-mode steps.
      - The amplifier's step bench and the stability row at every corner, with
        the overshoot taken as C1 describes.
-     - The follower loop is measured by the cm bench of ``make opamp-study``
-       on two op-amps and the real network: 61.5 to 67.5 degrees at the
-       seven corners, 61.6 at ss with res low at 85 C, where the nulling
-       resistor (925 Ohm) still sits well above 1/gm of the output device.
-       The step bench and the stability row are not built yet
-       (lna:spec:stability).
+     - Met on the schematic. The lock's sixth corner, ss_cold_rhigh, first
+       gave 48.8 degrees as a follower and 25.8 % on the step bench, because
+       high resistors put the nulling zero far below the crossover. With the
+       nulling resistor shortened from 8.0 to 6.75 um the cm bench of
+       ``make opamp-study`` reads 57.4 to 70.0 degrees at the eight corners
+       it runs, the least at ss with res low at 85 C, where the resistor
+       (800 Ohm) still sits above 1/gm of the output device (287 Ohm). The
+       step bench reads 3.3 to 14.2 % at the six corners and at most 14.5 %
+       at six crossings ("Front end (lna)", "Design record"). The row after
+       extraction waits for the layout (lna:spec:stability).
    * - R5
      - medium
      - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
@@ -207,7 +211,11 @@ Findings
        1828, 1748 and 1560 % by the locked definition, and 25.1, 13.5 and
        0.94 % by the bench's rule. The amplifier's step bench applies the
        rule.
-     - Not built yet (lna:spec:stability).
+     - Met on the schematic. The step bench (``kiebit.transient step``)
+       reads 3.3 to 14.2 % after the current step and 0.53 to 0.95 % after
+       the input step at the six corners. ``tests/test_transient.py`` holds
+       both rules to closed-form second-order responses within 1 %. The row
+       after extraction waits for the layout (lna:spec:stability).
    * - C2
      - medium
      - The plan does not say which stage-1 drain feeds which op-amp. The
@@ -253,10 +261,13 @@ Findings
        low. The noise line goes to 7 nV/rtHz to pay for it.
      - The follower margin of the op-amp study at ss_hot, ff_cold and the
        res-low crossing, and the stability row.
-     - Met in the study. ``make opamp-study`` reads 67.5 degrees at ss_hot,
-       66.0 at ff_cold and 61.6 at ss with res low at 85 C, with 130 MHz of
-       gain-bandwidth at ss_hot and 0.66 mA an op-amp ("Front end (lna)", "Study"). The
-       stability row is not built yet (lna:spec:stability).
+     - Met in the study and on the schematic. With the nulling resistor at
+       6.75 um ``make opamp-study`` reads 70.0 degrees at ss_hot, 63.5 at
+       ff_cold, 64.4 at ss_cold_rhigh and 57.4 at ss with res low at 85 C,
+       with 130 MHz of gain-bandwidth at ss_hot and 0.66 mA an op-amp
+       ("Front end (lna)", "Study"). The stability row is met on the
+       schematic, at most 14.2 % (lna:spec:stability for the extracted
+       netlist).
    * - D3
      - medium
      - The chain centred G2 at tt, where A1 is 4.485, so ff_cold sits 5.5 %
@@ -267,7 +278,7 @@ Findings
        at matched drain voltages, and their ratio has its own budget line.
      - The gain row at every corner and the crossings, and the hand
        comparison of the chain.
-     - Partly done. G2 reads 4.715 to 4.762 in the block, and the load
+     - Partly done. G2 reads 4.718 to 4.779 in the block, and the load
        width puts the gain's middle at 20.1 (19.39 to 20.82). The bleeds and
        the tail's reference are copies from one pfet array, but the tail
        mirror's output sits at 0.33 to 0.44 V against its diode's 0.70 V and

@@ -118,8 +118,8 @@ gm/ID read from the operating point. At tt the pair runs at gm/ID 17.0 and
 the loads at 9.8 with eta of 0.11, so 16.12 mS over 3.74 mS gives 4.31 against
 4.32 from the ac run. The load width sets A1 continuously, and the network's
 ratio stays at 4.857. The first load width, 12.5 um, put the gain at 20.33 to
-21.90 over the five corners, and 13.9 um puts it at 19.39 to 20.82, centred
-on 20.1.
+21.90 over the five corners the lock then had, and 13.9 um puts it at 19.39
+to 20.82 over the six, centred on 20.1.
 
 The bleeds are long (4 um) for their 1/f noise and wide for headroom. Their
 source-gate voltage is at most 1.38 V at the lock's corners and 1.42 V at sf,
@@ -245,9 +245,9 @@ The stage-1 outputs sit at 0.989 V, the tail node at 0.386 V and vcm2 at
 Rows on the schematic
 ---------------------
 
-``signoff run signoff/lna.toml`` at commit 59dfa1e, on the schematic at the
-lock's five corners. The design has not changed since, except in the study
-decks and their tests.
+``signoff run signoff/lna.toml`` at commit 10cd2e6, on the schematic at the
+lock's six corners. The offset row is in "Offset" below, and the two-tone
+figure, which no row holds, comes from ``make twotone`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -261,34 +261,40 @@ decks and their tests.
      - 1/f corner (kHz)
    * - tt
      - 20.36
-     - 18.5
+     - 19.5
      - 3.01
      - 3.32
      - 41.2
    * - ss_cold
      - 19.77
-     - 19.1
+     - 20.0
      - 2.51
      - 3.10
      - 46.5
    * - ss_hot
      - 20.82
-     - 13.8
+     - 14.5
      - 3.54
      - 3.28
      - 37.1
    * - ff_cold
      - 19.39
-     - 25.6
+     - 27.1
      - 2.44
      - 3.33
      - 48.0
    * - ff_hot_low
      - 20.41
-     - 16.8
+     - 17.7
      - 3.51
      - 3.31
      - 37.2
+   * - ss_cold_rhigh
+     - 19.82
+     - 17.8
+     - 2.45
+     - 3.30
+     - 48.0
    * - specification
      - 18.4 to 21.6
      - 10 or more
@@ -296,19 +302,169 @@ decks and their tests.
      - 4 or less
      - 20 or less (stretch)
 
-Every binding row is met on the schematic with at least 3 % to spare on the
-gain, 38 % on the bandwidth, 11 % on the noise and 17 % on the supply. The
-stretch rows are not: the gain spans 19.39 to 20.82 where gain_tight asks for 19.4 to 20.6, and
-the MOSFETs' 1/f corner is 37 to 48 kHz against 20 kHz. Rb's own term
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14
+
+   * - Corner
+     - Gain deviation at 400 mVpp (%)
+     - Overshoot, current step (%)
+     - Overshoot, input step (%)
+     - Start-up (us)
+     - IM3 (dBc)
+   * - tt
+     - +0.48
+     - 4.9
+     - 0.70
+     - 31
+     - -57.7
+   * - ss_cold
+     - +0.86
+     - 5.1
+     - 0.78
+     - 60
+     - -53.0
+   * - ss_hot
+     - +0.33
+     - 3.3
+     - 0.53
+     - 79
+     - -61.2
+   * - ff_cold
+     - +0.84
+     - 7.5
+     - 0.95
+     - 52
+     - -53.0
+   * - ff_hot_low
+     - +0.32
+     - 8.1
+     - 0.63
+     - 34
+     - -61.1
+   * - ss_cold_rhigh
+     - +0.83
+     - 14.2
+     - 0.61
+     - 55
+     - -53.5
+   * - specification
+     - 1 or less
+     - 20 or less
+     - 20 or less
+     - 1000 or less
+     - none
+
+Every binding row is met on the schematic. The closest are linearity, 14 %
+under its row at ss_cold, the current-step overshoot, 29 % under at
+ss_cold_rhigh, and the noise, 11 % under at ss_hot. The gain keeps at least
+3 % to its limits, the bandwidth 45 % and the supply 17 %. The stretch rows are
+not met: the gain spans 19.39 to 20.82 where gain_tight asks for 19.4 to 20.6,
+and the MOSFETs' 1/f corner is 37 to 48 kHz against 20 kHz. Rb's own term
 (rb_1m_nv) is 0.41 to 0.52 nV/rtHz. The planted fault halve_rdeg (2R1 at half
-its value) takes the gain to 34.0 to 36.4 and is caught at every corner.
+its value) takes the gain to about 35 and is caught at every corner.
 
 The crossings run in ``make lna-study`` with its stage bench (the gain at
-1 MHz and the headroom of every device). The gain there stays within 19.43 to
+1 MHz and the headroom of every device), here at commit 10cd2e6 with 18
+corners and crossings in 272 s on 8 jobs. The gain there stays within 19.43 to
 20.72: sf and fs at both temperature ends and both supply ends, ss with res
 low and ff with res high at both temperature ends. The least headroom of
 stage 1 and the bias is 132 mV (sf, -40 C, 1.62 V, the pfet array's sink) and
 of the whole block 109 mV (fs, 85 C, 1.98 V, an op-amp's mirror load).
+
+Large-signal, step and start-up benches
+---------------------------------------
+
+Each transient bench starts from the operating point, where the coupling
+capacitors are already charged, and writes its waveforms for a post in
+``kiebit`` that prints the figures. A post that cannot measure a run fails it
+and prints nothing.
+
+Sweep. The bench takes the small-signal gain at 1 MHz from an ac run, then
+drives one 21 us transient at 1 MHz whose amplitude steps every three periods,
+at a zero crossing, through seven levels. The input is scaled by the ac gain,
+so the levels give 10, 25, 50, 100, 200, 300 and 405 mVpp at the output. The
+post (``kiebit.linearity sweep``) drops the first period of each level and
+takes the fundamental of input and output by a Fourier integral over the
+other two. gain_dev_pct is the largest deviation of a level's gain from the ac
+gain. The top level is set above 400 mVpp so that the output passes 400 mVpp
+even where the gain sags, and the post fails a run whose top level stays under
+400 mVpp or whose bottom level lies above 10.5 mVpp. At tt the 10 mVpp level
+reads -0.009 % against the ac gain, which bounds the transient's own error.
+A copy of the deck with a 5 ns step, run at tt while the step was chosen and
+before the nulling resistor was shortened, read every level within 0.001 % of
+the same deck at 10 ns. The gain rises with amplitude at
+every corner, most at the cold corners, where stage 1's loads run closest to
+their threshold.
+
+Two-tone. Two tones at 1.0 and 1.1 MHz of 200 mVpp each at the output, so
+that their sum peaks at 400 mVpp, run for 12 us. The post takes the tones and
+the products at 0.9 and 1.2 MHz over the last 10 us, one common period, and
+prints the worse product against its own tone as im3_dbc. For a memoryless
+cubic the IM3 of two tones of amplitude A is the gain deviation of one tone of
+amplitude A, (3/4)(a3/a1)A^2. At tt the sweep reads +0.109 % at 200 mVpp,
+which predicts -59.2 dBc, and the bench reads -58.7 dBc at 0.9 MHz and
+-57.7 dBc at 1.2 MHz. ``tests/test_linearity.py`` runs both posts on an ngspice
+deck of an ideal cubic and holds them to the closed forms within 1 %.
+
+Step. The stability row takes two steps, by the rule of C1 in the design
+review. The 10 uA step into both outputs runs first, with a 20 ps time step
+over 60 ns, because the common-mode loop rings at 0.3 to 0.5 GHz. Its figure is the
+swing past the final value after the first peak, over that peak, and the final
+value is the mean of the last 5 ns. The 2 mV differential input step runs as a
+second transient, with a 200 ps time step over 250 ns, and its figure is the
+overshoot past the output's value 0.2 us after the step, over the change to
+that value. That value is already about 0.4 mV under the peak of the settled
+response, because Rb and Cc start to pull the output back with a 22 us time
+constant, so every corner reads 0.5 to 1 % for this step. The current step is
+the one that matters. At ss_cold_rhigh the output rises by 2.30 mV in the
+0.53 ns before the loop answers, then swings to 0.33 mV below its final value
+1.2 ns later, which is 14.2 %. A copy of the bench with half the time steps
+(10 ps and 100 ps) read 14.16 % at ss_cold_rhigh against the bench's 14.18 %.
+
+Start-up. vdd ramps from 0 V to the corner's value in 10 us, and the bench's
+ibias ramps with it, as a source fed from the same supply would. The final
+values are the operating point at the corner's vdd, and the post
+(``kiebit.transient startup``) takes the time from the end of the ramp until
+both outputs stay within 10 mV of them. It fails a run in which either output
+is still outside the band at the end of the 300 us record, or entered it less
+than 50 us before the end. The outputs come up with stage 1 and then settle
+with Rb and Cc, so the slowest corner is ss_hot, where the coupling's resistors
+are high, at 79 us. The figure below is that run, from ``make startup-plot
+CORNER=ss_hot``.
+
+.. image:: figures/lna_startup_ss_hot.svg
+   :alt: start-up of the front end at ss_hot, vdd and both outputs against time
+
+Offset
+------
+
+Stage 1's offset only moves its operating point, because the coupling
+capacitors block it, so the offset comes from the two op-amps. Each op-amp's
+input pair is 8 fingers of nfet_01v8_lvt, 8 um by 0.35 um, a side, and its
+mirror load 16 fingers of pfet_01v8_lvt, 12 um by 1.5 um. The kit's Pelgrom
+coefficients for the threshold are 5.456 mV um for nfet_01v8_lvt and
+10.89 mV um for pfet_01v8_lvt, so the pair contributes sqrt(2) * 5.456 /
+sqrt(64 * 0.35) = 1.630 mV and the load sqrt(2) * 10.89 / sqrt(192 * 1.5) =
+0.908 mV, scaled by gm of the load over gm of the pair (1.115 / 2.233 mS at
+tt) to 0.453 mV. One op-amp then has 1.692 mV (one sigma) at its input. Each
+op-amp's offset reaches the differential output with G2 at DC, 4.755, and the
+two add in power, so the input-referred sigma is sqrt(2) * 1.692 * 4.755 /
+20.36 = 0.559 mV, and 3 sigma is 1.68 mV. The op-amps' systematic offset, -1.29
+mV each at tt, moves both outputs together and cancels.
+
+The offset row runs 30 fixed-seed samples at tt. At commit 10cd2e6 they read a
+mean of -0.137 mV and 3 sigma of 1.58 mV, so mean + 3 sigma is 1.45 mV and
+mean - 3 sigma is -1.72 mV, against 6 mV and the hand figure of 1.68 mV.
+``make mc`` ran the same bench over 300 samples at the same commit, in 578 s
+on 8 cores: a mean of -0.055 mV, a sigma of 0.523 mV and 3 sigma of 1.57 mV
+(mean - 3 sigma -1.62 mV, mean + 3 sigma 1.51 mV). The hand figure is 7 %
+above that, within what the gm ratio read at tt and the kit's other mismatch
+terms leave open, and the histogram follows its normal fit.
+
+The locked row has only a maximum, so signoff holds mean + 3 sigma to it and
+leaves mean - 3 sigma free. signoff/lna.toml therefore adds the row offset_low,
+which holds mean - 3 sigma of the same samples to -6 mV.
 
 Gain chain
 ----------
@@ -390,6 +546,15 @@ is the pair, the loads and the bleeds together.
      - 0.48
      - 2.65
      - 3.51
+   * - ss_cold_rhigh
+     - 1.49
+     - 0.78
+     - 0.61
+     - 1.51
+     - 0.62
+     - 0.36
+     - 1.79
+     - 2.45
    * - budget
      -
      -
@@ -594,10 +759,10 @@ first stage's output to the op-amp output.
      - 1.60 pF at tt
    * - nulling resistor (opamp_rz)
      - res_high_po
-     - 2.85 x 8.0
+     - 2.85 x 6.75
      - 
      - 1
-     - 1054 Ohm at tt
+     - 912 Ohm at tt
    * - vcm2 replica (inamp_replica)
      - nfet_01v8_lvt
      - 8 / 0.35
@@ -737,15 +902,15 @@ rendered netlist:
 - noise: one op-amp as a non-inverting amplifier on noiseless R2 and R1, for
   its input-referred noise at 1 MHz.
 
-The corners are the lock's five and ss with res low at both temperature ends.
+The corners are the lock's six and ss with res low at both temperature ends.
 The kit's combined library has no section that pairs ss or ff devices with a
 resistor corner, so the study writes its own section for each corner from the
 kit's parameter and rescap includes, with res and cap both low or both high as
 the lock pairs them. The sf and fs crossings, at both temperature ends and both
 supply ends, run the stage bench for headroom only.
 
-Results of ``make opamp-study`` (15 corners in 14 s with 8 jobs), run again
-after the op-amp's bias diode went to two units and 20 uA. Blank cells
+Results of ``make opamp-study`` (16 corners in 36 s with 8 jobs), run with the
+nulling resistor of 6.75 um and the lock's sixth corner, ss_cold_rhigh. Blank cells
 are figures that the crossing runs do not take. The targets are the op-amp
 table of ``blocks/lna/lna.toml``, and the study prints any that a corner
 misses. This run missed none.
@@ -772,9 +937,9 @@ misses. This run missed none.
      - A0 (dB)
    * - tt
      - 163
-     - 67.2
-     - 191
-     - 87.4
+     - 66.4
+     - 163
+     - 85.0
      - 26.3
      - -52
      - 66
@@ -788,10 +953,10 @@ misses. This run missed none.
      - 47.1
    * - ss_cold
      - 190
-     - 61.5
-     - 289
-     - 91.9
-     - 29.0
+     - 68.0
+     - 232
+     - 89.2
+     - 29.1
      - -48
      - 64
      - 135
@@ -804,9 +969,9 @@ misses. This run missed none.
      - 47.2
    * - ss_hot
      - 130
-     - 67.5
-     - 183
-     - 90.9
+     - 70.0
+     - 149
+     - 88.3
      - 22.2
      - -57
      - 64
@@ -815,14 +980,14 @@ misses. This run missed none.
      - 6.66
      - 663
      - 237
-     - 4.749
+     - 4.750
      - -1.05
      - 46.6
    * - ff_cold
-     - 210
-     - 66.0
-     - 216
-     - 84.4
+     - 211
+     - 63.5
+     - 190
+     - 82.2
      - 31.0
      - -46
      - 68
@@ -836,9 +1001,9 @@ misses. This run missed none.
      - 47.6
    * - ff_hot_low
      - 140
-     - 66.4
-     - 146
-     - 85.5
+     - 63.1
+     - 129
+     - 83.3
      - 21.1
      - -47
      - 69
@@ -847,14 +1012,30 @@ misses. This run missed none.
      - 6.49
      - 660
      - 182
-     - 4.717
+     - 4.718
      - -1.73
      - 44.2
+   * - ss_cold_rhigh
+     - 176
+     - 64.4
+     - 279
+     - 93.4
+     - 30.2
+     - -57
+     - 60
+     - 141
+     - 413
+     - 4.44
+     - 660
+     - 256
+     - 4.779
+     - -1.05
+     - 49.4
    * - ss_rlo_cold
      - 208
-     - 65.9
-     - 237
-     - 87.1
+     - 64.6
+     - 206
+     - 84.8
      - 29.0
      - -43
      - 66
@@ -868,9 +1049,9 @@ misses. This run missed none.
      - 46.4
    * - ss_rlo_hot
      - 153
-     - 61.6
-     - 145
-     - 82.9
+     - 57.4
+     - 135
+     - 81.2
      - 22.9
      - -47
      - 69
@@ -1025,20 +1206,21 @@ the output stage's finite gain at 10 MHz. With the network as load the
 gain-bandwidth falls to 163 MHz, because the network takes the output stage's
 gain down to about 4.
 
-The follower margin from the pole positions at tt is 63.5 degrees against
-67.2 simulated: fu of 221 MHz, the second pole at 333 MHz, the nulling
-resistor's pole on the first stage's node at 335 MHz and its zero at 125 MHz,
+The follower margin from the pole positions at tt is 62.1 degrees against
+66.4 simulated: fu of 221 MHz, the second pole at 333 MHz, the nulling
+resistor's pole on the first stage's node at 387 MHz and its zero at 153 MHz,
 the mirror's pole at 74 MHz with its zero at twice that, and R2 on half the
 input gate at 2.7 GHz. ``tests/test_opamp_study.py`` runs tt in CI and holds
-both comparisons (15 % and 8 degrees).
+both comparisons (15 % and 8 degrees). The estimate is no guide at
+ss_cold_rhigh, where it reads 74.9 degrees against 64.4 simulated.
 
 G2 at 1 MHz
 -----------
 
-G2 at 1 MHz reads 4.717 to 4.762 over the corners against 1 + R2/R1 of 4.857,
-a ratio of 0.971 to 0.980. That is abs(T/(1 + T)) with abs(T) of 21 to 31,
+G2 at 1 MHz reads 4.718 to 4.779 over the corners against 1 + R2/R1 of 4.857,
+a ratio of 0.971 to 0.984. That is abs(T/(1 + T)) with abs(T) of 21 to 31,
 but at a phase of -43 to -57 degrees, not the -80 degrees that the plan's gain
-chain assumed. The op-amp's DC gain is only 44 to 48 dB with the network as
+chain assumed. The op-amp's DC gain is only 44 to 49 dB with the network as
 load, so its dominant pole sits near 1 MHz and T keeps more of its real part
 there. The chain's line for abs(T/(1 + T)) is therefore 0.976 with 0.5 % either
 way, not 0.99, and stage 1's work sets the network's ratio with that figure.
@@ -1061,7 +1243,21 @@ resistors, which is not kept. The runs below are of the committed netlist with
 3. Nulling resistor of l 7.0, 7.5, 8.0 and 8.5 um: the least follower margin
    over the seven corners was 58.5, 60.2, 61.5 and 56.8 degrees. A longer
    resistor helps at res low and costs at ss_cold, where the zero falls
-   furthest below the crossover. The design keeps 8.0 um.
+   furthest below the crossover. The design kept 8.0 um.
+4. The lock's sixth corner, ss_cold_rhigh (ss, high resistors, -40 C,
+   1.98 V), then gave 48.8 degrees as a follower with 8.0 um, and the step
+   bench on the whole block read 25.8 % after the current step. High
+   resistors put the nulling zero at 92 MHz, far below the crossover, so the
+   loop gain flattens above it and crosses at 350 MHz among the parasitic
+   poles. The step bench was run at ss_cold_rhigh and at six crossings (ss
+   with res low at 85 C and 1.62 V and at -40 C and 1.98 V, ff, sf and fs
+   with res high at -40 C and 1.98 V, ss with res high at -40 C and 1.62 V)
+   with shorter resistors. The worst current-step overshoot was 18.8 % at
+   ss_cold_rhigh for 7.25 um (crossings not run), 16.9 % for 7.0 um (sf with
+   res high), 14.5 % for 6.75 um (sf with res high, 14.3 % at ss with res low
+   and 85 C) and 15.3 % for 6.5 um (ss with res low and 85 C). The design
+   keeps 6.75 um, where the least follower margin of the study is 57.4
+   degrees (ss with res low at 85 C) and ss_cold_rhigh has 64.4.
 
 Not covered yet
 ---------------
@@ -1069,9 +1265,11 @@ Not covered yet
 Two stretch rows are unmet on the schematic: gain_tight (19.39 to 20.82
 against 19.4 to 20.6) and flicker (37 to 48 kHz against 20 kHz). signoff
 prints both as notes in every run, and the locked pending list takes no new
-row for them. The offset, linearity, stability and start-up rows have no bench yet, so the
-op-amps' random offset, the network's ratio spread, the gain's deviation at
-large signals and the step response are not measured. Mismatch runs only in
-the front-end study's check of the load currents. No layout exists, so
-parasitics are not in any figure, and the noise row's 11 % margin has to hold
-the wiring's share.
+row for them. The psrr, cmrr and drift stretch rows have no bench yet. No
+layout exists, so parasitics are not in any figure, and the wiring's share has
+to fit in the noise row's 11 % and the current step's 29 %. The transient
+benches are timed on the schematic only. In one ``signoff sim`` of each bench
+at the six corners on 8 cores, the step bench took 135 s, the sweep 120 s, the
+two-tone 90 s, and the start-up bench took 78 s at ss_hot alone. Each bench's
+time limit is four to six times its run at tt. The extracted block will be slower, so the
+limits will be set again on the first extracted build.

@@ -52,7 +52,7 @@ STAGE = ("a1_1m", "divider_1m", "g2_1m", "gain_1m", "gain_re", "cc_pf", "vsg_ble
 
 
 def corners():
-    """The lock's five, the sf and fs crossings at both ends, and ss with res low and ff with res high."""
+    """The lock's corners, the sf and fs crossings at both ends, and ss with res low and ff with res high."""
     found = [corner for corner in opamp.corners() if not corner.name.startswith(("sf_", "fs_"))]
     found += [Corner(corner.name, corner.process, corner.vdd, corner.temp, corner.res, True)
               for corner in opamp.corners() if corner.name.startswith(("sf_", "fs_"))]

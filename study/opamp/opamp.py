@@ -78,7 +78,7 @@ def lock_corners(path=LIMITS):
 
 
 def corners():
-    """The lock's five corners, ss with res low at both ends, and the sf and fs crossings for headroom."""
+    """The lock's corners, ss with res low at both ends, and the sf and fs crossings for headroom."""
     found = lock_corners()
     found += [Corner("ss_rlo_cold", "ss", 1.62, -40, "low"), Corner("ss_rlo_hot", "ss", 1.62, 85, "low")]
     for process in ("sf", "fs"):
