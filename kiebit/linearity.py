@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kiebit.measure import MeasureError, fundamental, gain, read_wrdata
+from kiebit.measure import MeasureError, check_record, fundamental, gain, read_point, read_wrdata, run_folder
 
 FREQUENCY = 1e6
 TONES = (1e6, 1.1e6)
@@ -26,19 +25,6 @@ TONE_FLOOR = 0.1
 
 
 # records
-
-def check_record(time, *signals):
-    """Arrays of a transient record, each 1-D and of the time's length, all finite, time strictly rising."""
-    time = np.asarray(time, dtype=float)
-    signals = [np.asarray(signal, dtype=float) for signal in signals]
-    if time.ndim != 1 or len(time) < 2 or any(signal.shape != time.shape for signal in signals):
-        raise MeasureError("the record is shorter than two samples or its columns differ in length")
-    if not all(np.all(np.isfinite(values)) for values in (time, *signals)):
-        raise MeasureError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the time points do not rise strictly")
-    return time, signals
-
 
 def window(time, signals, start, stop):
     """Samples from start to stop, with a sample interpolated at each end."""
@@ -152,15 +138,13 @@ def check_range(sweep, lowest=LOWEST_MVPP / 1e3, highest=HIGHEST_MVPP / 1e3):
 
 def read_reference(path, frequency=FREQUENCY):
     """Small-signal gain of a one-point ac run at frequency."""
-    columns = read_wrdata(path, ["frequency", "gain_ss"], rows=1)
-    if len(columns["gain_ss"]) != 1:
-        raise MeasureError(f"{path} holds {len(columns['gain_ss'])} rows, not the one point at {frequency:.6g} Hz")
-    at, value = columns["frequency"][0], columns["gain_ss"][0]
+    point = read_point(path, ["frequency", "gain_ss"])
+    at, value = point["frequency"], point["gain_ss"]
     if not math.isclose(at, frequency, rel_tol=EDGE):
         raise MeasureError(f"{path} gives the gain at {at:.6g} Hz, not {frequency:.6g} Hz")
-    if not (math.isfinite(value) and value > 0):
+    if not value > 0:
         raise MeasureError(f"{path} gives a small-signal gain of {value:.6g}, not a positive number")
-    return float(value)
+    return value
 
 
 # two tones
@@ -227,15 +211,6 @@ def intermodulation(time, response, tones=TONES, settle=SETTLE):
 
 # command line
 
-def run_folder(args, name):
-    if args.dir is not None:
-        return args.dir
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"])
-    print(f"{name}: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-    return None
-
-
 def sweep_figures(args):
     reference = read_reference(args.dir / "sweep_ac.txt", args.frequency)
     columns = read_wrdata(args.dir / "sweep.txt", ["time", "vid", "vod", "lev"])
@@ -284,7 +259,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     name = f"linearity {args.command}"
-    args.dir = run_folder(args, name)
+    args.dir = run_folder(args.dir, name)
     if args.dir is None:
         return 2
 

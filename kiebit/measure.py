@@ -1,7 +1,9 @@
 """Gain at one frequency from transient runs, and its deviation over an amplitude sweep."""
 
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +20,23 @@ class MeasureError(ValueError):
     """A run or a sweep that cannot be measured."""
 
 
+def check_record(time, *signals, least=2):
+    """Time and signals of a transient record as float arrays, of one length and at least least samples,
+    every value finite and the time rising strictly."""
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.ndim != 1 or any(signal.shape != time.shape for signal in signals):
+        raise MeasureError(f"the time and the signals differ in shape "
+                           f"({', '.join(str(values.shape) for values in (time, *signals))})")
+    if len(time) < least:
+        raise MeasureError(f"the record holds {len(time)} samples, fewer than {least}")
+    if not all(np.all(np.isfinite(values)) for values in (time, *signals)):
+        raise MeasureError("the record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points do not rise strictly")
+    return time, signals
+
+
 def fundamental(time, signal, frequency, periods):
     """Complex amplitude c of the fundamental, signal = dc + |c| cos(2 pi f t + arg c) + harmonics.
 
@@ -25,18 +44,11 @@ def fundamental(time, signal, frequency, periods):
     at its last sample, with the trapezoid rule on the samples as they stand,
     so the time step may vary.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise MeasureError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
+    time, (signal,) = check_record(time, signal)
     if not (frequency > 0 and math.isfinite(frequency)):
         raise MeasureError(f"frequency {frequency!r} is not a positive number")
     if int(periods) != periods or periods < 1:
         raise MeasureError(f"{periods!r} is not a whole number of periods")
-    if len(time) < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the record is empty or holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the time points do not rise strictly")
 
     period = 1.0 / frequency
     stop = time[-1]
@@ -163,6 +175,28 @@ def read_wrdata(path, names, rows=2):
         raise MeasureError(f"{path} holds {len(table_rows)} rows of data, fewer than {rows}")
     table = np.array(table_rows)
     return {name: table[:, header.index(name)] for name in names}
+
+
+def read_point(path, names):
+    """{name: value} of a wrdata file of exactly one row, as an operating point or a one-point ac run writes."""
+    columns = read_wrdata(path, names, rows=1)
+    count = len(columns[names[0]])
+    if count != 1:
+        raise MeasureError(f"{path} holds {count} rows, not the one row of a single point")
+    point = {name: float(values[0]) for name, values in columns.items()}
+    if not all(math.isfinite(value) for value in point.values()):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return point
+
+
+def run_folder(folder, name):
+    """The run folder given, else $SIGNOFF_DIR; None, with a message, when there is neither."""
+    if folder is not None:
+        return Path(folder)
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    print(f"{name}: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+    return None
 
 
 def read_sweep_log(path, count):

@@ -1,14 +1,13 @@
 """Overshoot after a step and settling after power-up, from the waveforms of the front end's step and startup benches."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kiebit.measure import MeasureError, read_wrdata
+from kiebit.measure import MeasureError, check_record, read_point, read_wrdata, run_folder
 
 FINAL_SPAN = 5e-9
 FINAL_AFTER = 0.2e-6
@@ -37,20 +36,6 @@ class Overshoot:
     final: float
 
 
-def _checked(time, *signals):
-    time = np.asarray(time, dtype=float)
-    signals = [np.asarray(signal, dtype=float) for signal in signals]
-    if time.ndim != 1 or any(signal.shape != time.shape for signal in signals):
-        raise MeasureError("the time and the signals differ in shape")
-    if len(time) < 3:
-        raise MeasureError(f"the record holds {len(time)} samples, too few for a step")
-    if not all(np.all(np.isfinite(values)) for values in (time, *signals)):
-        raise MeasureError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the time points do not rise strictly")
-    return time, *signals
-
-
 def _crossing(time, values, index, level):
     """Time at which the line from sample index - 1 to sample index passes level."""
     before, after = values[index - 1], values[index]
@@ -60,7 +45,7 @@ def _crossing(time, values, index, level):
 
 def step_of(time, drive):
     """Step of a drive that rests at its first value and ends at its last."""
-    time, drive = _checked(time, drive)
+    time, (drive,) = check_record(time, drive, least=3)
     swing = drive[-1] - drive[0]
     if not abs(swing) > 1e-9 * np.max(np.abs(drive)):
         raise MeasureError("the drive has no step (its first and last values are the same)")
@@ -83,7 +68,7 @@ def current_overshoot(time, marker, output, final_span=FINAL_SPAN):
     of the response, and the final value is the mean over the last final_span
     of the record.
     """
-    time, marker, output = _checked(time, marker, output)
+    time, (marker, output) = check_record(time, marker, output, least=3)
     step = step_of(time, marker)
     if not final_span > 0:
         raise MeasureError(f"final span {final_span!r} is not a positive time")
@@ -112,7 +97,7 @@ def current_overshoot(time, marker, output, final_span=FINAL_SPAN):
 
 def input_overshoot(time, drive, output, final_after=FINAL_AFTER):
     """Peak of output past its value final_after the step, over the change to that value, in %."""
-    time, drive, output = _checked(time, drive, output)
+    time, (drive, output) = check_record(time, drive, output, least=3)
     step = step_of(time, drive)
     if not final_after > 0:
         raise MeasureError(f"final time {final_after!r} is not a positive time")
@@ -150,7 +135,7 @@ def step_figures(current, step_input, final_span=FINAL_SPAN, final_after=FINAL_A
 
 def ramp_end(time, vdd, vdd_final, tolerance=VDD_TOLERANCE):
     """First sample time at which vdd is within tolerance of its final value."""
-    time, vdd = _checked(time, vdd)
+    time, (vdd,) = check_record(time, vdd, least=3)
     reached = np.abs(vdd - vdd_final) <= tolerance
     if not reached.any():
         raise MeasureError(f"vdd never comes within {tolerance * 1e3:.3g} mV of {vdd_final:.6g} V "
@@ -165,7 +150,7 @@ def settle_time(time, output, final, start, band=BAND, hold=HOLD):
     output outside the band at the last sample fails, and so does one that
     settles less than hold before the end of the record.
     """
-    time, output = _checked(time, output)
+    time, (output,) = check_record(time, output, least=3)
     if not band > 0:
         raise MeasureError(f"band {band!r} is not a positive voltage")
     error = output - final
@@ -217,14 +202,9 @@ def measure_step(folder, final_span=FINAL_SPAN, final_after=FINAL_AFTER):
 
 def measure_startup(folder, band=BAND, hold=HOLD):
     folder = Path(folder)
-    path = folder / "startup_op.txt"
-    point = read_wrdata(path, ["vdd_op", "outp_op", "outn_op"], rows=1)
-    if len(point["vdd_op"]) != 1:
-        raise MeasureError(f"{path} holds {len(point['vdd_op'])} rows, not the one of an operating point")
-    if not all(np.isfinite(values[0]) for values in point.values()):
-        raise MeasureError(f"{path} holds a value that is not finite")
+    point = read_point(folder / "startup_op.txt", ["vdd_op", "outp_op", "outn_op"])
     record = _record(folder / "startup.txt", ["vdd_v", "outp_v", "outn_v"])
-    return startup_figures({name: values[0] for name, values in point.items()}, record, band, hold)
+    return startup_figures(point, record, band, hold)
 
 
 def main(argv=None):
@@ -244,12 +224,9 @@ def main(argv=None):
         command.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    folder = args.dir
+    folder = run_folder(args.dir, args.command)
     if folder is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            print(f"{args.command}: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return 2
 
     # every figure is found before any is printed, so a failure prints none
     try:

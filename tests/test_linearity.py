@@ -258,7 +258,7 @@ def drop_column(path):
     ("twotone", "twotone.txt", drop_column, "no column vod"),
     ("sweep", "sweep_ac.txt", "ac_zero.txt", "not a positive number"),
     ("sweep", "sweep_ac.txt", "ac_negative.txt", "not a positive number"),
-    ("sweep", "sweep_ac.txt", "ac_nan.txt", "not a positive number"),
+    ("sweep", "sweep_ac.txt", "ac_nan.txt", "not finite"),
     ("sweep", "sweep_ac.txt", "ac_elsewhere.txt", "not 1e\\+06 Hz"),
 ])
 def test_bad_file_fails_without_a_figure(tmp_path, capsys, command, name, spoil, message):

@@ -1,11 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import CASES
-from kiebit.measure import (MeasureError, deviation_crossing, fundamental, gain, read_sweep_log,
-                            read_wrdata)
+from kiebit.measure import (MeasureError, check_record, deviation_crossing, fundamental, gain, read_point,
+                            read_sweep_log, read_wrdata, run_folder)
 
 MEASURE = CASES / "measure"
 FREQUENCY = 1e6
@@ -214,6 +215,37 @@ def test_row_count_bound():
     assert len(read_wrdata(MEASURE / "point_good.txt", ["out1"], rows=3)["out1"]) == 3
     with pytest.raises(MeasureError, match="3 rows of data, fewer than 4"):
         read_wrdata(MEASURE / "point_good.txt", ["out1"], rows=4)
+
+
+def test_one_point_read():
+    assert read_point(MEASURE / "one_point.txt", ["vdd_op", "outp_op"]) == {"vdd_op": 1.8, "outp_op": 0.90943765933}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("point_good.txt", "3 rows, not the one row"),
+    ("one_point_nan.txt", "not finite"),
+    ("point_missing.txt", "cannot read"),
+])
+def test_bad_point_fails(case, message):
+    names = ["time", "out1"] if case.startswith("point") else ["vdd_op", "outp_op"]
+    with pytest.raises(MeasureError, match=message):
+        read_point(MEASURE / case, names)
+
+
+def test_record_needs_its_least_samples():
+    time, (signal,) = check_record([0.0, 1.0, 2.0], [1, 2, 3], least=3)
+    assert signal.dtype == float
+    with pytest.raises(MeasureError, match="2 samples, fewer than 3"):
+        check_record([0.0, 1.0], [1, 2], least=3)
+
+
+def test_run_folder_from_the_argument_or_the_environment(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_folder("given", "post") == Path("given")
+    assert run_folder(None, "post") == tmp_path
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert run_folder(None, "post") is None
+    assert "post: give --dir or set SIGNOFF_DIR" in capsys.readouterr().err
 
 
 def test_sweep_log_read():

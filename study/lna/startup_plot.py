@@ -11,7 +11,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from kiebit.measure import MeasureError, read_wrdata
+from kiebit.measure import MeasureError, check_record, read_point, read_wrdata
 
 TRACES = ("time", "vdd_v", "outp_v", "outn_v")
 FINALS = ("vdd_op", "outp_op", "outn_op")
@@ -27,15 +27,9 @@ def read_run(folder):
     """Time, traces and final values of a start-up run, checked for what a plot needs."""
     folder = Path(folder)
     traces = read_wrdata(folder / "startup.txt", TRACES)
-    finals = read_wrdata(folder / "startup_op.txt", FINALS, rows=1)
-    if len(finals["vdd_op"]) != 1:
-        raise MeasureError(f"{folder / 'startup_op.txt'} holds {len(finals['vdd_op'])} rows, not one")
-    for name, column in {**traces, **finals}.items():
-        if not np.all(np.isfinite(column)):
-            raise MeasureError(f"{folder}: {name} holds a value that is not finite")
-    if np.any(np.diff(traces["time"]) <= 0):
-        raise MeasureError(f"{folder / 'startup.txt'}: the time points do not rise strictly")
-    return traces, {name: float(column[0]) for name, column in finals.items()}
+    time, signals = check_record(traces["time"], *(traces[name] for name in TRACES[1:]))
+    finals = read_point(folder / "startup_op.txt", FINALS)
+    return {"time": time, **dict(zip(TRACES[1:], signals))}, finals
 
 
 def decimate(time, values, buckets=BUCKETS):
