@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kiebit.measure import MeasureError, check_record, fundamental, gain, read_point, read_wrdata, run_folder
+from kiebit.measure import (MeasureError, check_record, fundamental, gain, read_point, read_wrdata, run_folder,
+                            window)
 
 FREQUENCY = 1e6
 TONES = (1e6, 1.1e6)
@@ -22,20 +23,6 @@ LOWEST_MARGIN = 0.05
 EDGE = 1e-6
 # a tone this far under the other means the drive is broken, so its side's dBc would mean nothing
 TONE_FLOOR = 0.1
-
-
-# records
-
-def window(time, signals, start, stop):
-    """Samples from start to stop, with a sample interpolated at each end."""
-    margin = EDGE * (stop - start)
-    if start < time[0] - margin or stop > time[-1] + margin or stop <= start:
-        raise MeasureError(f"the window {start:.6g} s to {stop:.6g} s is not inside the record "
-                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
-    inside = (time > start + margin) & (time < stop - margin)
-    cut = np.concatenate(([start], time[inside], [stop]))
-    return cut, [np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
-                 for signal in signals]
 
 
 # amplitude sweep

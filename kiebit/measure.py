@@ -37,6 +37,22 @@ def check_record(time, *signals, least=2):
     return time, signals
 
 
+def window(time, signals, start, stop):
+    """Samples from start to stop, with a sample interpolated at each end.
+
+    Samples within a millionth of the window's span of either end give way to
+    the interpolated ones.
+    """
+    margin = 1e-6 * (stop - start)
+    if start < time[0] - margin or stop > time[-1] + margin or stop <= start:
+        raise MeasureError(f"the window {start:.6g} s to {stop:.6g} s is not inside the record "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > start + margin) & (time < stop - margin)
+    cut = np.concatenate(([start], time[inside], [stop]))
+    return cut, [np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+                 for signal in signals]
+
+
 def fundamental(time, signal, frequency, periods):
     """Complex amplitude c of the fundamental, signal = dc + |c| cos(2 pi f t + arg c) + harmonics.
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kiebit.measure import MeasureError, check_record, read_point, read_wrdata, run_folder
+from kiebit.measure import MeasureError, check_record, read_point, read_wrdata, run_folder, window
 
 FINAL_SPAN = 5e-9
 FINAL_AFTER = 0.2e-6
@@ -79,9 +79,7 @@ def current_overshoot(time, marker, output, final_span=FINAL_SPAN):
     rest = output[step.rest]
 
     # time-weighted mean, since the solver's step varies
-    inside = time > start
-    span_time = np.concatenate(([start], time[inside]))
-    span = np.concatenate(([np.interp(start, time, output)], output[inside]))
+    span_time, (span,) = window(time, [output], start, time[-1])
     final = float(np.sum((span[1:] + span[:-1]) * np.diff(span_time)) / 2 / final_span) - rest
 
     change = output[step.rest + 1:] - rest

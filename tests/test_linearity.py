@@ -10,8 +10,8 @@ import pytest
 
 from conftest import FIGURE
 from helpers import CASES, ROOT
-from kiebit.linearity import check_range, intermodulation, main, measure_level, sweep_levels, window
-from kiebit.measure import MeasureError
+from kiebit.linearity import check_range, intermodulation, main, measure_level, sweep_levels
+from kiebit.measure import MeasureError, window
 
 LINEARITY = CASES / "linearity"
 FREQUENCY = 1e6
