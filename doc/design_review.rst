@@ -214,7 +214,8 @@ Findings
      - Met on the schematic. The step bench (``kiebit.transient step``)
        reads 3.3 to 14.2 % after the current step and 0.53 to 0.95 % after
        the input step at the six corners. ``tests/test_transient.py`` holds
-       both rules to closed-form second-order responses within 1 %. The row
+       the input rule to a second-order step and the current rule to a
+       damped ringing of known trough, both in closed form, within 1 %. The row
        after extraction waits for the layout (lna:spec:stability).
    * - C2
      - medium
