@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import DummyRing, bounded, centred_pattern, load_table, number, table
+from kiebit.params.common import (DummyRing, PinCurrents, bounded, centred_pattern, load_table, number, pin_currents,
+                                  table)
 from kiebit.params.errors import ParamError
 
 # Bounds of Magic's cap_mim_m3_1 generator (wmin, lmin, wmax, lmax of sky130A.tcl)
@@ -20,13 +21,14 @@ GROUP_SETS = (("A",), ("A", "B"))
 
 
 @dataclass(frozen=True)
-class CapArrayParams(DummyRing):
+class CapArrayParams(DummyRing, PinCurrents):
     name: str
     w: float
     l: float
     groups: tuple
     pattern: str
     dummies: int
+    currents: tuple = ()
 
     model = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -78,7 +80,7 @@ def validate_caparray(data):
     groups = _check_groups(cell, data["groups"])
     pattern = centred_pattern(cell, data["pattern"], groups)
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
-    return CapArrayParams(cell, w, l, groups, pattern, dummies)
+    return pin_currents(CapArrayParams(cell, w, l, groups, pattern, dummies), data)
 
 
 def load_caparray(path):

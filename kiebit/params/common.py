@@ -2,6 +2,7 @@
 
 import math
 import tomllib
+from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
 
@@ -20,6 +21,11 @@ LMAX = 20.0
 GRID = 0.005
 FINGERS_MAX = 32
 DUMMIES_MAX = 4
+# DC current a set may name for one pin, in mA
+CURRENT_MAX = 20.0
+
+# fields a set may leave out
+OPTIONAL = ("currents",)
 
 
 class UnitArray:
@@ -162,9 +168,33 @@ def table(data, names, kind):
         if key != "kind" and key not in names:
             raise ParamError(cell, key, "is not a field of this primitive")
     for key in names:
-        if key not in data:
+        if key not in data and key not in OPTIONAL:
             raise ParamError(cell, key, "is missing")
     return cell
+
+
+class PinCurrents:
+    """DC currents that a set names for its pins, so that the layout sizes their pads and vias."""
+
+    def current(self, net):
+        """mA drawn for a pin, zero where the set names none."""
+        return dict(self.currents).get(net, 0.0)
+
+
+def pin_currents(params, data):
+    """The set with the (port, mA) pairs of its currents table, each port one of its own."""
+    value = data.get("currents", {})
+    cell = params.name
+    if not isinstance(value, dict):
+        raise ParamError(cell, "currents", f"{value!r} is not a table of ports to mA")
+    checked = []
+    for port in sorted(value):
+        if port not in params.ports:
+            raise ParamError(cell, "currents", f"{port!r} is not a port (ports {' '.join(params.ports)})")
+        field = f"currents.{port}"
+        checked.append((port, bounded(cell, field, number(cell, field, value[port], float), 0.0, CURRENT_MAX,
+                                      " mA")))
+    return replace(params, currents=tuple(checked))
 
 
 def unit_device(cell, data):

@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import (UnitArray, bounded, centred_pattern, group_units, load_table, number, table,
-                                  unit_device)
+from kiebit.params.common import (PinCurrents, UnitArray, bounded, centred_pattern, group_units, load_table, number,
+                                  pin_currents, table, unit_device)
 from kiebit.params.errors import ParamError
 
 UNITS_MAX = 64
@@ -12,7 +12,7 @@ OUTPUT_LETTERS = "ABCEFGHJKLMNPQSTUVWXYZ"
 
 
 @dataclass(frozen=True)
-class MirrorParams(UnitArray):
+class MirrorParams(UnitArray, PinCurrents):
     name: str
     device: str
     w: float
@@ -23,6 +23,7 @@ class MirrorParams(UnitArray):
     pattern: str
     dummies: int
     guard: str
+    currents: tuple = ()
 
     @property
     def rows(self):
@@ -61,7 +62,7 @@ def validate_mirror(data):
         raise ParamError(cell, "pattern", f"{data['pattern']!r} holds {REFERENCE}, "
                          "but a mirror with a reference of 0 has no reference units")
     pattern = centred_pattern(cell, data["pattern"], groups)
-    return MirrorParams(cell, device, w, l, fingers, reference, outputs, pattern, dummies, guard)
+    return pin_currents(MirrorParams(cell, device, w, l, fingers, reference, outputs, pattern, dummies, guard), data)
 
 
 def load_mirror(path):

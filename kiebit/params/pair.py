@@ -2,14 +2,15 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import UnitArray, bounded, centroid, load_table, number, pattern_rows, table, unit_device
+from kiebit.params.common import (PinCurrents, UnitArray, bounded, centroid, load_table, number, pattern_rows,
+                                  pin_currents, table, unit_device)
 from kiebit.params.errors import ParamError
 
 MULTIPLICITY_MAX = 64
 
 
 @dataclass(frozen=True)
-class PairParams(UnitArray):
+class PairParams(UnitArray, PinCurrents):
     name: str
     device: str
     w: float
@@ -19,6 +20,7 @@ class PairParams(UnitArray):
     pattern: str
     dummies: int
     guard: str
+    currents: tuple = ()
 
     ports = ("da", "db", "ga", "gb", "s", "b")
 
@@ -60,7 +62,7 @@ def validate_pair(data):
     multiplicity = bounded(cell, "multiplicity", number(cell, "multiplicity", data["multiplicity"], int),
                            1, MULTIPLICITY_MAX)
     pattern = _check_pattern(cell, data["pattern"], multiplicity)
-    return PairParams(cell, device, w, l, fingers, multiplicity, pattern, dummies, guard)
+    return pin_currents(PairParams(cell, device, w, l, fingers, multiplicity, pattern, dummies, guard), data)
 
 
 def load_pair(path):

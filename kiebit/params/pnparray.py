@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import DummyRing, bounded, centred_pattern, load_table, number, pattern_rows, table
+from kiebit.params.common import (DummyRing, PinCurrents, bounded, centred_pattern, load_table, number, pattern_rows,
+                                  pin_currents, table)
 from kiebit.params.errors import ParamError
 
 # Kit units that Magic draws as fixed cells. Only the large one is accepted,
@@ -17,11 +18,12 @@ DUMMIES_MAX = 4
 
 
 @dataclass(frozen=True)
-class PnpArrayParams(DummyRing):
+class PnpArrayParams(DummyRing, PinCurrents):
     name: str
     unit: str
     pattern: str
     dummies: int
+    currents: tuple = ()
 
     groups = GROUPS
     ports = ("e1", "e8", "b", "c")
@@ -58,7 +60,7 @@ def validate_pnparray(data):
     unit = _check_unit(cell, data["unit"])
     pattern = _check_pattern(cell, data["pattern"])
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
-    return PnpArrayParams(cell, unit, pattern, dummies)
+    return pin_currents(PnpArrayParams(cell, unit, pattern, dummies), data)
 
 
 def load_pnparray(path):

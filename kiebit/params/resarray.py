@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import UnitArray, bounded, centred_pattern, group_units, load_table, number, table
+from kiebit.params.common import (PinCurrents, UnitArray, bounded, centred_pattern, group_units, load_table, number,
+                                  pin_currents, table)
 from kiebit.params.errors import ParamError
 
 # Magic's generator draws res_high_po in these widths only (sky130_fd_pr__res_high_po_0p35
@@ -22,7 +23,7 @@ GROUP_LETTERS = "ABCEFGHJKLMNPQRSTUVWXYZ"
 
 
 @dataclass(frozen=True)
-class ResArrayParams(UnitArray):
+class ResArrayParams(UnitArray, PinCurrents):
     name: str
     w: float
     l: float
@@ -30,6 +31,7 @@ class ResArrayParams(UnitArray):
     connection: str
     pattern: str
     dummies: int
+    currents: tuple = ()
 
     @property
     def rows(self):
@@ -108,7 +110,7 @@ def validate_resarray(data):
         raise ParamError(cell, "connection", f"{connection!r} is not one of {', '.join(CONNECTIONS)}")
     pattern = centred_pattern(cell, data["pattern"], groups)
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
-    return ResArrayParams(cell, w, l, groups, connection, pattern, dummies)
+    return pin_currents(ResArrayParams(cell, w, l, groups, connection, pattern, dummies), data)
 
 
 def load_resarray(path):

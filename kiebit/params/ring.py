@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields
 
-from kiebit.params.common import bounded, load_table, number, on_grid, table
+from kiebit.params.common import PinCurrents, bounded, load_table, number, on_grid, pin_currents, table
 from kiebit.params.errors import ParamError
 
 GUARDS = ("pplus", "nwell")
@@ -18,12 +18,13 @@ WIDTH_MAX = 10.0
 
 
 @dataclass(frozen=True)
-class RingParams:
+class RingParams(PinCurrents):
     name: str
     guard: str
     inner_width: float
     inner_height: float
     width: float
+    currents: tuple = ()
 
 
 def _length(cell, data, field, low, high):
@@ -40,7 +41,7 @@ def validate_ring(data):
     inner_width = _length(cell, data, "inner_width", INNER_MIN, INNER_MAX)
     inner_height = _length(cell, data, "inner_height", INNER_MIN, INNER_MAX)
     width = _length(cell, data, "width", WIDTH_MIN, WIDTH_MAX)
-    return RingParams(cell, guard, inner_width, inner_height, width)
+    return pin_currents(RingParams(cell, guard, inner_width, inner_height, width), data)
 
 
 def load_ring(path):
