@@ -1,6 +1,7 @@
-"""Shapes, units, routing, tap rings and the Magic script shared by the array generators."""
+"""Shapes, units, routing, pins, tap rings and the Magic script shared by the array generators."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 from kiebit.params.errors import ParamError
 
@@ -64,6 +65,25 @@ RING_CONTACT_INSET = 100
 RING_WELL_SURROUND = 180
 
 
+# Average current of one cut, and of one um of wire width, at 90 C in mA, from
+# the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY)
+CUT_MA = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+WIRE_MA_PER_UM = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "m5": 10.17}
+
+# Cut size, space and border of the cut arrays that Magic writes for a
+# contact (squares-grid in the cifoutput section of the kit's tech file)
+CUT_ARRAYS = {"via1": (150, 170, 55), "via2": (200, 200, 40), "via3": (200, 200, 60)}
+
+# contact from a metal to the one above, and that metal
+VIA_UP = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4")}
+
+# met3 past a via2 contact: 30 nm puts the cut 70 nm inside, past the 65 nm rule,
+# and keeps two pads on neighbouring 0.4 um tracks 340 nm apart
+M3_PAD_MARGIN = 30
+# least met3 pad length, for the 0.24 um2 minimum area
+M3_PAD_MIN = 700
+
+
 def nm(value):
     return round(value * 1000)
 
@@ -75,6 +95,28 @@ def um(value):
 def on_grid(value, up):
     steps = -(-value // GRID) if up else value // GRID
     return steps * GRID
+
+
+def cuts_needed(current, via):
+    """Cuts of a via for a DC current in mA, and never fewer than one."""
+    return max(1, math.ceil(round(current / CUT_MA[via], 9)))
+
+
+def cuts_across(via, length):
+    """Cuts that Magic puts across one side of a contact of this length."""
+    size, space, border = CUT_ARRAYS[via]
+    return max(0, (length - 2 * border + space) // (size + space))
+
+
+def contact_length(via, cuts):
+    """Least side of a contact that holds this many cuts in a line."""
+    size, space, border = CUT_ARRAYS[via]
+    return on_grid(cuts * (size + space) - space + 2 * border, True)
+
+
+def wire_width(current, layer, least):
+    """Width of a wire on a layer for a DC current in mA, at least least."""
+    return max(least, on_grid(math.ceil(current / WIRE_MA_PER_UM[layer] * 1000), True))
 
 
 @dataclass(frozen=True)
@@ -89,6 +131,42 @@ class Rect:
 
     def grown(self, margin):
         return Rect(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A pad that a route lands on: its net, layer and rectangle, the DC current in mA it is
+    drawn for, and the cuts drawn at each layer change under it, as (via, count) pairs."""
+
+    net: str
+    layer: str
+    rect: Rect
+    current: float = 0.0
+    cuts: tuple = ()
+
+    def moved(self, dx, dy):
+        return replace(self, rect=self.rect.moved(dx, dy))
+
+
+def track_pad(net, track, x, current):
+    """Pin at x on a horizontal met2 track: via2 cuts along the track for the current, met3 over them.
+
+    Returns the pin and its shapes as (rect, layer). The track is stretched to hold the pad.
+    """
+    rows = cuts_across("via2", track.y1 - track.y0 - 2 * VIA_M2_END)
+    if rows < 1:
+        raise ValueError(f"track of {net} is too narrow for a via2 cut")
+    cuts = cuts_needed(current, "via2")
+    length = contact_length("via2", -(-cuts // rows))
+    x0 = on_grid(x - length // 2, False)
+    contact = Rect(x0, track.y0 + VIA_M2_END, x0 + length, track.y1 - VIA_M2_END)
+    pad = contact.grown(M3_PAD_MARGIN)
+    if pad.x1 - pad.x0 < M3_PAD_MIN:
+        extra = on_grid((M3_PAD_MIN - (pad.x1 - pad.x0) + 1) // 2, True)
+        pad = Rect(pad.x0 - extra, pad.y0, pad.x1 + extra, pad.y1)
+    track.ends.extend([contact.x0 - PAD // 2, contact.x1 + PAD // 2])
+    drawn = cuts_across("via2", length) * rows
+    return Pin(net, "m3", pad, current, (("via2", drawn),)), [(contact, "via2"), (pad, "m3")]
 
 
 @dataclass
