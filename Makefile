@@ -8,7 +8,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS := $(basename $(notdir $(wildcard primitives/*.toml)))
+# the library's characterised cells and the primitive instances of the blocks
+SETS := $(wildcard primitives/*.toml blocks/*/*/*.toml)
+SET_FOLDERS := primitives $(sort $(patsubst %/,%,$(dir $(wildcard blocks/*/*/*.toml))))
+CELLS := $(basename $(notdir $(SETS)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -28,7 +31,7 @@ $(VENV)/.installed: pyproject.toml
 
 # netlists and Magic scripts of the primitives, then the block netlists
 build/.generated: $(SOURCES) $(VENV)/.installed
-	$(PYTHON) -m kiebit.build
+	$(PYTHON) -m kiebit.build $(SETS)
 	$(PYTHON) -m kiebit.schematic
 	touch $@
 
@@ -46,11 +49,15 @@ build/gds/%.gds: build/tcl/%.tcl
 
 layouts: $(LAYOUTS)
 
-# each check picks the cells of its own kinds from their parameter sets
+# each check picks the cells of its own kinds from their parameter sets, folder by folder
 checks: $(LAYOUTS)
-	$(PYTHON) -m kiebit.checks.centroid --primitives primitives --layouts build/gds
-	$(PYTHON) -m kiebit.checks.dummies --primitives primitives --layouts build/gds
-	$(PYTHON) -m kiebit.checks.rings --primitives primitives --layouts build/gds
+	status=0; \
+	for folder in $(SET_FOLDERS); do \
+	  for check in centroid dummies rings pins; do \
+	    $(PYTHON) -m kiebit.checks.$$check --primitives $$folder --layouts build/gds || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from helpers import GDS, assert_on_grid, assert_writes_gds, labels, painted
-from kiebit.layout import mirror, pair
+from kiebit.layout import common, mirror, pair
 from kiebit.layout.common import WELL_SURROUND
 from kiebit.params import ParamError, load_mirror, load_pair
 from kiebit.params.mirror import validate_mirror
@@ -96,12 +96,12 @@ def test_every_unit_drawn_once(validate, base, changes, count):
 # ports
 def test_every_pair_port_labelled_and_made():
     assert labels(pair_script()) == [
-        ("da", "m2", 1), ("db", "m2", 2), ("ga", "m2", 3), ("gb", "m2", 4), ("s", "m2", 5), ("b", "m1", 6)]
+        ("da", "m3", 1), ("db", "m3", 2), ("ga", "m3", 3), ("gb", "m3", 4), ("s", "m3", 5), ("b", "m1", 6)]
 
 
 def test_every_mirror_port_labelled_and_made():
     assert labels(mirror_script()) == [
-        ("ref", "m2", 1), ("da", "m2", 2), ("db", "m2", 3), ("dc", "m2", 4), ("s", "m2", 5), ("b", "m1", 6)]
+        ("ref", "m3", 1), ("da", "m3", 2), ("db", "m3", 3), ("dc", "m3", 4), ("s", "m3", 5), ("b", "m1", 6)]
 
 
 def test_mirror_ports_on_tracks_of_their_own_nets():
@@ -123,7 +123,7 @@ def test_mirror_gates_joined_on_one_side():
 
 # a lone device: no reference units, ref only on the gate tracks
 def test_lone_mirror_ports_labelled_and_made():
-    assert labels(mirror_script(**LONE)) == [("ref", "m2", 1), ("da", "m2", 2), ("s", "m2", 3), ("b", "m1", 4)]
+    assert labels(mirror_script(**LONE)) == [("ref", "m3", 1), ("da", "m3", 2), ("s", "m3", 3), ("b", "m1", 4)]
 
 
 def test_lone_mirror_ref_on_gate_tracks_and_a_lane():
@@ -192,9 +192,9 @@ def test_pfet_unit_placed_by_its_well():
 
 
 # one row
-def test_one_row_has_no_lanes():
+def test_one_row_has_lanes_only_up_to_its_edge_pins():
     layout = pair.PairLayout(validate_pair({**PAIR, "pattern": "ABBA"}))
-    assert layout.lanes == []
+    assert sorted(net for net, _, _ in layout.lanes) == ["da", "db", "ga", "gb"]
     assert [track.net for track in layout.tracks] == ["gb", "ga", "db", "da", "s"]
 
 
@@ -240,3 +240,150 @@ def test_short_multi_finger_gate_refused():
 
 def test_short_single_finger_gate_drawn():
     assert "nf 1" in pair_script(l=0.255, fingers=1)
+
+
+# latch-up: tap strips where the ring alone is too far
+BIAS_PFET = tomllib.loads((ROOT / "blocks" / "lna" / "top" / "bias_pfet.toml").read_text())
+
+
+def worst_reach(layout):
+    """Farthest any diffusion lies from its nearest tap contact, in nm."""
+    across, sides = layout.tap_contacts()
+    return max(min(common._farthest(across, rect.y0, rect.y1), common._farthest(sides, rect.x0, rect.x1))
+               for rect in (layout.diffusion(unit) for unit in layout.units))
+
+
+def test_array_over_30_um_each_way_gets_strips_between_row_pairs():
+    layout = mirror.MirrorLayout(validate_mirror(BIAS_PFET))
+    assert layout.outer.x1 - layout.outer.x0 > 30000 and layout.outer.y1 - layout.outer.y0 > 30000
+    assert len(layout.strip_rows) == layout.rows // 2 - 1
+    assert layout.uncovered() == []
+    assert worst_reach(layout) <= common.LATCHUP_REACH
+
+
+def test_strips_are_tap_in_halves_joined_to_the_ring():
+    layout = mirror.MirrorLayout(validate_mirror(BIAS_PFET))
+    assert len(layout.tap_strips) == 2 * len(layout.strip_rows)
+    for left, right in zip(layout.tap_strips[::2], layout.tap_strips[1::2]):
+        assert left.x0 == layout.inner.x0 and right.x1 == layout.inner.x1
+        assert right.x0 - left.x1 == common.STRIP_GAP
+    text = mirror.tcl(validate_mirror(BIAS_PFET), GDS)
+    assert "# tap strips" in text and "paint nsc" in text
+
+
+def test_small_array_gets_no_strips():
+    layout = pair.PairLayout(validate_pair(PAIR))
+    assert layout.strip_rows == [] and layout.tap_strips == []
+    assert "# tap strips" not in pair_script()
+
+
+def test_reach_just_past_the_limit_adds_strips(monkeypatch):
+    plain = mirror.MirrorLayout(validate_mirror(BIAS_PFET))
+    plain._build(strips=False)
+    reach = worst_reach(plain)
+    monkeypatch.setattr(common, "LATCHUP_REACH", reach)
+    assert mirror.MirrorLayout(validate_mirror(BIAS_PFET)).strip_rows == []
+    monkeypatch.setattr(common, "LATCHUP_REACH", reach - 5)
+    assert mirror.MirrorLayout(validate_mirror(BIAS_PFET)).strip_rows != []
+
+
+def test_ring_just_within_reach_needs_no_strips(monkeypatch):
+    layout = pair.PairLayout(validate_pair(PAIR))
+    reach = worst_reach(layout)
+    monkeypatch.setattr(common, "LATCHUP_REACH", reach)
+    assert pair.PairLayout(validate_pair(PAIR)).strip_rows == []
+
+
+def test_two_rows_past_reach_refused_naming_w(monkeypatch):
+    reach = worst_reach(pair.PairLayout(validate_pair(PAIR)))
+    monkeypatch.setattr(common, "LATCHUP_REACH", reach - 5)
+    with pytest.raises(ParamError, match=r"pair_cc_nfet: w: .* from the nearest tap, past the"):
+        pair.PairLayout(validate_pair(PAIR))
+
+
+@pytest.mark.parametrize("contacts, low, high, distance", [
+    ([(0, 100), (30000, 30100)], 5000, 25000, 14950),
+    ([(30000, 30100), (0, 100)], 5000, 25000, 14950),
+    ([(0, 100), (30000, 30100)], 5000, 9000, 8900),
+    ([(0, 100), (30000, 30100)], 21000, 29000, 9000),
+])
+def test_farthest_point_of_a_diffusion(contacts, low, high, distance):
+    assert common._farthest(contacts, low, high) == distance
+
+
+def test_diffusion_outside_the_contacts_fails():
+    with pytest.raises(ValueError, match="does not lie between two tap contacts"):
+        common._farthest([(0, 100)], 500, 900)
+
+
+def test_odd_row_count_keeps_the_middle_row_at_the_centroid():
+    tail = tomllib.loads((ROOT / "blocks" / "lna" / "top" / "stage1_tail.toml").read_text())
+    layout = mirror.MirrorLayout(validate_mirror(tail))
+    assert layout.rows == 3
+    assert layout.gate_centre(2) - layout.gate_centre(1) == layout.gate_centre(1) - layout.gate_centre(0)
+
+
+# pins: pads sized for their current
+CURRENTS = {"s": 1.95, "da": 1.0, "db": 1.0}
+
+
+def pin_map(params):
+    return {pin.net: pin for pin in pair.pins(params)}
+
+
+def test_matched_pins_at_mirror_positions_on_the_top_edge():
+    for changes in ({}, {"pattern": "ABBA"}, {"currents": CURRENTS}):
+        params = validate_pair({**PAIR, **changes})
+        layout = pair.PairLayout(params)
+        width = layout.outer.x1 - layout.outer.x0
+        pins = pin_map(params)
+        tracks = max(track.y1 for track in layout.tracks) - layout.outer.y0
+        for a, b in (("da", "db"), ("ga", "gb")):
+            left, right = pins[a].rect, pins[b].rect
+            assert left.x0 + right.x1 == width and left.x1 + right.x0 == width
+            assert (left.y0, left.y1) == (right.y0, right.y1)
+            assert left.y0 > tracks
+            assert pins[a].cuts == pins[b].cuts
+
+
+def test_source_pin_on_the_axis():
+    params = validate_pair(PAIR)
+    layout = pair.PairLayout(params)
+    s = pin_map(params)["s"].rect
+    assert s.x0 + s.x1 == layout.outer.x1 - layout.outer.x0
+
+
+@pytest.mark.parametrize("current, via1, via2", [(0.0, 1, 1), (0.29, 1, 1), (0.291, 2, 1), (0.48, 2, 1),
+                                                 (0.481, 2, 2), (1.0, 4, 3)])
+def test_edge_pad_cuts_follow_the_current(current, via1, via2):
+    pins = pin_map(validate_pair({**PAIR, "currents": {"da": current}}))
+    cuts = dict(pins["da"].cuts)
+    assert cuts["via1"] >= via1 and cuts["via2"] >= via2
+    assert cuts["via1"] >= common.cuts_needed(current, "via1") and cuts["via2"] >= common.cuts_needed(current, "via2")
+
+
+@pytest.mark.parametrize("current, cuts", [(0.0, 1), (0.48, 1), (0.481, 2), (1.1, 3)])
+def test_track_pad_cuts_follow_the_current(current, cuts):
+    pins = {pin.net: pin for pin in mirror.pins(validate_mirror({**MIRROR, "currents": {"da": current}}))}
+    assert dict(pins["da"].cuts)["via2"] >= cuts
+
+
+def test_track_and_lane_widen_for_the_current():
+    plain = pair.PairLayout(validate_pair(PAIR))
+    loaded = pair.PairLayout(validate_pair({**PAIR, "currents": CURRENTS}))
+    width = {net: track.y1 - track.y0 for track in loaded.tracks for net in [track.net]}
+    assert width["s"] >= 1950 / 2.8 and width["da"] >= 1000 / 2.8
+    lanes = {net: lane.x1 - lane.x0 for net, lane, _ in loaded.lanes}
+    assert lanes["da"] > {net: lane.x1 - lane.x0 for net, lane, _ in plain.lanes}["da"]
+
+
+def test_strip_past_its_cut_refused():
+    strips = len([x for x, _, track in pair.PairLayout(validate_pair(PAIR)).strips if track.net == "da"])
+    current = round(strips * common.CUT_MA["via1"] + 0.01, 3)
+    with pytest.raises(ParamError, match="a diffusion strip, past the 0.29 mA of its via1 cut"):
+        pair.PairLayout(validate_pair({**PAIR, "currents": {"da": current}}))
+
+
+@pytest.mark.parametrize("current, needed", [(0.0, 1), (0.48, 1), (0.4800001, 2), (0.96, 2), (0.961, 3)])
+def test_cuts_needed_at_each_limit(current, needed):
+    assert common.cuts_needed(current, "via2") == needed

@@ -120,3 +120,29 @@ def test_one_row_needs_an_even_count_a_side():
     validate_pair(with_(pattern="ABBA", multiplicity=2))
     validate_pair(with_(pattern="ABABBABA", multiplicity=4))
     assert "even" in refused("multiplicity", pattern="ABBA", multiplicity=3)
+
+
+# pin currents
+def test_named_currents_are_kept_sorted_and_others_read_zero():
+    params = validate_pair(with_(currents={"s": 1.9, "da": 0.95}))
+    assert params.currents == (("da", 0.95), ("s", 1.9))
+    assert params.current("s") == 1.9 and params.current("db") == 0.0
+
+
+def test_currents_may_be_left_out():
+    assert validate_pair(GOOD).currents == ()
+
+
+@pytest.mark.parametrize("currents, field, words", [
+    ({"vdd": 1.0}, "currents", "'vdd' is not a port"),
+    ({"s": -0.001}, "currents.s", "-0.001 mA is below the minimum of 0.0 mA"),
+    ({"s": 20.001}, "currents.s", "20.001 mA is above the maximum of 20.0 mA"),
+    ({"s": "1 mA"}, "currents.s", "'1 mA' is not a number"),
+    ([1.0], "currents", "is not a table of ports to mA"),
+])
+def test_garbled_or_out_of_range_currents_refused(currents, field, words):
+    assert words in refused(field, currents=currents)
+
+
+def test_currents_at_the_bounds_accepted():
+    assert validate_pair(with_(currents={"s": 0.0, "da": 20.0})).current("da") == 20.0

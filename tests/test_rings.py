@@ -128,7 +128,7 @@ def test_ring_abutting_a_pnp_marker_passes_and_one_overlapping_it_is_no_ring(tmp
 # a deleted segment of the ring
 
 @pytest.mark.parametrize("name, gap", [
-    ("pair_cc_nfet_bottom_cut", "ring 1 at (0.000, 0.000) to (23.320, 16.480) um is open, a gap of 1.000 um "
+    ("pair_cc_nfet_bottom_cut", "ring 1 at (0.000, 0.000) to (23.320, 18.010) um is open, a gap of 1.000 um "
                                 "on the bottom side from (10.000, 0.000) to (11.000, 0.000) um"),
     ("ring_pplus_step_cut", "ring 1 at (0.000, 0.000) to (11.000, 7.000) um is open, a gap of 0.005 um "
                             "on the bottom side from (5.000, 0.000) to (5.005, 0.000) um"),

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kiebit.layout.common import Rect, Script, draw_units, grid_units, label_box, middle, nm, on_grid, um
+from kiebit.layout.common import Pin, Rect, Script, draw_units, grid_units, label_box, middle, nm, on_grid, um
 
 # Unit outline from the rules of the kit's Magic generator (sky130A.tcl), from
 # the lower-left corner of the bottom plate: capm inside met3 by 200 nm, the top
@@ -187,17 +187,28 @@ class CapArrayLayout:
                 self.straps.append(Rect(x - TIE // 2, unit.y + self.unit_height // 2,
                                         x + TIE // 2, above.y + self.unit_height // 2))
 
-    def port_boxes(self):
-        """Label box and layer of every port, in port order."""
+    def pin_list(self):
+        """Pins in port order: each top-plate lane on met4, the bottom plates' spine and a dummy strap on met3.
+
+        Every pin lies on a block-route layer, so none has a layer change under it.
+        """
         corner = self.grid[0, 0]
         x, _ = self.centre(corner)
-        sub = label_box(x, corner.y + self.unit_height + on_grid((self.pitch_y - self.unit_height) // 2, False))
-        spine_x, _ = middle(self.spine)
-        lanes = [(net, label_box(*middle(self.lanes[net])), "m4") for net in ("ta", "tb") if net in self.lanes]
-        return lanes + [
-            ("bot", label_box(spine_x, -TAIL // 2), "m3"),
-            ("sub", sub, "m3"),
-        ]
+        channel = corner.y + self.unit_height
+        sub = Rect(x - TIE // 2, channel, x + TIE // 2, channel + self.pitch_y - self.unit_height)
+        spine = Rect(self.spine.x0, -TAIL, self.spine.x1, 0)
+        found = [(net, self.lanes[net], "m4") for net in ("ta", "tb") if net in self.lanes]
+        found += [("bot", spine, "m3"), ("sub", sub, "m3")]
+        return [Pin(net, layer, rect, self.params.current(net)) for net, rect, layer in found]
+
+    def port_boxes(self):
+        """Label box and layer of every port, in port order, at the middle of its pin."""
+        return [(pin.net, label_box(*middle(pin.rect)), pin.layer) for pin in self.pin_list()]
+
+
+def pins(params):
+    layout = CapArrayLayout(params)
+    return [pin.moved(-layout.outer.x0, -layout.outer.y0) for pin in layout.pin_list()]
 
 
 def tcl(params, gds_path):

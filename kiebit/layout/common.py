@@ -21,6 +21,15 @@ VIA_MIN = 260
 VIA_M2_END = 50
 TIE = 500
 LABEL = 200
+# via1 contact inside a met1 lane, 70 nm short of each edge
+LANE_VIA_INSET = 70
+
+# The kit wants every N-diffusion within 15 um of a P-tap (LU.2) and every
+# P-diffusion within 15 um of an N-tap (LU.3). Magic grows the tap contacts by
+# 14.915 um to judge it, so we keep each diffusion inside 14.5 um of a contact.
+LATCHUP_REACH = 14500
+# gap in the middle of a tap strip, which keeps the ring one polygon with one hole
+STRIP_GAP = 1000
 
 # Unit outline from the rules of the kit's Magic device generator (sky130A.tcl),
 # for a unit drawn with topc 1, botc 0 and guard 0
@@ -143,9 +152,12 @@ class Pin:
     rect: Rect
     current: float = 0.0
     cuts: tuple = ()
+    # the area that holds every cut of the stack
+    stack: Rect = None
 
     def moved(self, dx, dy):
-        return replace(self, rect=self.rect.moved(dx, dy))
+        stack = self.stack.moved(dx, dy) if self.stack else None
+        return replace(self, rect=self.rect.moved(dx, dy), stack=stack)
 
 
 def track_pad(net, track, x, current):
@@ -166,7 +178,7 @@ def track_pad(net, track, x, current):
         pad = Rect(pad.x0 - extra, pad.y0, pad.x1 + extra, pad.y1)
     track.ends.extend([contact.x0 - PAD // 2, contact.x1 + PAD // 2])
     drawn = cuts_across("via2", length) * rows
-    return Pin(net, "m3", pad, current, (("via2", drawn),)), [(contact, "via2"), (pad, "m3")]
+    return Pin(net, "m3", pad, current, (("via2", drawn),), pad), [(contact, "via2"), (pad, "m3")]
 
 
 @dataclass
@@ -285,6 +297,8 @@ class ArrayLayout:
     """
 
     source_width = TRACK
+    # nets whose lanes run up to pins on the top edge, even with one track
+    edge_nets = ()
 
     def __init__(self, params):
         self.params = params
@@ -297,19 +311,33 @@ class ArrayLayout:
         self.unit_pitch = self.device.width + UNIT_GAP
         self.right_edge = (self.columns - 1) * self.unit_pitch + self.device.width
 
+        # tap strips between row pairs only where the ring alone leaves a diffusion out of reach
+        self._build(strips=False)
+        if self.uncovered():
+            self._build(strips=True)
+        far = self.uncovered()
+        if far:
+            unit, distance = far[0]
+            raise ParamError(params.name, "w", f"{params.w} um leaves unit {unit} {distance / 1000:.3f} um from "
+                             f"the nearest tap, past the {LATCHUP_REACH / 1000:g} um that latch-up allows")
+
+    def _build(self, strips):
         self.tracks = []
         self.row_y = []
         self.gate_tracks = {}
         self.drain_tracks = {}
         self.source_tracks = {}
-        self._stack()
+        self.strip_rows = []
+        self._stack(strips)
         self.units = [Unit(group, column, row, column * self.unit_pitch, self.row_y[row], row % 2 == 0)
-                      for group, column, row in params.units]
+                      for group, column, row in self.params.units]
         self._connect()
         self._lanes()
         self.outer, self.ring_sides, self.ring_contacts = tap_ring(self.inner)
         self.well = ring_well(self.outer, self.ring)
+        self._tap_strips()
         self._dummies()
+        self._pins()
 
     def gate_net(self, group):
         raise NotImplementedError
@@ -335,9 +363,14 @@ class ArrayLayout:
     def net_tracks(self, net):
         return [track for track in self.tracks if track.net == net and track.vias]
 
+    def track_width(self, net):
+        """Track height for the net's DC current on met2."""
+        least = self.source_width if net == "s" else TRACK
+        return wire_width(self.params.current(net), "m2", least)
+
     # channels and rows from the bottom up
-    def _track(self, net, y, width=TRACK):
-        track = Track(net, y, y + width, [], [])
+    def _track(self, net, y, width=None):
+        track = Track(net, y, y + (width or self.track_width(net)), [], [])
         self.tracks.append(track)
         return track
 
@@ -349,16 +382,18 @@ class ArrayLayout:
             y = run[net].y1 + SPACE
         return run, y - SPACE
 
-    def _stack(self):
+    def _stack(self, strips):
         height = self.device.height
         y = 0
         for row in range(self.rows):
             if row % 2 == 0:
+                if row > 0 and row + 1 == self.rows:
+                    y += self._lone_row_shift(y)
                 self.gate_tracks[row], top = self._run(reversed(self.gate_order(row)), y)
                 self.row_y.append(top + GATE_GAP)
                 self.drain_tracks[row], top = self._run(
                     self.drain_order(row), self.row_y[row] + height - GATE_EXTENSION + EDGE_GAP)
-                source = self._track("s", top + SPACE, self.source_width)
+                source = self._track("s", top + SPACE)
                 self.source_tracks[row] = source
                 y = source.y1
                 if row + 1 < self.rows:
@@ -370,7 +405,26 @@ class ArrayLayout:
                 self.row_y.append(y)
                 self.gate_tracks[row], top = self._run(self.gate_order(row), y + height + GATE_GAP)
                 y = top + SPACE
+                if strips and row + 1 < self.rows:
+                    self.strip_rows.append(y)
+                    y += RING_WIDTH + SPACE
         self.top = max(track.y1 for track in self.tracks)
+
+    def gate_centre(self, row):
+        """Height of the middle of a row's gates, whose units are turned in even rows."""
+        device = self.device
+        if row % 2 == 0:
+            return self.row_y[row] + device.height - GATE_EXTENSION - device.w // 2
+        return self.row_y[row] + GATE_EXTENSION + device.w // 2
+
+    def _lone_row_shift(self, y):
+        """Space that puts the gates of a lone last row as far above the row before as the first
+        pair's gates are apart, so that an odd number of rows keeps its middle row at the centroid."""
+        gates = sum(self.track_width(net) + SPACE for net in self.gate_order(self.rows - 1))
+        row_y = y + gates - SPACE + GATE_GAP
+        lone = row_y + self.device.height - GATE_EXTENSION - self.device.w // 2
+        wanted = self.gate_centre(self.rows - 2) + self.gate_centre(1) - self.gate_centre(0)
+        return max(0, on_grid(wanted - lone, True))
 
     # unit shapes in array coordinates
     def local(self, unit, rect):
@@ -408,26 +462,152 @@ class ArrayLayout:
             self.stubs.append((x, bar, track))
             track.vias.append(x)
 
+        # one via1 cut lands each strip, so a strip may carry no more than one cut's current
+        for net in {track.net for track in self.tracks}:
+            landed = [x for x, _, track in self.strips if track.net == net]
+            current = self.params.current(net)
+            if landed and current / len(landed) > CUT_MA["via1"]:
+                raise ParamError(self.params.name, "currents", f"{current} mA on {net} is "
+                                 f"{current / len(landed):.3f} mA a diffusion strip, past the "
+                                 f"{CUT_MA['via1']} mA of its via1 cut")
+
+    def junction_current(self, net, track):
+        """Most DC current through the via where a track meets its lane: the track's own share of
+        the net's strips, or all the rest where the pin sits on this track."""
+        landed = [strip_track for _, _, strip_track in self.strips if strip_track.net == net]
+        if not landed:
+            return 0.0
+        share = sum(1 for strip_track in landed if strip_track is track) / len(landed)
+        return self.params.current(net) * max(share, 1 - share)
+
+    def lane_width(self, net, tracks):
+        """Lane width for the net's current on met1 and for the via1 cuts of its busiest junction."""
+        current = self.params.current(net)
+        width = wire_width(current, "m1", LANE)
+        for track in tracks:
+            rows = cuts_across("via1", track.y1 - track.y0 - 2 * VIA_M2_END)
+            cuts = cuts_needed(self.junction_current(net, track), "via1")
+            width = max(width, contact_length("via1", -(-cuts // rows)) + 2 * LANE_VIA_INSET)
+        return on_grid(width, True)
+
     # lanes that join the tracks of one net across rows
     def _lanes(self):
         self.lanes = []
         for side, nets in self.lane_nets().items():
-            position = 0
+            offset = SPACE
             for net in nets:
                 tracks = self.net_tracks(net)
-                if len(tracks) < 2:
+                if len(tracks) < 2 and net not in self.edge_nets:
                     continue
-                offset = SPACE + position * (LANE + SPACE)
-                x0 = -offset - LANE if side == "left" else self.right_edge + offset
-                lane = Rect(x0, min(t.y0 for t in tracks), x0 + LANE, max(t.y1 for t in tracks))
+                width = self.lane_width(net, tracks)
+                x0 = -offset - width if side == "left" else self.right_edge + offset
+                lane = Rect(x0, min(t.y0 for t in tracks), x0 + width, max(t.y1 for t in tracks))
                 self.lanes.append((net, lane, tracks))
                 for track in tracks:
-                    track.vias.append(x0 + LANE // 2)
+                    track.vias.append(x0 + width // 2)
                     track.ends.extend([lane.x0, lane.x1])
-                position += 1
+                offset += width + SPACE
+        self._edge_pads()
         left = min([lane.x0 for _, lane, _ in self.lanes] + [0])
         right = max([lane.x1 for _, lane, _ in self.lanes] + [self.right_edge])
         self.inner = Rect(left - RING_GAP, -RING_GAP, right + RING_GAP, self.top + RING_GAP)
+
+    def _edge_pads(self):
+        """Pads at the top of each edge-pin lane, all in one row above the top track.
+
+        via1 cuts take the lane up to a met2 pad, and via2 cuts above them the
+        pad up to met3. Every pad starts at the same height, so pads of two nets
+        with the same current are images of each other.
+        """
+        self.edge_shapes = []
+        self.edge_pins = {}
+        laned = [(net, lane) for net, lane, _ in self.lanes if net in self.edge_nets]
+        if not laned:
+            return
+        bottom = self.top + SPACE
+        top = bottom
+        for index, (net, lane) in enumerate(laned):
+            current = self.params.current(net)
+            lower = cuts_needed(current, "via1")
+            upper = cuts_needed(current, "via2")
+            lower_across = cuts_across("via1", lane.x1 - lane.x0 - 2 * LANE_VIA_INSET)
+            upper_across = cuts_across("via2", lane.x1 - lane.x0 - 2 * VIA_M2_END)
+            if not lower_across or not upper_across:
+                raise ParamError(self.params.name, "currents", f"the {net} lane is too narrow for its pad's cuts")
+            lower_contact = Rect(lane.x0 + LANE_VIA_INSET, bottom, lane.x1 - LANE_VIA_INSET,
+                                 bottom + contact_length("via1", -(-lower // lower_across)))
+            upper_y0 = lower_contact.y1 + SPACE
+            upper_contact = Rect(lane.x0 + VIA_M2_END, upper_y0, lane.x1 - VIA_M2_END,
+                                 upper_y0 + contact_length("via2", -(-upper // upper_across)))
+            metal2 = Rect(lane.x0, bottom - VIA_M2_END, lane.x1, upper_contact.y1 + VIA_M2_END)
+            pad = upper_contact.grown(M3_PAD_MARGIN)
+            if pad.y1 - pad.y0 < M3_PAD_MIN:
+                pad = Rect(pad.x0, pad.y0, pad.x1, pad.y0 + M3_PAD_MIN)
+                metal2 = Rect(metal2.x0, metal2.y0, metal2.x1, max(metal2.y1, pad.y1))
+            drawn = ((("via1", cuts_across("via1", lower_contact.y1 - lower_contact.y0) * lower_across),
+                      ("via2", cuts_across("via2", upper_contact.y1 - upper_contact.y0) * upper_across)))
+            self.edge_pins[net] = Pin(net, "m3", pad, current, drawn, metal2)
+            self.edge_shapes.extend([(lower_contact, "via1"), (metal2, "m2"), (upper_contact, "via2"),
+                                     (pad, "m3")])
+            top = max(top, metal2.y1, pad.y1)
+            laned[index] = (net, Rect(lane.x0, lane.y0, lane.x1, metal2.y1))
+        lanes = dict(laned)
+        self.lanes = [(net, lanes.get(net, lane), tracks) for net, lane, tracks in self.lanes]
+        self.top = top
+
+    # tap strips from the ring's sides, a gap in the middle
+    def _tap_strips(self):
+        self.tap_strips = []
+        self.strip_contacts = []
+        middle = on_grid((self.inner.x0 + self.inner.x1) // 2, False)
+        low = on_grid(RING_WIDTH // 2 - CONTACT // 2, False)
+        for y in self.strip_rows:
+            halves = [(self.inner.x0, middle - STRIP_GAP // 2), (middle + STRIP_GAP // 2, self.inner.x1)]
+            for x0, x1 in halves:
+                self.tap_strips.append(Rect(x0, y, x1, y + RING_WIDTH))
+                self.strip_contacts.append(Rect(x0 + RING_CONTACT_INSET, y + low, x1 - RING_CONTACT_INSET,
+                                                y + low + CONTACT))
+
+    def tap_contacts(self):
+        """(y0, y1) of the tap contacts that run the whole width (the ring's bottom and top and the
+        strips), and (x0, x1) of those that run the whole height (the ring's sides)."""
+        bottom, top, left, right = self.ring_contacts
+        across = sorted([(bottom.y0, bottom.y1), (top.y0, top.y1)]
+                        + [(contact.y0, contact.y1) for contact in self.strip_contacts])
+        return across, [(left.x0, left.x1), (right.x0, right.x1)]
+
+    def uncovered(self):
+        """(unit, distance) of each unit whose diffusion reaches past LATCHUP_REACH from every tap
+        contact, farthest first. A strip's middle gap is far narrower than the reach, so each strip
+        counts as running the whole width."""
+        across, sides = self.tap_contacts()
+        far = []
+        for unit in self.units:
+            diffusion = self.diffusion(unit)
+            distance = min(_farthest(across, diffusion.y0, diffusion.y1),
+                           _farthest(sides, diffusion.x0, diffusion.x1))
+            if distance > LATCHUP_REACH:
+                far.append((unit.name, distance))
+        return sorted(far, key=lambda item: -item[1])
+
+    # pins: edge pads, a via2 pad on each other port's track, the ring's left side
+    def _pins(self):
+        self.pins = []
+        self.pin_shapes = list(self.edge_shapes)
+        tracks = self.port_tracks()
+        for net in self.params.ports:
+            if net in self.edge_pins:
+                self.pins.append(self.edge_pins[net])
+            elif net == "b":
+                self.pins.append(Pin("b", "m1", self.ring_sides[2], self.params.current("b")))
+            else:
+                track = tracks[net]
+                # rounded towards the centre, so that pins of two images stay images of each other
+                up = track.x0 + track.x1 < self.right_edge
+                x = on_grid((track.x0 + track.x1) // 2, up)
+                pin, shapes = track_pad(net, track, x, self.params.current(net))
+                self.pins.append(pin)
+                self.pin_shapes.extend(shapes)
 
     # dummies tied to the ring on li
     def _dummies(self):
@@ -458,6 +638,16 @@ class ArrayLayout:
                 self.dummy_ties.append(Rect(inner, y0, self.inner.x1 + RING_WIDTH // 2, y1))
 
 
+def _farthest(contacts, low, high):
+    """Distance from the nearer of the two contacts around [low, high] to the point of it farthest from both."""
+    below = max((end for _, end in contacts if end <= low), default=None)
+    above = min((start for start, _ in contacts if start >= high), default=None)
+    if below is None or above is None:
+        raise ValueError(f"{low} to {high} nm does not lie between two tap contacts")
+    point = min(max((below + above) // 2, low), high)
+    return min(point - below, above - point)
+
+
 class Script:
     """Magic Tcl, every shape moved so that the ring's lower-left corner is the origin."""
 
@@ -482,6 +672,11 @@ class Script:
         y0, y1 = track.y0 + VIA_M2_END, track.y1 - VIA_M2_END
         self.paint(Rect(x - VIA_MIN // 2, y0, x + VIA_MIN // 2, y1), "via1")
         self.paint(Rect(x - PAD // 2, y0, x + PAD // 2, y1), "m1")
+
+    def lane_via(self, lane, track):
+        """via1 across the whole junction of a met1 lane and a met2 track."""
+        self.paint(Rect(lane.x0 + LANE_VIA_INSET, track.y0 + VIA_M2_END, lane.x1 - LANE_VIA_INSET,
+                        track.y1 - VIA_M2_END), "via1")
 
     def coordinates(self, rect):
         rect = rect.moved(self.dx, self.dy)
@@ -608,7 +803,12 @@ def _wiring(script, layout):
     for _, lane, tracks in layout.lanes:
         script.paint(lane, "m1")
         for track in tracks:
-            script.via1((lane.x0 + lane.x1) // 2, track)
+            script.lane_via(lane, track)
+
+    add()
+    add("    # pin pads")
+    for rect, layer in layout.pin_shapes:
+        script.paint(rect, layer)
 
 
 def _dummies_and_ring(script, layout):
@@ -623,6 +823,14 @@ def _dummies_and_ring(script, layout):
     add()
     add("    # tap ring")
     paint_ring(script, layout.ring, layout.ring_sides, layout.ring_contacts, layout.well)
+    if layout.tap_strips:
+        add()
+        add("    # tap strips")
+        for rect in layout.strip_contacts:
+            script.paint(rect, layout.ring.contact)
+        for rect in layout.tap_strips:
+            script.paint(rect, layout.ring.tap)
+            script.paint(rect, "li")
 
 
 def port_labels(layout, ports, ring_net, up=lambda track: False):
@@ -655,6 +863,16 @@ def draw(layout, title, ports, gds_path):
     draw_units(script, layout, lambda unit: layout.device.gencell(unit.name))
     _wiring(script, layout)
     _dummies_and_ring(script, layout)
-    # rounded towards the centre, so that labels of two images stay images of each other
-    script.ports(port_labels(layout, ports, "b", up=lambda track: track.x0 + track.x1 < layout.right_edge))
+    script.ports(pin_labels(layout.pins, ports))
     return script.end(name, gds_path)
+
+
+def pin_labels(pins, ports):
+    """Label box and layer of every port, in port order, at the middle of its pin."""
+    found = {pin.net: pin for pin in pins}
+    return [(net, label_box(*middle(found[net].rect)), found[net].layer) for net in ports]
+
+
+def cell_pins(layout):
+    """The layout's pins in the cell's coordinates, the ring's lower-left corner at the origin."""
+    return [pin.moved(-layout.outer.x0, -layout.outer.y0) for pin in layout.pins]

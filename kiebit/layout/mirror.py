@@ -1,6 +1,6 @@
 """Magic script of the current-mirror array."""
 
-from kiebit.layout.common import TRACK, ArrayLayout, draw
+from kiebit.layout.common import TRACK, ArrayLayout, cell_pins, draw
 
 # The shared source track is six tracks wide. Its drop is what shifts one
 # group's sources against another's, and at 10 uA a unit this width kept the
@@ -52,6 +52,10 @@ class MirrorLayout(ArrayLayout):
             tracks["ref"] = self.gate_tracks[0]["ref"]
         tracks["s"] = sources[len(sources) // 2]
         return tracks
+
+
+def pins(params):
+    return cell_pins(MirrorLayout(params))
 
 
 def tcl(params, gds_path):

@@ -1,6 +1,6 @@
 """Magic script of the matched transistor pair."""
 
-from kiebit.layout.common import TRACK, ArrayLayout, draw
+from kiebit.layout.common import TRACK, ArrayLayout, cell_pins, draw
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 
@@ -19,7 +19,13 @@ class PairLayout(ArrayLayout):
     mirror image with A and B kept, so each half's wiring is balanced about
     the middle. There the A gate track and the B drain track are placed next
     to the row, so that each half has one near track and one far one.
+
+    The drain and gate lanes run up to pads in one row along the top edge, A
+    on the left and B at the mirror positions on the right, so that a block
+    reaches both sides of the pair by routes of the same length.
     """
+
+    edge_nets = ("da", "db", "ga", "gb")
 
     @property
     def source_width(self):
@@ -51,6 +57,10 @@ class PairLayout(ArrayLayout):
             "gb": self.net_tracks("gb")[-1],
             "s": sources[len(sources) // 2],
         }
+
+
+def pins(params):
+    return cell_pins(PairLayout(params))
 
 
 def tcl(params, gds_path):

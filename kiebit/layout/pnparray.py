@@ -1,7 +1,8 @@
 """Magic script of the pnp_05v5 centroid array."""
 
-from kiebit.layout.common import (CONTACT, LABEL, RING_GAP, RING_WIDTH, RINGS, Rect, Script, draw_units, grid_units,
-                                  label_box, middle, paint_ring, tap_ring)
+from kiebit.layout.common import (CONTACT, LABEL, RING_GAP, RING_WIDTH, RINGS, Pin, Rect, Script, draw_units,
+                                  grid_units, label_box, middle, paint_ring, tap_ring)
+from kiebit.params.errors import ParamError
 
 # Outline of the kit's fixed W3p40L3p40 cell (sky130_fd_pr__rf_pnp_05v5_W3p40L3p40),
 # in nm from its lower-left corner. Magic steps arrays of it at 6.44 um, where
@@ -143,16 +144,29 @@ class PnpArrayLayout:
             if unit.column == self.columns - 1:
                 self.collector_ties.append(Rect(self.array.x1 - TIE_OVERLAP, y - half, self.inner.x1 + ring_middle, y + half))
 
-    def port_boxes(self):
-        """Label box and layer of every port, in port order."""
+    def pin_list(self):
+        """Pins in port order, on the metal that joins each net. No pin has a via stack, so none may
+        be named a current."""
         track = self.single_track[1]
-        left = self.ring_sides[2]
-        return [
-            ("e1", label_box(middle(track)[0], track.y1 - LABEL), "m2"),
-            ("e8", label_box(*middle(self.emitter_straps[0])), "m2"),
-            ("b", label_box(*middle(self.base_straps[0])), "m1"),
-            ("c", label_box(*middle(left)), "m1"),
+        found = [
+            ("e1", Rect(track.x0, track.y1 - 2 * LABEL, track.x1, track.y1), "m2"),
+            ("e8", self.emitter_straps[0], "m2"),
+            ("b", self.base_straps[0], "m1"),
+            ("c", self.ring_sides[2], "m1"),
         ]
+        for net, _, _ in found:
+            if self.params.current(net):
+                raise ParamError(self.params.name, "currents", f"{net} has no via stack to carry a named current")
+        return [Pin(net, layer, rect) for net, rect, layer in found]
+
+    def port_boxes(self):
+        """Label box and layer of every port, in port order, at the middle of its pin."""
+        return [(pin.net, label_box(*middle(pin.rect)), pin.layer) for pin in self.pin_list()]
+
+
+def pins(params):
+    layout = PnpArrayLayout(params)
+    return [pin.moved(-layout.outer.x0, -layout.outer.y0) for pin in layout.pin_list()]
 
 
 def tcl(params, gds_path):

@@ -1,7 +1,8 @@
 """Magic script of the closed guard ring, and the ring drawn around every array."""
 
-from kiebit.layout.common import (CONTACT, RING_CONTACT_INSET, RING_WELL_SURROUND, RINGS, Rect, Script, label_box,
-                                  middle, nm, on_grid)
+from kiebit.layout.common import (CONTACT, RING_CONTACT_INSET, RING_WELL_SURROUND, RINGS, Pin, Rect, Script,
+                                  label_box, middle, nm, on_grid)
+from kiebit.params.errors import ParamError
 
 
 def loop(inner, width):
@@ -55,6 +56,14 @@ class RingLayout:
         self.well = well_around(self.outer, self.ring)
 
 
+def pins(params):
+    """The ring's one pin, its left side on met1, which has no via stack to carry a named current."""
+    if params.current("b"):
+        raise ParamError(params.name, "currents", "b has no via stack to carry a named current")
+    layout = RingLayout(params)
+    return [Pin("b", "m1", layout.sides[2]).moved(-layout.outer.x0, -layout.outer.y0)]
+
+
 def tcl(params, gds_path):
     """Magic script that draws the ring and writes its GDS to gds_path."""
     layout = RingLayout(params)
@@ -69,5 +78,6 @@ def tcl(params, gds_path):
 
     add()
     add("    # port")
-    script.port(1, "b", label_box(*middle(layout.sides[2])), "m1")
+    (pin,) = pins(params)
+    script.port(1, "b", label_box(*middle(pin.rect.moved(-script.dx, -script.dy))), "m1")
     return script.end(params.name, gds_path)

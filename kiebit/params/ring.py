@@ -26,6 +26,8 @@ class RingParams(PinCurrents):
     width: float
     currents: tuple = ()
 
+    ports = ("b",)
+
 
 def _length(cell, data, field, low, high):
     value = bounded(cell, field, number(cell, field, data[field], float), low, high, " um")
