@@ -14,7 +14,7 @@ SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
-.PHONY: all venv netlists layouts checks test signoff twotone study opamp-study lna-study mc startup-plot clean
+.PHONY: all venv netlists layouts checks test signoff twotone study opamp-study lna-study mc startup-plot pin-currents clean
 
 all: signoff
 
@@ -99,6 +99,15 @@ startup-plot: netlists
 	signoff sim signoff/lna.toml startup --schematic --corner $(CORNER)
 	$(PYTHON) study/lna/startup_plot.py build/signoff/lna.sim.startup/spec/startup/$(CORNER) \
 	  doc/figures/lna_startup_$(CORNER).svg
+
+# DC current of every primitive pin of the front end at each corner, held to the currents its sets name.
+# A run holds two copies of the front end (about 1.8 GB). The schematic is simulated until there is a layout.
+CURRENTS_JOBS ?= 4
+
+pin-currents: netlists
+	$(PYTHON) -m kiebit.pincurrents deck
+	signoff sim signoff/lna.toml currents --schematic -j $(CURRENTS_JOBS)
+	$(PYTHON) -m kiebit.pincurrents check
 
 clean:
 	rm -rf build
