@@ -73,6 +73,82 @@ The parameter set refuses a pattern whose group centroids differ (a plain
 ABAB row puts them one unit pitch apart), an odd count a side in one row, a
 pattern that names a group with no units, and an array with no dummies.
 
+Tap strips
+~~~~~~~~~~
+
+The kit wants every N-diffusion within 15 um of a P-tap (LU.2) and every
+P-diffusion within 15 um of an N-tap (LU.3). Magic judges this by growing the
+tap contacts by 14.915 um, so a ring alone holds it only while the array is
+under about 30 um across. The generator first draws the array with its ring
+only and measures, for every unit, how far the point of its diffusion farthest
+from the taps lies from the nearest contact. If any unit is farther than
+14.5 um, it draws the array again with a tap strip between every pair of rows,
+in the gap between the two rows' gate tracks. Each strip is tap, contacts and
+li, 0.5 um wide, and runs from the ring's left and right sides to a 1 um gap in
+the middle, so the ring stays one polygon with one hole. It has no met1, so
+the lanes pass over it. A set whose units stay out of reach even with the
+strips (a two-row array of very wide units, for example) is refused with the
+distance found. Of the front end's arrays, bias_pfet (137 by 157 um, five
+strips) and opamp_bias (46 by 52 um, two strips) get strips. Both failed drc on
+exactly these rules without them (340 places of LU.3 and 64 of LU.2).
+
+An array with an odd number of rows ends in a row that shares no source
+channel, so its gate row would sit closer to the row below than the first two
+rows are to each other. The generator moves it up until the gate rows are
+evenly spaced, which keeps the middle row at the centroid. Before this,
+stage1_tail (three rows, its reference unit in the middle row) failed the
+centroid check by 0.92 um.
+
+Pins
+~~~~
+
+Each layout module gives its pins as data (``pins(params)``): the net, the
+layer and rectangle that a route lands on, the DC current that the pad is
+drawn for, and the via cuts under it. The labels are drawn on these pins, so a
+block generator can connect to them without typing a coordinate. A parameter
+set can name the DC current of its pins in a ``currents`` table (port to mA),
+and every pin without one is drawn for no current.
+
+A transistor array lands each signal port on met3. A pad on the port's met2
+track takes via2 cuts along the track, and met3 over them. Every layer change
+of a pad has at least as many cuts as the current needs at the kit's rating of
+one cut at 90 C (0.29 mA for via1, 0.48 mA for via2 and via3, from the kit's
+technology LEF). The current also sets the width of every track and lane of
+the net (2.8 mA per um of met1 or met2), and the cuts where a track meets its
+lane are counted for the share of the net's strips on that track. A net whose
+current would put more than one cut's rating on one diffusion strip is
+refused, since each strip lands on its track through one via1 cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Kind
+     - Signal pins
+     - Body or ring pin
+   * - pair
+     - da, db, ga, gb on met3 at the top of their lanes, s on met3 over its track
+     - b on the ring's left side, met1
+   * - mirror
+     - every port on met3 over its track
+     - b on the ring's left side, met1
+   * - caparray
+     - ta, tb on their met4 lanes, bot on the met3 spine, sub on a met3 dummy strap
+     - none
+   * - pnparray
+     - e1, e8 on met2
+     - b and c on met1
+   * - ring
+     - none
+     - b on its left side, met1
+
+In a pair, the drain and gate lanes of both sides run up to one row of pads
+along the top edge, the A pads on the left and the B pads at the mirror
+positions on the right, with the source pad on the axis. A block then reaches
+both halves of a matched pair by routes of the same length and layers. The
+capacitor, pnp and ring pins have no via stack, so their sets refuse a named
+current.
+
 Passive arrays
 --------------
 
@@ -276,13 +352,15 @@ row while 0.971 and 1.029 fall inside.
 Layout checks
 -------------
 
-``make test`` runs three invariants of our own on the built cells. They take
+``make test`` runs three invariants of our own, and the pin check, on the built cells. They take
 the geometry from the GDS and only the kind and the port names from the
 parameter set, so a layout edit is caught. The centroid and dummy checks trace
 the layout's connectivity from the labelled ports.
 
 Each check holds its own list of the kinds it applies to and picks its cells
-from primitives/ by that list. It loads every parameter set there with the
+from one folder of parameter sets by that list. ``make checks`` runs every
+check on primitives/ and on each folder of block sets (blocks/lna/top,
+blocks/lna/opamp and blocks/lna/inamp). It loads every parameter set there with the
 library's loader, checks build/gds/NAME.gds for each set of its kinds and
 prints a SKIP line, with the reason, for each of the others. A set that cannot
 be loaded (a TOML error, a broken bound or a kind the loader does not know), a
@@ -305,6 +383,9 @@ kinds all fail the check.
    * - rings (RINGED)
      - pair, mirror, resarray, pnparray, ring
      - caparray
+   * - pins (KINDS)
+     - every kind
+     - none
 
 The centroid check groups gates by gate net for a pair (ga, gb) and by drain
 net for a mirror (ref, da, db, dc), resistor bodies by the ends they reach
@@ -344,3 +425,14 @@ outline, for example "a gap of 1.000 um on the bottom side from (10.000, 0.000)
 to (11.000, 0.000) um" when 1 um of pair_cc_nfet's bottom side is cut away. Every kind but caparray is
 drawn inside a ring. cap_array is left out because its edge is a ring of dummy
 units with no tap.
+
+The pin check takes the pins from the cell's layout module and the rest from
+the GDS. Every port must have exactly one pin, drawn metal on the pin's layer
+must cover its pad, a label of the net must lie inside it, and every port
+label of the cell must lie on a pin of its own net. Under each pad it counts
+the cuts of every via that the pin lists, and fails when there are fewer than
+the pin's current needs or when the count differs from the generator's. For
+example, pair_cc_nfet as built (no named currents) passes with its s pin named
+0.48 mA, and with 0.481 mA it fails with "0.481 mA through 1 via2 cut, needs
+2".
+
