@@ -49,15 +49,15 @@ build/gds/%.gds: build/tcl/%.tcl
 
 layouts: $(LAYOUTS)
 
-# each check picks the cells of its own kinds from their parameter sets, folder by folder
+# each check picks the cells of its own kinds from their parameter sets, folder by folder,
+# and every check runs even when one before it fails
+CHECKS := centroid dummies rings pins
+
 checks: $(LAYOUTS)
 	status=0; \
-	for folder in $(SET_FOLDERS); do \
-	  for check in centroid dummies rings pins; do \
-	    $(PYTHON) -m kiebit.checks.$$check --primitives $$folder --layouts build/gds || status=1; \
-	  done; \
-	done; \
-	exit $$status
+	$(foreach folder,$(SET_FOLDERS),$(foreach check,$(CHECKS),\
+	$(PYTHON) -m kiebit.checks.$(check) --primitives $(folder) --layouts build/gds || status=1; \
+	))exit $$status
 
 test: netlists layouts
 	$(PYTHON) -m pytest -q

@@ -207,7 +207,9 @@ def test_make_calls_each_check_on_the_folders():
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run = subprocess.run(["make", "-n", "checks"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    commands = [line for line in run.stdout.splitlines() if "kiebit.checks." in line]
-    assert commands == [f".venv/bin/python -m kiebit.checks.{check} --primitives primitives --layouts build/gds"
-                        for check in CHECKS]
+    commands = [part.split("||")[0].strip() for part in run.stdout.replace("\\\n", " ").split(";")
+                if "kiebit.checks." in part]
+    folders = ["primitives"] + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "blocks").glob("*/*/"))
+    assert commands == [f".venv/bin/python -m kiebit.checks.{check} --primitives {folder} --layouts build/gds"
+                        for folder in folders for check in [*CHECKS, "pins"]]
     assert "grep" not in (ROOT / "Makefile").read_text()
