@@ -58,8 +58,8 @@ def test_current_at_the_cuts_rating_passes_and_just_past_fails():
 
 
 def test_heavy_set_on_a_light_layout_fails_at_each_pin():
-    params = load(CASES / "stage1_pair_heavy.toml")
-    faults = check(built("stage1_pair"), params).faults
+    params = with_currents(load(PRIMITIVES / "pair_cc_nfet.toml"), s=1.95, da=1.0, db=1.0)
+    faults = check(built("pair_cc_nfet"), params).faults
     assert any(fault.startswith("pin da: 1 mA through") for fault in faults)
     assert any(fault.startswith("pin s: 1.95 mA through") for fault in faults)
 

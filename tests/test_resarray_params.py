@@ -119,6 +119,24 @@ def test_missing_and_unknown_fields_refused():
     refused("guard", guard="pplus")
 
 
+# straps
+def test_straps_follow_the_connection_unless_named():
+    assert validate_resarray(with_(connection="parallel")).straps
+    assert not validate_resarray(with_()).straps
+    assert not validate_resarray(with_(connection="parallel", straps=False)).straps
+    assert validate_resarray(with_(connection="parallel", straps=True)).straps
+
+
+def test_straps_on_a_series_chain_refused():
+    validate_resarray(with_(straps=False))
+    assert "only a parallel connection" in refused("straps", straps=True)
+
+
+@pytest.mark.parametrize("value", [1, "true", None])
+def test_garbled_straps_refused(value):
+    assert "not true or false" in refused("straps", connection="parallel", straps=value)
+
+
 def test_garbled_file_refused():
     with pytest.raises(ParamError, match="cannot read"):
         load_resarray(CASES / "resarray_garbled.toml")

@@ -31,6 +31,7 @@ class ResArrayParams(UnitArray, PinCurrents):
     connection: str
     pattern: str
     dummies: int
+    straps: bool = False
     currents: tuple = ()
 
     @property
@@ -99,8 +100,20 @@ def _check_length(cell, value):
     return round(steps * LENGTH_GRID, 3)
 
 
+def _check_straps(cell, value, connection):
+    if not isinstance(value, bool):
+        raise ParamError(cell, "straps", f"{value!r} is not true or false")
+    if value and connection != "parallel":
+        raise ParamError(cell, "straps", "a strap joins the ends of every unit of a group in a row, "
+                         "which only a parallel connection has")
+    return value
+
+
 def validate_resarray(data):
     """A ResArrayParams from a mapping, or a ParamError naming the field and the bound."""
+    # a parallel array is strapped unless its set says otherwise
+    if isinstance(data, dict) and "straps" not in data:
+        data = {**data, "straps": data.get("connection") == "parallel"}
     cell = table(data, [f.name for f in fields(ResArrayParams)], "resarray")
     w = _check_width(cell, data["w"])
     l = _check_length(cell, data["l"])
@@ -110,7 +123,8 @@ def validate_resarray(data):
         raise ParamError(cell, "connection", f"{connection!r} is not one of {', '.join(CONNECTIONS)}")
     pattern = centred_pattern(cell, data["pattern"], groups)
     dummies = bounded(cell, "dummies", number(cell, "dummies", data["dummies"], int), 1, DUMMIES_MAX)
-    return pin_currents(ResArrayParams(cell, w, l, groups, connection, pattern, dummies), data)
+    straps = _check_straps(cell, data["straps"], connection)
+    return pin_currents(ResArrayParams(cell, w, l, groups, connection, pattern, dummies, straps), data)
 
 
 def load_resarray(path):
