@@ -10,7 +10,9 @@ transistor sketch of the op-amp moved gain into stage 1, one more reading of
 that revision added D1 to D4. The table keeps each finding next to the test or
 run that will show that the fix holds. Where that test belongs to a part that is
 not built yet, the part is named, and the status gives the pending row that
-keeps the finding open.
+keeps the finding open. The block-layout findings L1 to L5 came from a
+review of the layout part of the plan, after the primitives of the front end
+were first built.
 
 Findings
 --------
@@ -336,6 +338,78 @@ Findings
      - The amplifier's noise row after extraction, at every corner.
      - Met on the schematic (2.44 to 3.54 nV/rtHz). The row after extraction
        waits for the layout (lna:spec:noise).
+   * - L1
+     - high
+     - The inamp_network cell had all six pins between y = 1.6 and 38.5 um
+       of a 195 um cell, and a Magic extraction of the cell alone added
+       about 42 Ohm to each group (R2 1157 to 1199 Ohm, 2R1 600 to 642 Ohm),
+       so G2 fell from 4.857 to 4.734.
+     - Straps along every row and pins at the row ends, the extracted ratio in
+       the gain chain, and the wiring's corner term on its own line.
+     - ``python -m kiebit.extracted`` on the network that ``signoff extract``
+       writes, at tt and both resistor corners, and the gain row after
+       extraction.
+     - Open. The res array now straps each row of a parallel array and puts
+       its pins at the row ends. Extracted alone, each group reads +0.29 to
+       +0.40 % over its bodies (R2 1169.4 against 1165.5 Ohm, 2R1 606.4
+       against 604.4 Ohm at tt), against +3.6 and +7.0 % as first drawn. The
+       two R2 and 2R1 move together, so G2 reads 4.85721 against 4.85714
+       drawn (+0.0014 %). The plan's 0.1 % a group is missed, and
+       tests/test_extracted.py keeps that case as a listed miss. The sense
+       routes and the gain row after extraction wait for the in-amp stage's
+       layout.
+   * - L2
+     - medium
+     - Every pin of the 17 block primitives was a 0.2 um square over a 0.4 um
+       met2 bus, so a route landed through one via cut (about 0.48 mA),
+       while the stage-1 tail and pair source carry 1.9 to 2.0 mA.
+     - Pads sized for each pin's current with at least ceil(I / 0.48 mA)
+       cuts at every layer change, a block generator that refuses a route
+       with fewer, and the headroom check on the extracted stage 1.
+     - The pin check (``kiebit.checks.pins``) on every built primitive, the
+       pin-current check (``make pin-currents``), and later the block
+       generator's test and the extracted headroom check.
+     - Partly closed. The sets name their pins' currents from the
+       schematic's operating point, the largest over the six corners
+       (``make pin-currents``, 1.95 mA at the stage-1 tail and pair source).
+       Each signal pin is a met3 pad with at least the cuts that its current
+       needs at the kit's rating of each via (0.29 mA for via1, 0.48 mA for
+       via2), and tracks and lanes are widened for the current. The pin
+       check counts the cuts in every built GDS. The block generator's
+       refusal and the extracted headroom check come with the block layout.
+   * - L3
+     - medium
+     - The stage-1 pair had ga on its bottom edge and gb on its top edge,
+       26.5 um apart in route length, and the block's port pairs could not
+       be mirrored.
+     - Port pairs symmetric about the block's axis, and the pair generator
+       puts matched pins at mirror positions on one edge.
+     - A unit test of the pair's pins (tests/test_layout.py), and the
+       extracted capacitance of each mirrored pair of nets in the design
+       document.
+     - Partly closed. The pair's da, db, ga and gb pads sit in one row along
+       its top edge, A on the left and B at the mirror positions, with s on
+       the axis. The extracted capacitances wait for the block layout.
+   * - L4
+     - medium
+     - A transient of about the block's size took 32 ms a time point, so
+       the transient benches on the extracted block take about 120
+       core-minutes.
+     - Each transient bench timed on the first extracted build, with its own
+       time limit.
+     - The timing of each bench on the extracted block, and a clean-clone CI
+       under 60 minutes.
+     - Open until the block is extracted. The 17 primitive cells add about
+       a minute of drc, lvs and extraction to ``signoff run
+       signoff/lna.toml``.
+   * - L5
+     - low
+     - The passives take 49,900 um2 of the 50,000 um2 area row.
+     - The area row is printed unmet with the figure reached.
+     - The area figure of every sign-off run once the block is laid out.
+     - Open. The 17 primitive cells as now drawn (strips and pads included)
+       measure about 80,000 um2, 90,000 um2 with the op-amp's six counted
+       twice (``signoff run signoff/lna.toml``).
 
 Overshoot definition (C1)
 -------------------------

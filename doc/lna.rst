@@ -1259,14 +1259,88 @@ resistors, which is not kept. The runs below are of the committed netlist with
    keeps 6.75 um, where the least follower margin of the study is 57.4
    degrees (ss with res low at 85 C) and ss_cold_rhigh has 64.4.
 
+Primitive cells
+---------------
+
+Each of the 17 parameter sets under blocks/lna is drawn as a cell of its own
+(``make layouts``), and signoff/lna.toml lists all of them, so every one of
+them passes drc, lvs and extraction on its own before a block places it. Two
+of them are large enough to need tap strips between their rows for the kit's
+latch-up rules (bias_pfet and opamp_bias, see "Primitive library", "Tap
+strips"). The pads of their pins are sized for the DC currents of the
+schematic's operating point, which ``make pin-currents`` simulates at the
+six corners and holds against the currents that each set names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Set
+     - Port
+     - Named current (largest over the corners, at ff_cold unless noted)
+   * - stage1_tail
+     - da, s
+     - 1.95 mA (1.905 and 1.945 mA)
+   * - stage1_pair
+     - s, da, db
+     - 1.95 mA (1.905), 1.00 mA each (0.953)
+   * - bias_pfet
+     - s, da, db
+     - 1.45 mA (1.423), 0.65 mA each (0.632)
+   * - stage1_load
+     - s, da, db
+     - 0.70 mA (0.661), 0.35 mA each (0.330), at ff_hot_low
+   * - opamp_bias
+     - s, db, da
+     - 0.65 mA (0.650), 0.45 mA (0.406) at ss_cold_rhigh, 0.25 mA (0.224)
+
+The in-amp network's groups are set by the ratio of their bodies, so its
+wiring is part of the gain. As first drawn, with its pins near the bottom of
+a 195 um cell, a Magic extraction of the cell alone added about 42 Ohm to each
+group. The network is now drawn with straps along each row and its pins at the
+row ends. The figures below come from ``signoff extract`` on the cell and
+``python -m kiebit.extracted blocks/lna/inamp/inamp_network.toml --gain
+A+C/B``, which solves the schematic and the extracted netlist with the kit's
+models at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - R2 (A), drawn / extracted (Ohm)
+     - 2R1 (B), drawn / extracted (Ohm)
+     - Worst group
+     - G2, drawn / extracted
+   * - tt
+     - 1165.5 / 1169.4
+     - 604.4 / 606.4
+     - +0.34 %
+     - 4.85714 / 4.85721
+   * - res high
+     - 1326.5 / 1330.4
+     - 687.8 / 689.9
+     - +0.30 %
+     - 4.85714 / 4.85720
+   * - res low
+     - 994.1 / 997.9
+     - 515.4 / 517.5
+     - +0.40 %
+     - 4.85714 / 4.85722
+
+Each group still reads 0.3 to 0.4 % over its bodies, against the 0.1 % that
+the plan asks of the wiring, so that part is not met. Because R2 and 2R1 gain
+nearly the same fraction, G2 moves by 0.0014 % only. The op-amps' sense
+routes to the junctions come with the in-amp stage's layout.
+
 Not covered yet
 ---------------
 
 Two stretch rows are unmet on the schematic: gain_tight (19.39 to 20.82
 against 19.4 to 20.6) and flicker (37 to 48 kHz against 20 kHz). signoff
 prints both as notes in every run, and the locked pending list takes no new
-row for them. The psrr, cmrr and drift stretch rows have no bench yet. No
-layout exists, so parasitics are not in any figure, and the wiring's share has
+row for them. The psrr, cmrr and drift stretch rows have no bench yet. The
+front end has no layout of its own yet, so parasitics are not in any figure, and the wiring's share has
 to fit in the noise row's 11 % and the current step's 29 %. The transient
 benches are timed on the schematic only. In one ``signoff sim`` of each bench
 at the six corners on 8 cores, the step bench took 135 s, the sweep 120 s, the
