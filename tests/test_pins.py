@@ -74,15 +74,20 @@ def edited(source, folder, change):
     return target
 
 
+def cleared(layout, top, spec, rect):
+    """The rect taken out of one layer of the top cell."""
+    shapes = top.shapes(layout.layer(*spec))
+    kept = db.Region(shapes) - db.Region(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    shapes.clear()
+    shapes.insert(kept)
+
+
 def test_cuts_removed_under_a_pad_fail(tmp_path):
     params = load(PRIMITIVES / "pair_cc_nfet.toml")
     (s,) = [pin for pin in layout_pins(params) if pin.net == "s"]
 
     def cut(layout, top):
-        shapes = top.shapes(layout.layer(69, 44))
-        kept = db.Region(shapes) - db.Region(db.Box(s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1))
-        shapes.clear()
-        shapes.insert(kept)
+        cleared(layout, top, (69, 44), s.rect)
 
     faults = check(edited(built("pair_cc_nfet"), tmp_path, cut), params).faults
     assert "pin s: 0 mA through 0 via2 cuts, needs 1" in faults
@@ -111,10 +116,7 @@ def test_pad_metal_gone_fails(tmp_path):
     (pad,) = [pin for pin in layout_pins(params) if pin.net == "ref"]
 
     def strip(layout, top):
-        shapes = top.shapes(layout.layer(70, 20))
-        kept = db.Region(shapes) - db.Region(db.Box(pad.rect.x0, pad.rect.y0, pad.rect.x1, pad.rect.y1))
-        shapes.clear()
-        shapes.insert(kept)
+        cleared(layout, top, (70, 20), pad.rect)
 
     faults = check(edited(built("mirror_nfet"), tmp_path, strip), params).faults
     assert any(fault.startswith("pin ref: no met3 covers all of its pad") for fault in faults)
