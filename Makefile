@@ -15,6 +15,10 @@ CELLS := $(basename $(notdir $(SETS)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(CELLS:%=build/tcl/%.tcl)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+# blocks laid out from a floorplan over the primitives' own cells
+FLOORPLANS := $(wildcard blocks/*/*.floorplan.toml)
+BLOCKS := $(notdir $(FLOORPLANS:.floorplan.toml=))
+BLOCK_LAYOUTS := $(BLOCKS:%=build/gds/%.gds)
 SOURCES := $(wildcard kiebit/*.py kiebit/*/*.py templates/*.j2 primitives/*.toml blocks/*/*/*.toml)
 
 .PHONY: all venv netlists layouts checks test signoff twotone study opamp-study lna-study mc startup-plot pin-currents clean
@@ -47,7 +51,14 @@ build/gds/%.gds: build/tcl/%.tcl
 	@test -s $@ && [ $$(stat -c %s $@) -gt 1000 ] \
 	  || { echo "magic wrote no layout for $*"; tail -20 build/magic/$*.out; rm -f $@; exit 1; }
 
-layouts: $(LAYOUTS)
+# a block's script reads the outlines of its primitives' GDS, so it is written after them
+define BLOCK_SCRIPT
+build/tcl/$(notdir $(1:.floorplan.toml=)).tcl: $(1) kiebit/layout/block.py $(LAYOUTS)
+	$$(PYTHON) -m kiebit.layout.block $$< $$@
+endef
+$(foreach floorplan,$(FLOORPLANS),$(eval $(call BLOCK_SCRIPT,$(floorplan))))
+
+layouts: $(LAYOUTS) $(BLOCK_LAYOUTS)
 
 # each check picks the cells of its own kinds from their parameter sets, folder by folder,
 # and every check runs even when one before it fails

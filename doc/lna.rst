@@ -1333,6 +1333,78 @@ the plan asks of the wiring, so that part is not met. Because R2 and 2R1 gain
 nearly the same fraction, G2 moves by 0.0014 % only. The op-amps' sense
 routes to the junctions come with the in-amp stage's layout.
 
+Op-amp layout
+-------------
+
+The op-amp (lna_opamp) is the first block laid out. Its floorplan,
+blocks/lna/lna_opamp.floorplan.toml, places the six primitive cells as they
+were drawn and signed off, and ``kiebit.layout.block`` writes the Magic
+script that adds the routes, vias and ports (see "Primitive library",
+"Blocks"). The cell measures 132.6 um by 130.6 um (17,318 um2), and the
+Miller capacitor takes 28 % of it.
+
+.. list-table:: Instances of lna_opamp, origins in um
+   :header-rows: 1
+   :widths: 14 18 18 14 36
+
+   * - Instance
+     - Cell
+     - Origin
+     - Orientation
+     - Place
+   * - bias
+     - opamp_bias
+     - 0, 52
+     - FS
+     - bottom left, its tail and sink pins at the top, facing the pair
+   * - pair
+     - opamp_pair
+     - 16, 56
+     - N
+     - above the bias mirror, its drain and gate pins on its top edge
+   * - load
+     - opamp_load
+     - 0, 86
+     - N
+     - above the pair
+   * - out
+     - opamp_out
+     - 52, 86
+     - N
+     - right of the loads, in its own N-well 6.7 um from theirs
+   * - rz
+     - opamp_rz
+     - 52, 70
+     - N
+     - between the output device and the capacitor
+   * - cc
+     - opamp_cc
+     - 52, 67
+     - FS
+     - bottom right, its bottom-plate pin at the top, under the output route
+
+The inputs (inp, inm) and ibias leave on met4 at the left edge and the
+output on met4 at the right edge. vdd and vss are met5 straps along the top
+and bottom edges, tied down by met4 stacks to the loads' and the output
+device's sources and N+ rings, and to the bias mirror's source, the pair's
+P+ ring and the dummies of rz and cc. The capacitor's dummy link lies between
+two rows of its plates, so its route runs in that gap at 0.3 um, which keeps
+1.415 um from the top plates (capm.11 asks 1.34 um). The nz route runs down
+the capacitor's left edge on met4 beside the top-plate strap. Every via stack
+carries its route's current at the kit's rating of a cut, and the widest
+currents are 0.65 mA (two via3 cuts at the bias source) and 0.45 mA at the
+output. ``signoff run signoff/lna.toml`` passes drc, lvs and pex on
+lna_opamp, with 934 fF of extracted wiring.
+
+Extracted wiring against a hand figure. The inm and inp routes run parallel
+on met4 at the left edge, 0.8 um wide, 2.34 um apart over 20.8 um. The kit's
+Magic extraction rules give met4 a sidewall coupling of 94.0 aF/um over the
+spacing plus 0.57 um, which is 94.0 x 20.8 / (2.34 + 0.57) = 0.672 fF. The
+extracted coupling between inm and inp is 1.852 fF in lna_opamp and 1.161 fF
+between ga and gb in opamp_pair alone, so the routes add 0.692 fF, 3 %
+above the hand figure (``signoff extract`` on both cells, summed with
+``python -m kiebit.wiring``).
+
 Not covered yet
 ---------------
 

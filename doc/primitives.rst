@@ -349,6 +349,46 @@ ratio of 1 (a deck that took 300 K at every corner would read 1.19 at 85 C),
 and stand-ins with emission coefficients of 0.969 and 1.031 fall outside the
 row while 0.971 and 1.029 fall inside.
 
+Blocks
+------
+
+A block is laid out from a floorplan (``blocks/lna/NAME.floorplan.toml``)
+by ``kiebit.layout.block``, which writes a Magic script. The script reads
+each primitive's built GDS after ``gds readonly true``, so every primitive is
+placed as its own cell exactly as it was drawn and signed off, and it paints
+only the block's routes, vias and port labels in the top cell. ``make
+layouts`` writes and runs a block's script after its primitives are built,
+because the generator reads their outlines from the GDS.
+
+The floorplan gives the cell's ports in the schematic's order, each instance
+with its parameter set, origin and orientation (N, FN mirrored about the
+vertical axis, FS about the horizontal one, S turned by 180 degrees), and
+each route as a net, a layer, a width and two ends. An end is a pin
+(``pair.db``) or a point in um, and waypoints may sit between them. Between
+two points that are not aligned the route bends once, along its own layer's
+direction first (vertical on met3, horizontal on the others). A route meets a
+long pin at the pin's point nearest to its next point, so a route to a ring
+lands where it arrives. A route marked ``port`` is labelled at its last point.
+
+The generator adds the vias. A route that lands on a pin below its layer gets
+a stack of contacts there, each with cuts for the route's DC current (the
+largest current that its pins are drawn for, or the ``current`` it names),
+and a route whose free end lies on a route of the same net one layer away is
+joined to it by a contact of the same kind. It refuses a floorplan that it
+cannot draw safely:
+
+- a route to an instance or pin that does not exist;
+- two instances whose outlines overlap;
+- a route whose current needs more cuts than the pin it lands on has at any
+  layer change of its stack, or more than the landing area can hold;
+- a route narrower than its current needs (6.8 mA per um of met3 or met4);
+- one pin on two nets, and two nets whose shapes touch on one layer or
+  overlap another net's pin;
+- a route on met3 or met4 over a capacitor array, which fills both layers,
+  except within its own pin or where the floorplan names the array in the
+  route's ``across`` list, for a channel that is clear of its plates;
+- a port without its label, or a label that is no port.
+
 Layout checks
 -------------
 

@@ -1,48 +1,7 @@
 """Magic script of the closed guard ring, and the ring drawn around every array."""
 
-from kiebit.layout.common import (CONTACT, RING_CONTACT_INSET, RING_WELL_SURROUND, RINGS, Pin, Rect, Script,
-                                  label_box, middle, nm, on_grid)
+from kiebit.layout.common import RINGS, Pin, Rect, Script, label_box, loop, middle, nm, paint, well_around
 from kiebit.params.errors import ParamError
-
-
-def loop(inner, width):
-    """Outer edge, four sides and four contact strips of a closed ring of this width around inner."""
-    outer = inner.grown(width)
-    sides = [
-        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-    ]
-
-    # contact strips stop short of the corners to keep the cuts of two sides apart
-    low = on_grid(width // 2 - CONTACT // 2, False)
-    high = low + CONTACT
-    inset = RING_CONTACT_INSET
-    contacts = [
-        Rect(inner.x0 + inset, inner.y0 - high, inner.x1 - inset, inner.y0 - low),
-        Rect(inner.x0 + inset, inner.y1 + low, inner.x1 - inset, inner.y1 + high),
-        Rect(inner.x0 - high, inner.y0 + inset, inner.x0 - low, inner.y1 - inset),
-        Rect(inner.x1 + low, inner.y0 + inset, inner.x1 + high, inner.y1 - inset),
-    ]
-    return outer, sides, contacts
-
-
-def well_around(outer, ring):
-    """The N-well under an N+ ring and all it holds, or None for a ring in the substrate."""
-    return outer.grown(RING_WELL_SURROUND) if ring.well else None
-
-
-def paint(script, ring, sides, contacts, well):
-    """Tap, contacts, li and met1 of the loop, and its well."""
-    for rect in contacts:
-        script.paint(rect, "mcon")
-        script.paint(rect, ring.contact)
-    for layer in (ring.tap, "li", "m1"):
-        for rect in sides:
-            script.paint(rect, layer)
-    if well:
-        script.paint(well, ring.well)
 
 
 class RingLayout:

@@ -1,0 +1,93 @@
+"""Wiring capacitance between the nets of an extracted netlist, summed over every node of each net."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from kiebit.measure import MeasureError
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumk])?$", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def value(word, line):
+    match = NUMBER.match(word)
+    if not match:
+        raise MeasureError(f"no capacitance in: {line}")
+    number = float(match.group(1) + (match.group(2) or ""))
+    return number * SCALE.get((match.group(3) or "").lower(), 1.0)
+
+
+def net_of(node):
+    """The net of an extraction node: the part before the first '__' (d1__a_1142_17557n17 is d1)."""
+    return node.split("__", 1)[0]
+
+
+def capacitances(path, cell=None):
+    """{(net, net): farads} of every capacitor in one subcircuit, the pair in name order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no extracted netlist at {path}")
+    found, inside, seen = {}, cell is None, False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = cell is None or words[1] == cell
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = cell is None
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"{path}:{number}: a capacitor needs two nodes and a value: {line}")
+        first, second = sorted((net_of(words[1]), net_of(words[2])))
+        found[first, second] = found.get((first, second), 0.0) + value(words[3], line)
+    if cell is not None and not seen:
+        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    return found
+
+
+def between(table, first, second):
+    """Capacitance between two nets; a pair with no capacitor at all fails."""
+    key = tuple(sorted((first, second)))
+    if key not in table:
+        raise MeasureError(f"no capacitance between {first} and {second}")
+    return table[key]
+
+
+def total(table, net):
+    """Every capacitance that touches one net."""
+    found = [farads for pair, farads in table.items() if net in pair and pair != (net, net)]
+    if not found:
+        raise MeasureError(f"no capacitance on net {net}")
+    return sum(found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("nets", nargs="+", help="net pairs as A:B, or one net for its total")
+    parser.add_argument("--cell", help="subcircuit to read (default: every capacitor in the file)")
+    args = parser.parse_args(argv)
+    try:
+        table = capacitances(args.netlist, args.cell)
+        for item in args.nets:
+            if ":" in item:
+                first, second = item.split(":", 1)
+                print(f"{first} {second} {between(table, first, second) * 1e15:.4f} fF")
+            else:
+                print(f"{item} {total(table, item) * 1e15:.4f} fF")
+    except MeasureError as error:
+        print(f"kiebit.wiring: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
