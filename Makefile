@@ -58,6 +58,9 @@ build/tcl/$(notdir $(1:.floorplan.toml=)).tcl: $(1) kiebit/layout/block.py $(LAY
 endef
 $(foreach floorplan,$(FLOORPLANS),$(eval $(call BLOCK_SCRIPT,$(floorplan))))
 
+# the in-amp stage places the op-amp block twice
+build/tcl/lna_inamp.tcl: build/gds/lna_opamp.gds
+
 layouts: $(LAYOUTS) $(BLOCK_LAYOUTS)
 
 # each check picks the cells of its own kinds from their parameter sets, folder by folder,

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kiebit.build import PRIMITIVES
-from kiebit.layout.common import (GRID, LABEL, Rect, contact_length, cuts_across, cuts_needed, label_box, nm, um,
+from kiebit.layout.common import (GRID, LABEL, Pin, Rect, contact_length, cuts_across, cuts_needed, label_box, nm, um,
                                   wire_width)
 from kiebit.params import ParamError, load
 
@@ -34,7 +34,7 @@ LEAST_WIDTH = {"m1": 140, "m2": 140, "m3": 300, "m4": 300, "m5": 1600}
 ORIENTS = {"N": ("0", 1, 1), "FN": ("h", -1, 1), "FS": ("v", 1, -1), "S": ("180", -1, -1)}
 
 # layers that a primitive fills over its whole outline, so no route of the block may cross it there
-FILLED = {"CapArrayParams": ("m3", "m4")}
+FILLED = {"CapArrayParams": ("m3", "m4"), "Block": LAYERS}
 
 
 class FloorplanError(ValueError):
@@ -60,6 +60,8 @@ class Instance:
     orient: str
     outline: Rect
     pins: dict
+    # a block's port reaches from its pin out to the block's edge, where nothing else is drawn
+    access: dict = field(default_factory=dict)
 
     def place(self, rect):
         _, sx, sy = ORIENTS[self.orient]
@@ -104,6 +106,15 @@ def gds_outline(path, cell):
     box = layout.top_cell().bbox()
     scale = round(layout.dbu * 1000)
     return Rect(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
+
+
+def to_edge(rect, outline):
+    """A rectangle stretched to the nearest edge of the outline."""
+    gaps = {"left": rect.x0 - outline.x0, "right": outline.x1 - rect.x1,
+            "bottom": rect.y0 - outline.y0, "top": outline.y1 - rect.y1}
+    side = min(gaps, key=gaps.get)
+    return {"left": Rect(outline.x0, rect.y0, rect.x1, rect.y1), "right": Rect(rect.x0, rect.y0, outline.x1, rect.y1),
+            "bottom": Rect(rect.x0, outline.y0, rect.x1, rect.y1), "top": Rect(rect.x0, rect.y0, rect.x1, outline.y1)}[side]
 
 
 def overlaps(a, b):
@@ -220,20 +231,26 @@ class Block:
         orient = entry.get("orient", "N")
         if orient not in ORIENTS:
             raise FloorplanError(f"{where}: orientation {orient} is not one of {', '.join(ORIENTS)}")
+        floorplan = self.path.parent / f"{cell}.floorplan.toml"
         params_path = self.sets / f"{cell}.toml"
-        if not params_path.is_file():
-            raise FloorplanError(f"{where}: no parameter set {params_path}")
-        try:
-            params = load(params_path)
-        except ParamError as error:
-            raise FloorplanError(f"{where}: {error}") from None
-        kind = type(params).__name__
-        module = importlib.import_module(PRIMITIVES[kind][1])
+        if floorplan.is_file():
+            kind, pins = "Block", Block(floorplan, self.gds_folder).port_pins()
+        elif params_path.is_file():
+            try:
+                params = load(params_path)
+            except ParamError as error:
+                raise FloorplanError(f"{where}: {error}") from None
+            kind = type(params).__name__
+            pins = importlib.import_module(PRIMITIVES[kind][1]).pins(params)
+        else:
+            raise FloorplanError(f"{where}: no parameter set {params_path} and no floorplan {floorplan}")
         outline = gds_outline(self.gds_folder / f"{cell}.gds", cell)
         instance = Instance(name, cell, kind, point(entry.get("at"), where), orient, None, {})
         instance.outline = instance.place(outline)
-        for pin in module.pins(params):
+        for pin in pins:
             instance.pins[pin.net] = (pin, instance.place(pin.rect))
+            if kind == "Block":
+                instance.access[pin.net] = instance.place(to_edge(pin.rect, outline))
         self.instances[name] = instance
 
     def _no_overlaps(self):
@@ -359,15 +376,17 @@ class Block:
                                      f"cannot hold {cuts} {via} cuts")
             self._via(route.net, via, lower, upper, contact, cuts, lower_pad=index != low)
 
-    def _via(self, net, via, lower, upper, contact, cuts, lower_pad=True):
+    def _via(self, net, via, lower, upper, contact, cuts, lower_pad=True, least=True):
         if drawn_cuts(via, contact) < cuts:
             raise FloorplanError(f"{net}: a {via} contact of {um(contact.x1 - contact.x0)} by "
                                  f"{um(contact.y1 - contact.y0)} holds fewer than {cuts} cuts")
         self.vias.append((net, via, contact, drawn_cuts(via, contact)))
         below, above = PAD_MARGIN[via]
+        # a pad inside a stack stands alone, so it is grown to its layer's least area
+        pad = least_pad if least else (lambda rect, layer: rect)
         if lower_pad:
-            self.paint.append(Shape(net, lower, least_pad(grow(contact, below), lower), "via"))
-        self.paint.append(Shape(net, upper, least_pad(grow(contact, above), upper), "via"))
+            self.paint.append(Shape(net, lower, pad(grow(contact, below), lower), "via"))
+        self.paint.append(Shape(net, upper, pad(grow(contact, above), upper), "via"))
 
     def _joints(self):
         """A via wherever a route's free end lies on a route of the same net one layer away."""
@@ -399,7 +418,7 @@ class Block:
                     if contact is None:
                         raise FloorplanError(f"{self.path}: the joint of {route.net} at {um(end[0])} {um(end[1])} "
                                              f"cannot hold {cuts} {via} cuts")
-                    self._via(route.net, via, lower, upper, contact, cuts)
+                    self._via(route.net, via, lower, upper, contact, cuts, least=False)
 
     def _no_shorts(self):
         """No shape of one net on another net's shape or pin, and no route across a filled primitive."""
@@ -417,7 +436,7 @@ class Block:
                 if instance.name in shape.across:
                     continue
                 if shape.layer in FILLED.get(instance.kind, ()) and overlaps(instance.outline, shape.rect):
-                    own = [rect for pin, rect in instance.pins.values()
+                    own = [instance.access.get(pin.net, rect) for pin, rect in instance.pins.values()
                            if self.connections.get(f"{instance.name}.{pin.net}") == shape.net]
                     if not any(inside(intersection(instance.outline, shape.rect), rect) for rect in own):
                         raise FloorplanError(f"{self.path}: {shape.net} on {shape.layer} crosses {instance.name}, "
@@ -434,13 +453,24 @@ class Block:
                 raise FloorplanError(f"{self.path}: port {route.net} must end at a point, not on {reference}")
             if route.net in found:
                 raise FloorplanError(f"{self.path}: port {route.net} is labelled twice")
-            found[route.net] = (label_box(*end), route.layer)
+            found[route.net] = (label_box(*end), route.layer, route)
         missing = [net for net in self.ports if net not in found]
         extra = [net for net in found if net not in self.ports]
         if missing or extra:
             raise FloorplanError(f"{self.path}: ports without a label: {' '.join(missing) or 'none'}; "
                                  f"labels that are no port: {' '.join(extra) or 'none'}")
-        return [(net, *found[net]) for net in self.ports]
+        self.port_routes = {net: found[net][2] for net in self.ports}
+        return [(net, *found[net][:2]) for net in self.ports]
+
+    def port_pins(self):
+        """Each port as a pin of the block: the square end of its route, in the block's own coordinates."""
+        pins = []
+        for net in self.ports:
+            route = self.port_routes[net]
+            x, y = route.ends[1][2]
+            half = route.width // 2
+            pins.append(Pin(net, route.layer, Rect(x - half, y - half, x + half, y + half), route.current))
+        return pins
 
     def tcl(self, gds_path):
         lines = [f"# {self.name}: generated by kiebit.layout.block from {self.path}", "",
