@@ -81,11 +81,14 @@ STUDY_JOBS ?= 3
 study: $(VENV)/.installed
 	$(PYTHON) study/cascade/cascade.py --jobs $(STUDY_JOBS)
 
-# op-amp and in-amp stage study: seven corners of five benches and eight crossings of one
+# op-amp and in-amp stage study: eight corners of five benches and eight crossings of one.
+# OPAMP names an extracted netlist whose lna_opamp replaces the schematic's, for example
+# make opamp-study OPAMP=build/extracted/lna_opamp.spice
 OPAMP_JOBS ?= 8
+OPAMP ?=
 
 opamp-study: netlists
-	OMP_NUM_THREADS=1 $(PYTHON) study/opamp/opamp.py --jobs $(OPAMP_JOBS)
+	OMP_NUM_THREADS=1 $(PYTHON) study/opamp/opamp.py --jobs $(OPAMP_JOBS) $(if $(OPAMP),--opamp $(OPAMP))
 
 # front-end study: stage 1, coupling and bias at eighteen corners and crossings, 30 mismatch samples at tt
 LNA_JOBS ?= 8

@@ -909,6 +909,72 @@ kit's parameter and rescap includes, with res and cap both low or both high as
 the lock pairs them. The sf and fs crossings, at both temperature ends and both
 supply ends, run the stage bench for headroom only.
 
+The follower margin is held to its 55 degrees at ss_hot, ff_cold, ss_rlo_hot
+and ss_cold_rhigh, the gain-bandwidth and the loop gain at ss_hot, and the noise
+at 85 C. The differential margin, the currents and the capacitances are held at
+all eight corners, and the headroom at every run, crossings included.
+
+With ``make opamp-study OPAMP=build/extracted/lna_opamp.spice`` the study runs
+on an extracted op-amp. The subcircuit lna_opamp of that file replaces the
+schematic's in a copy of lna_inamp.spice under build/study/opamp_extracted, so
+both op-amps of the in-amp stage and the lone ones of the other benches are
+extracted. The extracted cell must have the schematic's six ports, in any
+order, and call only the kit's devices. It is flat and its fingers are named
+X0, X1 and so on, so we place each MOSFET in its group by model and nets
+instead of by name:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Model
+     - Gate
+     - Drain and source
+   * - input pair, inverting side
+     - nfet_01v8_lvt
+     - inm
+     - d1, tail
+   * - input pair, non-inverting side
+     - nfet_01v8_lvt
+     - inp
+     - d2, tail
+   * - mirror load, diode
+     - pfet_01v8_lvt
+     - d1
+     - d1, vdd
+   * - mirror load, output
+     - pfet_01v8_lvt
+     - d1
+     - d2, vdd
+   * - output device
+     - pfet_01v8_lvt
+     - d2
+     - out, vdd
+   * - bias diode
+     - nfet_01v8
+     - ibias
+     - ibias, vss
+   * - tail
+     - nfet_01v8
+     - ibias
+     - tail, vss
+   * - output sink
+     - nfet_01v8
+     - ibias
+     - out, vss
+
+The net of an RC-extracted node is its name up to the first double underscore
+(d1__label0xt5 is on d1), and the body must be vss for an nfet and vdd for a
+pfet. A finger with drain, gate and source on its body net is a dummy and is
+left out. Any other finger that fits no group stops the study before it
+simulates. Magic netlists about half the fingers source first. ngspice then
+gives such a finger a negative vds, a vgs taken from its drain and its drain
+junction as capbs, so the headroom check is told which fingers are swapped,
+the operating-point table corrects their voltages and the hand estimate reads
+their capbs. Note that the lone Miller capacitor, nulling resistor and input
+pair of the open bench are still the schematic's cells, so Cc, Rz and the input
+gate capacitance (the table's input gate column) are not extracted values.
+
 Results of ``make opamp-study`` (16 corners in 36 s with 8 jobs), run with the
 nulling resistor of 6.75 um and the lock's sixth corner, ss_cold_rhigh. Blank cells
 are figures that the crossing runs do not take. The targets are the op-amp

@@ -60,12 +60,19 @@ def read_op(path):
     return values
 
 
-def check_headroom(path, devices, limit=0.1):
-    """Margin of every device of the list, each of which must be in the log with both values."""
+def check_headroom(path, devices, limit=0.1, swapped=()):
+    """Margin of every device of the list, each of which must be in the log with both values.
+
+    A swapped device is netlisted source first, as an extracted netlist may have
+    it, so its vds is negative in forward operation.
+    """
     if not devices:
         raise MeasureError("no devices to check")
     if len(set(devices)) != len(devices):
         raise MeasureError("a device is named twice")
+    stray = sorted(set(swapped) - set(devices))
+    if stray:
+        raise MeasureError(f"swapped devices not on the list: {', '.join(stray)}")
     values = read_op(path)
 
     extra = sorted(set(values) - set(devices))
@@ -81,7 +88,8 @@ def check_headroom(path, devices, limit=0.1):
         vds, vdsat = values[device]["vds"], values[device]["vdsat"]
         # ngspice gives vds and vdsat positive for an nfet and a pfet alike in forward operation,
         # and vds negative once source and drain swap
-        if vds * vdsat < 0:
+        sign = -1 if device in swapped else 1
+        if sign * vds * vdsat < 0:
             raise MeasureError(f"{path}: {device} is reversed (vds {vds:g}, vdsat {vdsat:g})")
         # rounded to 1 nV, far below the six digits printed, so that 0.3 - 0.2 is not short of 0.1
         margins.append((device, round(abs(vds) - abs(vdsat), 9)))
@@ -95,9 +103,11 @@ def main(argv=None):
     parser.add_argument("log", help="ngspice output with op DEVICE vds and vdsat lines")
     parser.add_argument("devices", nargs="+", metavar="DEVICE")
     parser.add_argument("--limit", type=float, default=0.1, help="least margin in V (default 0.1)")
+    parser.add_argument("--swapped", nargs="+", default=[], metavar="DEVICE",
+                        help="devices of the list netlisted source first")
     args = parser.parse_args(argv)
     try:
-        headroom = check_headroom(args.log, args.devices, args.limit)
+        headroom = check_headroom(args.log, args.devices, args.limit, set(args.swapped))
     except MeasureError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 2

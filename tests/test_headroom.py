@@ -48,6 +48,27 @@ def test_worst_device_either_way_round(tmp_path, values, worst):
     assert [margin for _, margin in headroom.margins] == pytest.approx([0.225, 0.289])
 
 
+@pytest.mark.parametrize("vds, passed", [(-0.299, False), (-0.3, True)])
+def test_swapped_device_limit(tmp_path, vds, passed):
+    # an extracted finger netlisted source first gives a negative vds in forward operation
+    path = write_log(tmp_path / "op.out", {PAIR: (0.6, 0.2), LOAD: (vds, 0.2)})
+    headroom = check_headroom(path, DEVICES, swapped={LOAD})
+    assert headroom.worst == (LOAD, pytest.approx(-vds - 0.2, abs=1e-9))
+    assert headroom.passed is passed
+
+
+def test_swapped_device_running_forward_is_reversed(tmp_path):
+    path = write_log(tmp_path / "op.out", {PAIR: (0.6, 0.2), LOAD: (-0.5, 0.2)})
+    with pytest.raises(MeasureError, match=f"{PAIR} is reversed"):
+        check_headroom(path, DEVICES, swapped={PAIR, LOAD})
+
+
+def test_swapped_device_off_the_list_fails(tmp_path):
+    path = write_log(tmp_path / "op.out", {PAIR: (0.6, 0.2), LOAD: (0.5, 0.2)})
+    with pytest.raises(MeasureError, match="swapped devices not on the list: xop1.xd_0_0_0"):
+        check_headroom(path, DEVICES, swapped={"xop1.xd_0_0_0"})
+
+
 def test_hierarchical_names_and_order_of_the_list():
     assert check_headroom(HEADROOM / "two_devices.out", [LOAD, PAIR]).margins == [
         (PAIR, pytest.approx(0.225)), (LOAD, pytest.approx(0.289))]
@@ -113,3 +134,9 @@ def test_command_line(tmp_path):
 
     bad = subprocess.run(command + [str(HEADROOM / "reversed.out"), *DEVICES], capture_output=True, text=True)
     assert bad.returncode == 2 and bad.stdout == "" and "reversed" in bad.stderr
+
+    # the load of reversed.out, swapped, is forward
+    swapped = subprocess.run(command + [str(HEADROOM / "reversed.out"), *DEVICES, "--swapped", LOAD],
+                             capture_output=True, text=True)
+    assert swapped.returncode == 0
+    assert swapped.stdout.splitlines() == [f"{PAIR} 225.0 mV", f"{LOAD} 289.0 mV", "headroom_worst_mv = 225.0"]

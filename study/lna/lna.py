@@ -67,11 +67,22 @@ def drawn_share():
     return pbias.ratio("A") / (pbias.ratio("G") * tail.ratio("A") / 2)
 
 
+def working_devices(text):
+    return [{"name": device.name, "vector": device.vector} for device in opamp.mosfets(text, "lna", "xdut")]
+
+
+def group_fingers(devices, part):
+    fingers = [device["vector"] for device in devices if part in device["vector"]]
+    if not fingers:
+        raise SystemExit(f"no transistor of the stage matches {part}")
+    return fingers
+
+
 def deck(corner, bench, netlist, library, samples=SAMPLES):
     text = netlist.read_text()
-    devices = [{"name": name, "vector": vector} for name, vector in opamp.mosfets(text, "lna", "xdut")]
-    points = [(key, opamp.group_fingers(devices, part)[0]) for key, _, part in GROUPS]
-    sums = [(label, opamp.group_fingers(devices, part)) for label, part in SUMS]
+    devices = working_devices(text)
+    points = [(key, group_fingers(devices, part)[0]) for key, _, part in GROUPS]
+    sums = [(label, group_fingers(devices, part)) for label, part in SUMS]
     # The loads are diodes whose source is the output, so ngspice sees them reversed;
     # they are saturated by construction, and their current is checked instead.
     devices = [device for device in devices if not device["name"].startswith("xdut.xload.")]
@@ -101,10 +112,10 @@ def read_points(path):
 
 def a1_estimate(points, netlist):
     """A1 from the operating point: the pair's gm over the conductance at each stage-1 output."""
-    devices = [{"name": name, "vector": vector} for name, vector in opamp.mosfets(netlist.read_text(), "lna", "xdut")]
+    devices = working_devices(netlist.read_text())
 
     def count(part):
-        return len(opamp.group_fingers(devices, part))
+        return len(group_fingers(devices, part))
 
     pair, load, bleed = points["pair"], points["load"], points["bleed"]
     gm = count("xdut.xpair.xa_") * pair["gm"]

@@ -35,7 +35,7 @@ R2 = 1155
 R1 = 300
 
 BLOCK = ROOT / "blocks" / "lna" / "lna.toml"
-FOLLOWER_CORNERS = ("ss_hot", "ff_cold", "ss_rlo_hot")
+FOLLOWER_CORNERS = ("ss_hot", "ff_cold", "ss_rlo_hot", "ss_cold_rhigh")
 NOISE_TEMPERATURE = 85
 
 FIGURES = {
@@ -109,52 +109,224 @@ def corner_library(corner):
     return "\n".join(parts) + "\n"
 
 
-def subcircuits(text):
-    """{subcircuit: [(instance, model)]} of a netlist."""
-    found, current = {}, None
+OPAMP = "lna_opamp"
+REPLICA = "inamp_replica"
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet")
+
+# working nets of each group of the op-amp: model, gate, drain, source and body
+RULES = {"pair_a": ("sky130_fd_pr__nfet_01v8_lvt", "inm", "d1", "tail", "vss"),
+         "pair_b": ("sky130_fd_pr__nfet_01v8_lvt", "inp", "d2", "tail", "vss"),
+         "load_r": ("sky130_fd_pr__pfet_01v8_lvt", "d1", "d1", "vdd", "vdd"),
+         "load_a": ("sky130_fd_pr__pfet_01v8_lvt", "d1", "d2", "vdd", "vdd"),
+         "out": ("sky130_fd_pr__pfet_01v8_lvt", "d2", "out", "vdd", "vdd"),
+         "bias_r": ("sky130_fd_pr__nfet_01v8", "ibias", "ibias", "vss", "vss"),
+         "tail": ("sky130_fd_pr__nfet_01v8", "ibias", "tail", "vss", "vss"),
+         "sink": ("sky130_fd_pr__nfet_01v8", "ibias", "out", "vss", "vss")}
+
+
+@dataclass(frozen=True)
+class Cell:
+    ports: tuple
+    cards: tuple
+
+
+@dataclass(frozen=True)
+class Device:
+    """A working MOSFET. Extraction may netlist a finger source first, which makes it swapped:
+    ngspice then gives its vds negative, its vgs from the drain and its drain junction as capbs."""
+
+    name: str
+    model: str
+    group: str = None
+    swapped: bool = False
+
+    @property
+    def vector(self):
+        return f"m.{self.name}.m{self.model}"
+
+    @property
+    def drain_cap(self):
+        return "capbs" if self.swapped else "capbd"
+
+
+def statements(text):
+    """Cards of a netlist in lower case, continuation lines joined and comments dropped."""
+    found = []
     for line in text.splitlines():
-        words = line.split()
-        if not words:
+        line = line.strip().lower()
+        if not line or line.startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            found[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0][0] in "xX":
-            model = [word for word in words[1:] if "=" not in word][-1]
-            found[current].append((words[0].lower(), model))
+        if line.startswith("+"):
+            if not found:
+                raise SystemExit(f"a continuation with no card before it: {line!r}")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
     return found
 
 
+def subcircuits(text):
+    """{subcircuit: Cell} of a netlist, each X card as (instance, nodes, model)."""
+    ports, cards, current = {}, {}, None
+    for card in statements(text):
+        words = card.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            if current in ports:
+                raise SystemExit(f"the netlist holds the subcircuit {current} twice")
+            ports[current] = tuple(word for word in words[2:] if "=" not in word)
+            cards[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            cards[current].append((words[0], tuple(positional[:-1]), positional[-1]))
+    return {cell: Cell(ports[cell], tuple(cards[cell])) for cell in ports}
+
+
+def flatten(cells, cell, path="", nets=None):
+    """(path, model, nodes) of every MOSFET below cell, each node named as in cell itself."""
+    nets = nets or {}
+    found = []
+    for instance, nodes, model in cells[cell].cards:
+        nodes = tuple(nets.get(node, f"{path}{node}") for node in nodes)
+        if model in cells:
+            ports = cells[model].ports
+            if len(ports) != len(nodes):
+                raise SystemExit(f"{path}{instance} has {len(nodes)} nodes and {model} {len(ports)} ports")
+            found += flatten(cells, model, f"{path}{instance}.", dict(zip(ports, nodes)))
+        elif MOSFET.match(model):
+            if len(nodes) != 4:
+                raise SystemExit(f"{path}{instance} is a {model} on {len(nodes)} nodes")
+            found.append((f"{path}{instance}", model, nodes))
+        elif not model.startswith("sky130_fd_pr__"):
+            raise SystemExit(f"{path}{instance} is an instance of {model}, which the netlist does not hold")
+    return found
+
+
+def net(node):
+    """Net of a node; an RC-extracted node carries its net's name ahead of the first double underscore."""
+    return node.split("__")[0]
+
+
+def classify(fingers):
+    """Every working MOSFET of the op-amp in its group, placed by model and nets; dummies are left out."""
+    placed = []
+    for path, model, nodes in fingers:
+        drain, gate, source, body = (net(node) for node in nodes)
+        if drain == gate == source == body:
+            continue
+        for group, (kind, *terminals) in RULES.items():
+            working_gate, working_drain, working_source, working_body = terminals
+            if (model, gate, body) == (kind, working_gate, working_body) and \
+                    {drain, source} == {working_drain, working_source}:
+                placed.append(Device(path, model, group, drain != working_drain))
+                break
+        else:
+            raise SystemExit(f"{path} ({model}, drain {drain}, gate {gate}, source {source}, body {body}) "
+                             "fits no group of the op-amp")
+    empty = [group for group in RULES if not any(device.group == group for device in placed)]
+    if empty:
+        raise SystemExit(f"the op-amp has no {', '.join(empty)}")
+    return placed
+
+
 def mosfets(text, top="lna_inamp", prefix="xs"):
-    """(name, ngspice vector) of every MOSFET below an instance of top, dummies left out."""
+    """Every working MOSFET below an instance of top, with its group within the op-amp or the replica."""
     cells = subcircuits(text)
+    if top not in cells:
+        raise SystemExit(f"the netlist has no subcircuit {top}")
+    opamp = classify(flatten(cells, OPAMP)) if OPAMP in cells else None
     found = []
 
     def walk(cell, path):
-        for instance, model in cells[cell]:
+        if cell == OPAMP:
+            found.extend(Device(f"{path}.{device.name}", device.model, device.group, device.swapped)
+                         for device in opamp)
+            return
+        for instance, nodes, model in cells[cell].cards:
             if model in cells:
                 walk(model, f"{path}.{instance}")
-            elif re.match(r"sky130_fd_pr__[np]fet", model) and not instance.startswith("xd_"):
-                found.append((f"{path}.{instance}", f"m.{path}.{instance}.m{model}"))
+            elif MOSFET.match(model) and len(set(nodes)) > 1:
+                found.append(Device(f"{path}.{instance}", model, "replica" if cell == REPLICA else None))
     walk(top, prefix)
     return found
 
 
-# (key, name, path of its fingers) of every transistor group of the first op-amp and of the replica
-GROUPS = (("pair_a", "input pair, inverting side", ".xampp.xpair.xa_"),
-          ("pair_b", "input pair, non-inverting side", ".xampp.xpair.xb_"),
-          ("load_r", "mirror load, diode", ".xampp.xload.xr_"), ("load_a", "mirror load, output", ".xampp.xload.xa_"),
-          ("out", "output device", ".xampp.xout.xa_"), ("bias_r", "bias diode", ".xampp.xbias.xr_"),
-          ("tail", "tail", ".xampp.xbias.xa_"), ("sink", "output sink", ".xampp.xbias.xb_"),
-          ("replica", "vcm2 replica", ".xreplica.x"))
+def spans(lines, cell):
+    """(header, body, end, ports) line numbers of every subcircuit cell among the lines of a netlist."""
+    found = []
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] != [".subckt", cell]:
+            continue
+        ports = words[2:]
+        body = number + 1
+        while body < len(lines) and lines[body].lstrip().startswith("+"):
+            ports += lines[body].lower().lstrip()[1:].split()
+            body += 1
+        end = body
+        while end < len(lines) and lines[end].lower().split()[:1] != [".ends"]:
+            end += 1
+        if end == len(lines):
+            raise SystemExit(f"the subcircuit {cell} has no .ends")
+        found.append((number, body, end, [port for port in ports if "=" not in port]))
+    return found
 
 
-def group_fingers(devices, part):
-    fingers = [device["vector"] for device in devices if part in device["vector"]]
+def replace_opamp(schematic, extracted, source="the extracted netlist"):
+    """The schematic netlist with the op-amp's subcircuit taken from an extracted netlist."""
+    lines, theirs = schematic.splitlines(), extracted.splitlines()
+    own, other = spans(lines, OPAMP), spans(theirs, OPAMP)
+    if len(own) != 1:
+        raise SystemExit(f"the schematic netlist holds {len(own)} subcircuits {OPAMP}, not one")
+    if len(other) != 1:
+        raise SystemExit(f"{source} holds {len(other)} subcircuits {OPAMP}, not one")
+    (header, _, end, ports), (start, body, last, extracted_ports) = own[0], other[0]
+    if sorted(ports) != sorted(extracted_ports):
+        raise SystemExit(f"{source} gives {OPAMP} the ports {' '.join(extracted_ports)}, not {' '.join(ports)}")
+    # a cell of the extracted netlist would otherwise resolve to the schematic's cell of that name
+    cells = [card for card in subcircuits("\n".join(theirs[start:last + 1]))[OPAMP].cards
+             if not card[2].startswith("sky130_fd_pr__")]
+    if cells:
+        raise SystemExit(f"{source} is not flat: {', '.join(f'{name} calls {model}' for name, _, model in cells)}")
+
+    # the header takes the schematic's port order, as the instances connect by position
+    replaced = [f"* {OPAMP}: extracted, from {source}", f".subckt {OPAMP} {' '.join(ports)}",
+                *theirs[body:last], f".ends {OPAMP}"]
+    return "\n".join(lines[:header] + replaced + lines[end + 1:]) + "\n"
+
+
+def opamp_netlist(schematic, extracted, folder):
+    """Writes the schematic netlist with the extracted op-amp in place of its own into folder."""
+    for path in (schematic, extracted):
+        if not Path(path).is_file():
+            raise SystemExit(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / Path(schematic).name
+    target.write_text(replace_opamp(Path(schematic).read_text(), Path(extracted).read_text(), str(extracted)))
+    return target.resolve()
+
+
+def tail_node(text):
+    """A node of the op-amp on its tail net, the net's own name where the netlist has it."""
+    nodes = sorted({node for _, _, names in flatten(subcircuits(text), OPAMP) for node in names if net(node) == "tail"})
+    if not nodes:
+        raise SystemExit("no transistor of the op-amp is on its tail")
+    return "tail" if "tail" in nodes else nodes[0]
+
+
+# (key, name, instance) of every transistor group of the first op-amp and of the replica
+GROUPS = (("pair_a", "input pair, inverting side", "xs.xampp"), ("pair_b", "input pair, non-inverting side", "xs.xampp"),
+          ("load_r", "mirror load, diode", "xs.xampp"), ("load_a", "mirror load, output", "xs.xampp"),
+          ("out", "output device", "xs.xampp"), ("bias_r", "bias diode", "xs.xampp"), ("tail", "tail", "xs.xampp"),
+          ("sink", "output sink", "xs.xampp"), ("replica", "vcm2 replica", "xs.xreplica"))
+
+
+def group_fingers(devices, group, instance="xs.xampp"):
+    fingers = [device for device in devices if device.group == group and device.name.startswith(instance + ".")]
     if not fingers:
-        raise SystemExit(f"no transistor of the stage matches {part}")
+        raise SystemExit(f"no transistor of {instance} is in the group {group}")
     return fingers
 
 
@@ -167,21 +339,26 @@ def operating_table(path, devices):
             values.setdefault(words[1], {})[words[2]] = float(words[3])
     lines = ["| group | fingers | current (uA) | vgs (V) | vds (V) | vdsat (V) | gm (mS) | gm/id (1/V) |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for key, name, part in GROUPS:
+    for key, name, instance in GROUPS:
         point = values.get(key)
         if not point or set(point) != {"id", "vgs", "vds", "vdsat", "gm"}:
             raise MeasureError(f"{path} has no complete operating point of {name}")
-        count = len(group_fingers(devices, part))
-        lines.append(f"| {name} | {count} | {1e6 * count * point['id']:.1f} | {point['vgs']:.3f} | {point['vds']:.3f} "
+        fingers = group_fingers(devices, key, instance)
+        vgs, vds = point["vgs"], point["vds"]
+        # ngspice reads a swapped finger's voltages from its working drain
+        if fingers[0].swapped:
+            vgs, vds = vgs - vds, -vds
+        count = len(fingers)
+        lines.append(f"| {name} | {count} | {1e6 * count * point['id']:.1f} | {vgs:.3f} | {vds:.3f} "
                      f"| {point['vdsat']:.3f} | {1e3 * count * point['gm']:.3f} | {point['gm'] / point['id']:.1f} |")
     return "\n".join(lines)
 
 
 def deck(corner, bench, netlist, library):
     text = netlist.read_text()
-    devices = [{"name": name, "vector": vector} for name, vector in mosfets(text)]
-    amplifier = [device["vector"] for device in devices if device["name"].startswith("xs.xampp.")]
-    unloaded = [vector for _, vector in mosfets(text, "lna_opamp", "xau")]
+    devices = mosfets(text)
+    amplifier = [device for device in devices if device.name.startswith("xs.xampp.")]
+    unloaded = mosfets(text, OPAMP, "xau")
     inamp = load_sets(ROOT / "blocks/lna/inamp")
     replica = inamp["inamp_replica"]
     opamp = load_sets(ROOT / "blocks/lna/opamp")
@@ -191,21 +368,25 @@ def deck(corner, bench, netlist, library):
     pair = opamp["opamp_pair"]
     irep = tail / 2 / (pair.multiplicity * pair.fingers) * 2 * replica.multiplicity * replica.fingers
     template = environment().from_string((HERE / "opamp.sp.j2").read_text())
+
     # small-signal sums of the lone op-amp for the hand estimate of the follower margin
-    def pick(part, quantity):
-        return [(vector, quantity) for vector in unloaded if part in vector]
-    sums = [("gm3", pick(".xload.xr_", "gm")), ("gm6", pick(".xout.xa_", "gm")),
-            ("c_mirror", pick(".xload.", "cgg") + pick(".xload.xr_", "capbd") + pick(".xpair.xa_", "capbd")),
-            ("c_first", pick(".xload.xa_", "capbd") + pick(".xpair.xb_", "capbd") + pick(".xout.xa_", "cgg")),
-            ("c_out", pick(".xout.xa_", "capbd") + pick(".xbias.xb_", "capbd")),
-            ("c_gate", pick(".xpair.xa_", "cgg"))]
+    def pick(group, quantity):
+        return [(device.vector, device.drain_cap if quantity == "drain" else quantity)
+                for device in unloaded if device.group == group]
+    sums = [("gm3", pick("load_r", "gm")), ("gm6", pick("out", "gm")),
+            ("c_mirror", pick("load_r", "cgg") + pick("load_a", "cgg") + pick("load_r", "drain") + pick("pair_a", "drain")),
+            ("c_first", pick("load_a", "drain") + pick("pair_b", "drain") + pick("out", "cgg")),
+            ("c_out", pick("out", "drain") + pick("sink", "drain")),
+            ("c_gate", pick("pair_a", "cgg"))]
+
     # one finger of each group of the first op-amp and the replica, for the operating-point table
-    points = [(key, group_fingers(devices, part)[0]) for key, _, part in GROUPS]
-    return template.render(points=points, 
+    points = [(key, group_fingers(devices, key, instance)[0].vector) for key, _, instance in GROUPS]
+    return template.render(
         corner=corner, bench=bench, library=library, netlist=netlist, full=corner.full, devices=devices,
-        output_devices=[vector for vector in amplifier if ".xout." in vector],
-        input_devices=[vector for vector in amplifier if ".xpair.xb_" in vector],
-        unloaded_input_devices=[vector for vector in unloaded if ".xpair.xb_" in vector], sums=sums,
+        points=points, tail_node=tail_node(text),
+        output_devices=[device.vector for device in amplifier if device.group == "out"],
+        input_devices=[device.vector for device in amplifier if device.group == "pair_b"],
+        unloaded_input_devices=[device.vector for device in unloaded if device.group == "pair_b"], sums=sums,
         ibias=ibias, irep=irep, load=LOAD, cc=CC, rb=RB, r1=R1, r2=R2)
 
 
@@ -223,8 +404,9 @@ def run_bench(corner, bench, folder, netlist):
     names = FIGURES[bench] if corner.full else FIGURES[bench][:5]
     figures = run_figures(text, folder, names)
     if bench == "stage":
-        devices = [line.split()[2] for line in text.splitlines() if line.startswith('echo "op ') and " vds " in line]
-        headroom = check_headroom(folder / "deck.out", devices)
+        devices = mosfets(netlist.read_text())
+        headroom = check_headroom(folder / "deck.out", [device.name for device in devices],
+                                  swapped={device.name for device in devices if device.swapped})
         figures["headroom_mv"] = 1e3 * headroom.worst[1]
         figures["headroom_device"] = headroom.worst[0]
     elif bench in ("cm", "dm"):
@@ -356,8 +538,10 @@ def table(results, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", type=Path, default=ROOT / "build" / "study" / "opamp")
+    parser.add_argument("--build", type=Path,
+                        help="folder of the runs (default: build/study/opamp, or opamp_extracted with --opamp)")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "lna_inamp.spice")
+    parser.add_argument("--opamp", type=Path, help=f"netlist whose subcircuit {OPAMP} replaces the schematic's")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corners", nargs="+", help="names of the corners to run (default: all)")
     args = parser.parse_args(argv)
@@ -365,6 +549,13 @@ def main(argv=None):
     if not args.netlist.is_file():
         print(f"{args.netlist} is missing; make netlists writes it", file=sys.stderr)
         return 2
+    if args.opamp and not args.opamp.is_file():
+        print(f"{args.opamp} is missing; signoff extract signoff/lna.toml {OPAMP} writes it", file=sys.stderr)
+        return 2
+    build = args.build or ROOT / "build" / "study" / ("opamp_extracted" if args.opamp else "opamp")
+    netlist = opamp_netlist(args.netlist, args.opamp, build) if args.opamp else args.netlist.resolve()
+    # the groups are placed before any run, so that a netlist they do not fit stops the study
+    devices = mosfets(netlist.read_text())
     chosen = [corner for corner in corners() if not args.corners or corner.name in args.corners]
     unknown = set(args.corners or ()) - {corner.name for corner in chosen}
     if unknown or not chosen:
@@ -373,7 +564,7 @@ def main(argv=None):
 
     start = time.monotonic()
     jobs = [(corner, bench) for corner in chosen for bench in benches(corner)]
-    found = run(jobs, args.build, args.netlist.resolve(), args.jobs)
+    found = run(jobs, build, netlist, args.jobs)
     results = [(corner, found[corner]) for corner in chosen]
     text, notes = table(results, targets())
     print(text)
@@ -390,11 +581,12 @@ def main(argv=None):
             print(f"{corner.name}: least headroom {figures['headroom_mv']:.0f} mV on {figures['headroom_device']}")
     for corner, figures in results:
         if corner.name == "tt" and "error" not in figures:
-            stage = args.build / "tt" / "stage"
-            devices = [{"name": name, "vector": vector} for name, vector in mosfets(args.netlist.read_text())]
+            stage = build / "tt" / "stage"
             print("\nOperating point at tt\n\n" + operating_table(stage / "deck.out", devices))
     for note in notes:
         print(note)
+    if args.opamp:
+        print(f"\n{OPAMP} from {args.opamp}")
     print(f"\n{len(chosen)} corners in {time.monotonic() - start:.0f} s with {args.jobs} jobs")
     return 1 if notes else 0
 

@@ -123,7 +123,7 @@ let vos = (v(inp) - v(xs.fbp)) * 1e3
 echo "vos_mv = $&vos"
 let vcm2 = v(vcm2)
 echo "vcm2 = $&vcm2"
-let vtail = v(xs.xampp.tail)
+let vtail = v(xs.xampp.{{ tail_node }})
 echo "vtail = $&vtail"
 let iout = 0
 {%- for device in output_devices %}

@@ -24,7 +24,7 @@ Each primitive is a Python parameter set (kiebit/params), a Jinja2 SPICE templat
 Both create the virtual environment .venv on first use and install the package with its test extras. Everything generated goes to build/, which is never committed. Four studies are kept out of the tests and CI:
 
     make study          # cascade study of doc/study/cascade.md, about 3.5 minutes of ngspice for each of its three corners
-    make opamp-study    # op-amp and in-amp stage study of the front end's design document, about 35 s with 8 jobs (OPAMP_JOBS)
+    make opamp-study    # op-amp and in-amp stage study of the front end's design document, about 35 s with 8 jobs (OPAMP_JOBS); OPAMP=build/extracted/lna_opamp.spice runs it on the extracted op-amp
     make lna-study      # stage 1, coupling and bias study of the same document, about 4.5 minutes with 8 jobs (LNA_JOBS)
     make mc             # front-end offset over 300 mismatch samples at tt with its histogram in build/mc, about 8 minutes on 8 cores
 
