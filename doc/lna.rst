@@ -1471,6 +1471,119 @@ between ga and gb in opamp_pair alone, so the routes add 0.692 fF, 3 %
 above the hand figure (``signoff extract`` on both cells, summed with
 ``python -m kiebit.wiring``).
 
+In-amp stage layout
+-------------------
+
+The in-amp stage (lna_inamp) places the op-amp block twice, the n side
+mirrored about the network's axis (x = 160.955 um), with the network between
+them and the vcm2 replica and its step resistor under the network. Its
+floorplan is blocks/lna/lna_inamp.floorplan.toml. The cell measures 329.7 um
+by 244.1 um (80,466 um2), and ``signoff run signoff/lna.toml`` passes drc,
+lvs and pex on it.
+
+.. list-table:: Instances of lna_inamp, origins in um
+   :header-rows: 1
+   :widths: 16 22 18 14
+
+   * - Instance
+     - Cell
+     - Origin
+     - Orientation
+   * - ampp
+     - lna_opamp
+     - 0, 0
+     - N
+   * - ampn
+     - lna_opamp
+     - 321.91, 0
+     - FN
+   * - network
+     - inamp_network
+     - 136, -15
+     - N
+   * - replica
+     - inamp_replica
+     - 150, -48
+     - N
+   * - step
+     - inamp_step
+     - 171, -50
+     - FN
+
+Each op-amp's output and inverting input leave its cell on the side that
+faces the network. The output lands on the far end of its R2 group (pa or
+nc), and the block's output port is taken from that same pin, so the route
+from the op-amp is inside the loop and its resistance is not in the ratio.
+The two ends of each junction (na and pb, nb and pc) are joined by a 4 um
+met3 strap, and the inverting input reaches the middle of the strap by its own
+met4 sense route, which carries no DC current. The inputs and bias currents
+stay on the outer edges, vdd and vss join the op-amps' met5 straps across the
+network, and a second vss strap under the replica carries the vss port.
+
+The network's ratio is read as the loop sees it by ``python -m
+kiebit.stagegain`` on the schematic and on the lna_inamp that ``signoff
+extract`` writes. With the supplies at 0 V, a 50 mV source between the two
+output devices' drains drives the network, the outputs are read at the
+output ports and the junctions at the input devices' gates. The wiring adds
+the same 0.33 % to R2 and to 2R1, so G2 moves by 0.003 % only, well inside
+the 0.3 % that the plan allows, and the gain chain keeps the drawn ratio.
+
+.. list-table:: The network at the sense nodes, drawn and extracted, 27 C
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Resistors
+     - R2, p side (Ohm)
+     - 2R1 (Ohm)
+     - R2, n side (Ohm)
+     - G2
+   * - typical
+     - 1164.98 / 1168.86
+     - 604.06 / 606.07
+     - 1164.98 / 1168.92
+     - 4.85714 / 4.85730
+   * - high
+     - 1325.80 / 1329.68
+     - 687.45 / 689.45
+     - 1325.80 / 1329.74
+     - 4.85714 / 4.85728
+   * - low
+     - 993.65 / 997.53
+     - 515.23 / 517.23
+     - 993.65 / 997.60
+     - 4.85714 / 4.85733
+
+The extracted capacitance of each mirrored pair of nets, summed over every
+neighbour (``python -m kiebit.wiring build/extracted/lna_inamp.spice --cell
+lna_inamp --mirrored``), stays within 0.9 % across the axis, against 2 %.
+The op-amps' own nets (d1, d2, nz and the tail) match exactly, because the n
+side is the same cell mirrored.
+
+.. list-table:: Mirrored nets of lna_inamp after extraction
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pair
+     - p side (fF)
+     - n side (fF)
+     - Apart
+   * - fbp, fbn
+     - 240.07
+     - 242.01
+     - 0.81 %
+   * - outp, outn
+     - 426.68
+     - 423.08
+     - 0.85 %
+   * - inp, inn
+     - 17.27
+     - 17.27
+     - 0.00 %
+   * - ibiasp, ibiasn
+     - 146.07
+     - 146.07
+     - 0.00 %
+
 Not covered yet
 ---------------
 

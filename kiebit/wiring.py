@@ -69,14 +69,39 @@ def total(table, net):
     return sum(found)
 
 
+# largest difference of a mirrored pair of nets, in % of the smaller
+MIRROR_PCT = 2.0
+
+
+def mirrored(table, pairs, limit=MIRROR_PCT):
+    """(first, second, total of first, total of second, difference in % of the smaller) of each pair,
+    and whether every pair is within the limit."""
+    rows = []
+    for first, second in pairs:
+        a, b = total(table, first), total(table, second)
+        rows.append((first, second, a, b, round(abs(a - b) / min(a, b) * 100, 9)))
+    return rows, all(row[4] <= limit for row in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs="+", help="net pairs as A:B, or one net for its total")
     parser.add_argument("--cell", help="subcircuit to read (default: every capacitor in the file)")
+    parser.add_argument("--mirrored", action="store_true",
+                        help=f"take the pairs as mirrored nets and fail on one more than {MIRROR_PCT:g} %% apart")
     args = parser.parse_args(argv)
     try:
         table = capacitances(args.netlist, args.cell)
+        if args.mirrored:
+            pairs = [item.split(":", 1) for item in args.nets]
+            if any(len(pair) != 2 for pair in pairs):
+                raise MeasureError("--mirrored takes pairs of nets as A:B")
+            rows, passed = mirrored(table, pairs)
+            for first, second, a, b, difference in rows:
+                print(f"{first} {a * 1e15:.2f} fF, {second} {b * 1e15:.2f} fF, {difference:.2f} % apart: "
+                      f"{'pass' if difference <= MIRROR_PCT else 'FAIL'}")
+            return 0 if passed else 1
         for item in args.nets:
             if ":" in item:
                 first, second = item.split(":", 1)

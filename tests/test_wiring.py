@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from kiebit.measure import MeasureError
-from kiebit.wiring import between, capacitances, main, net_of, total
+from kiebit.wiring import between, capacitances, main, mirrored, net_of, total
 
 SMALL = Path(__file__).parent / "cases" / "wiring" / "small.spice"
 
@@ -64,3 +64,30 @@ def test_main_prints_pairs_and_totals_and_fails_on_a_missing_pair(capsys):
     assert main([str(SMALL), "a:b", "a", "--cell", "top"]) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["a b 2.0000 fF", "a 4.0000 fF"]
     assert main([str(SMALL), "a:c", "--cell", "top"]) == 1
+
+
+def table_of(a, b):
+    return {("a", "vss"): a, ("b", "vss"): b}
+
+
+@pytest.mark.parametrize("a, b", [(1.0, 1.02), (1.02, 1.0)])
+def test_mirrored_nets_two_percent_apart_pass_in_either_order(a, b):
+    rows, passed = mirrored(table_of(a * 1e-13, b * 1e-13), [("a", "b")])
+    assert passed and rows[0][4] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("a, b", [(1.0, 1.0201), (1.0201, 1.0)])
+def test_mirrored_nets_just_past_two_percent_fail_in_either_order(a, b):
+    _, passed = mirrored(table_of(a * 1e-13, b * 1e-13), [("a", "b")])
+    assert not passed
+
+
+def test_a_mirrored_net_without_capacitance_fails():
+    with pytest.raises(MeasureError, match="no capacitance on net c"):
+        mirrored(table_of(1e-13, 1e-13), [("a", "c")])
+
+
+def test_main_mirrored_prints_each_pair_and_fails_on_one_apart(capsys):
+    assert main([str(SMALL), "--cell", "top", "--mirrored", "a:b"]) == 1
+    assert "a 4.00 fF, b 5.00 fF, 25.00 % apart: FAIL" in capsys.readouterr().out
+    assert main([str(SMALL), "--cell", "top", "--mirrored", "a"]) == 1

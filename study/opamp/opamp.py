@@ -552,7 +552,7 @@ def main(argv=None):
     if args.opamp and not args.opamp.is_file():
         print(f"{args.opamp} is missing; signoff extract signoff/lna.toml {OPAMP} writes it", file=sys.stderr)
         return 2
-    build = args.build or ROOT / "build" / "study" / ("opamp_extracted" if args.opamp else "opamp")
+    build = (args.build or ROOT / "build" / "study" / ("opamp_extracted" if args.opamp else "opamp")).resolve()
     netlist = opamp_netlist(args.netlist, args.opamp, build) if args.opamp else args.netlist.resolve()
     # the groups are placed before any run, so that a netlist they do not fit stops the study
     devices = mosfets(netlist.read_text())
