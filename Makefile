@@ -63,11 +63,18 @@ layouts: $(LAYOUTS) $(BLOCK_LAYOUTS)
 # each check picks the cells of its own kinds from their parameter sets, folder by folder,
 # and every check runs even when one before it fails
 CHECKS := centroid dummies rings pins
+# a block's primitives are judged where it places them, with the sets of every folder
+# beside its floorplan (blocks/lna/*/ for the lna blocks)
+BLOCK_CHECKS := centroid dummies rings
+block_folders = $(sort $(patsubst %/,%,$(dir $(wildcard $(dir $(1))*/*.toml))))
 
-checks: $(LAYOUTS)
+checks: $(LAYOUTS) $(BLOCK_LAYOUTS)
 	status=0; \
 	$(foreach folder,$(SET_FOLDERS),$(foreach check,$(CHECKS),\
 	$(PYTHON) -m kiebit.checks.$(check) --primitives $(folder) --layouts build/gds || status=1; \
+	))$(foreach floorplan,$(FLOORPLANS),$(foreach check,$(BLOCK_CHECKS),\
+	$(PYTHON) -m kiebit.checks.$(check) --block build/gds/$(notdir $(floorplan:.floorplan.toml=)).gds \
+	  $(foreach folder,$(call block_folders,$(floorplan)),--primitives $(folder)) || status=1; \
 	))exit $$status
 
 test: netlists layouts

@@ -476,3 +476,40 @@ example, pair_cc_nfet as built (no named currents) passes with its s pin named
 0.48 mA, and with 0.481 mA it fails with "0.481 mA through 1 via2 cut, needs
 2".
 
+
+Primitives placed in a block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The centroid, dummy and ring checks also judge every primitive where a block
+places it, because a route of the block can short a dummy or fill the gap of a
+ring that the lone cell keeps clean. ``make checks`` runs them on each block
+layout with the sets of every folder beside the block's floorplan, for
+example::
+
+    python -m kiebit.checks.dummies --block build/gds/lna_opamp.gds \
+        --primitives blocks/lna/inamp --primitives blocks/lna/opamp --primitives blocks/lna/top
+
+A cell that bears the name of one of these sets is a primitive, and every
+placement of it is judged, at any depth below the block's top cell. A cell on
+the way that is no primitive is a block cell (lna_opamp inside lna_inamp, for
+one). For each placement we copy the primitive's cell as it is and add every
+polygon that is drawn outside the primitive cells (in the top cell, a block cell
+on the way or another block cell) and touches the placement's bounding box. The
+polygons are taken whole and moved into the primitive's own coordinates through
+the full transformation of the placement. Their texts are left out, so the nets
+are named by the primitive's own labels, and a block route simply joins
+whatever it touches. The view is then judged as the lone cell is, and the
+report names the placement by its instance path and gives its coordinates in
+the primitive's own frame::
+
+    PASS lna_opamp/pair (opamp_pair): 2 rows, every end a dummy of the units' size ...
+
+A met1 box in lna_opamp's top cell that joins a dummy's strap of opamp_pair to
+da fails the dummy check, and a tap box drawn there over a cut in opamp_bias's
+ring closes the ring again. A placement of another kind is printed as SKIP.
+The check fails on a missing or unreadable block GDS, a set that cannot be
+loaded or that names a cell twice, a cell of the block that is no primitive of
+the sets and holds none, a placement that is magnified or turned by other than
+a multiple of 90 degrees, and a block without a placement of the check's
+kinds. Shapes of a neighbouring primitive are not taken in, because the block
+generator refuses instances whose outlines overlap.

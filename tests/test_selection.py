@@ -207,9 +207,17 @@ def test_make_calls_each_check_on_the_folders():
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run = subprocess.run(["make", "-n", "checks"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    commands = [part.split("||")[0].strip() for part in run.stdout.replace("\\\n", " ").split(";")
+    commands = [" ".join(part.split("||")[0].split()) for part in run.stdout.replace("\\\n", " ").split(";")
                 if "kiebit.checks." in part]
     folders = ["primitives"] + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "blocks").glob("*/*/"))
-    assert commands == [f".venv/bin/python -m kiebit.checks.{check} --primitives {folder} --layouts build/gds"
-                        for folder in folders for check in [*CHECKS, "pins"]]
+    expected = [f".venv/bin/python -m kiebit.checks.{check} --primitives {folder} --layouts build/gds"
+                for folder in folders for check in [*CHECKS, "pins"]]
+
+    # then each block, with every folder of sets beside its floorplan
+    for floorplan in sorted((ROOT / "blocks").glob("*/*.floorplan.toml")):
+        block = floorplan.name.removesuffix(".floorplan.toml")
+        beside = sorted(str(path.relative_to(ROOT)) for path in floorplan.parent.glob("*/") if path.is_dir())
+        expected += [f".venv/bin/python -m kiebit.checks.{check} --block build/gds/{block}.gds "
+                     + " ".join(f"--primitives {folder}" for folder in beside) for check in CHECKS]
+    assert commands == expected
     assert "grep" not in (ROOT / "Makefile").read_text()

@@ -7,8 +7,8 @@ from fractions import Fraction
 from pathlib import Path
 
 from kiebit.checks.dummies import ARRAYS
-from kiebit.checks.gds import (CheckError, Shapes, load_set, read_top, refuse_mixed_sources, run_each, run_folder,
-                               spot)
+from kiebit.checks.gds import (CheckError, Shapes, block_or_one_folder, load_set, read_top, run_block, run_each,
+                               run_folder, spot)
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -92,8 +92,8 @@ def _moments(region):
     return area2, moment_x6, moment_y6
 
 
-def check(path, groups=None, cell_name=None, by="gate"):
-    groups = dict(groups or DEFAULT_GROUPS)
+def _labels(groups, by):
+    """Every port label that the groups name; a grouping or group map that cannot be used is a CheckError."""
     if by not in MODES:
         raise CheckError(f"groups are found by {', '.join(MODES)}, not {by!r}")
     if len(groups) < 2:
@@ -101,10 +101,23 @@ def check(path, groups=None, cell_name=None, by="gate"):
     named = [label for value in groups.values() for label in value.split("/")]
     if len(set(named)) != len(named):
         raise CheckError("two groups name the same label")
+    return named
+
+
+def check(path, groups=None, cell_name=None, by="gate"):
+    groups = dict(groups or DEFAULT_GROUPS)
+    _labels(groups, by)
+    layout, cell = read_top(path, cell_name)
+    return judge(layout, cell, groups, by)
+
+
+def judge(layout, cell, groups=None, by="gate"):
+    """The centroids of the groups in a cell of a loaded layout."""
+    groups = dict(groups or DEFAULT_GROUPS)
+    named = _labels(groups, by)
     noun = NOUNS[by]
     single = SINGULAR[noun]
 
-    layout, cell = read_top(path, cell_name)
     shapes = Shapes(layout, cell, through_resistors=by == "resistor")
     conductors = shapes.conductors
     units = {"gate": shapes.gates, "drain": shapes.gates, "resistor": shapes.resistors,
@@ -237,16 +250,25 @@ def main(argv=None):
                         help="group the gates on each label's net or those whose diffusion is on it, "
                              "the resistor bodies that reach it, the MIM units whose top plate is on it, "
                              "or the pnp units whose emitter is on it")
-    parser.add_argument("--primitives", type=Path, metavar="FOLDER",
-                        help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml")
+    parser.add_argument("--primitives", type=Path, metavar="FOLDER", action="append",
+                        help="take the groups and grouping of each NAME.gds from FOLDER/NAME.toml; "
+                             "with --block, given once for each folder of the block's sets")
     parser.add_argument("--layouts", type=Path, metavar="FOLDER",
                         help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
                              "whose kind has a matched set")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--block", type=Path, metavar="GDS",
+                        help="instead of GDS files, check every cell of a --primitives set with a matched set "
+                             "where the block places it")
+    parser.add_argument("--cell", help="cell to check, or the block's top cell (default: the only top cell)")
     args = parser.parse_args(argv)
     if args.primitives and (args.group or args.by != "gate"):
         parser.error("--primitives takes the groups from the parameter sets, so --group and --by go without it")
-    refuse_mixed_sources(parser, args)
+
+    if block_or_one_folder(parser, args):
+        def judge_placed(layout, cell, kind, params):
+            return judge(layout, cell, *groups_of(kind, params))
+
+        return run_block(args.block, args.primitives, MATCHED, judge_placed, report, "has no matched set", args.cell)
 
     if args.layouts:
         def check_cell(path, kind, params):

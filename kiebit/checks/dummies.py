@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import (CheckError, Shapes, counted, load_set, read_top, refuse_mixed_sources, run_each,
-                               run_folder)
+from kiebit.checks.gds import (CheckError, Shapes, block_or_one_folder, counted, load_set, read_top, run_block,
+                               run_each, run_folder)
 
 # dummy net and whether the units also form columns, by kind of parameter set
 ARRAYS = {
@@ -237,9 +237,16 @@ def _short_line(layout, word, side, body, found):
 def check(path, kind, cell_name=None):
     if kind not in ARRAYS:
         raise CheckError(f"no end dummies are known for kind {kind!r}")
+    layout, cell = read_top(path, cell_name)
+    return judge(layout, cell, kind)
+
+
+def judge(layout, cell, kind):
+    """The end dummies of an array of a kind, in a cell of a loaded layout."""
+    if kind not in ARRAYS:
+        raise CheckError(f"no end dummies are known for kind {kind!r}")
     dummy_net, grid = ARRAYS[kind]
 
-    layout, cell = read_top(path, cell_name)
     shapes = Shapes(layout, cell)
     attached, loose = shapes.labels()
     if not attached:
@@ -311,15 +318,23 @@ def main(argv=None):
                                      description="End dummies of unit arrays in a GDS.")
     parser.add_argument("gds", nargs="*", type=Path)
     source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--primitives", type=Path, metavar="FOLDER",
-                        help="take the kind of each NAME.gds from FOLDER/NAME.toml")
+    source.add_argument("--primitives", type=Path, metavar="FOLDER", action="append",
+                        help="take the kind of each NAME.gds from FOLDER/NAME.toml; "
+                             "with --block, given once for each folder of the block's sets")
     source.add_argument("--kind", choices=ARRAYS, help="the kind of every array given")
     parser.add_argument("--layouts", type=Path, metavar="FOLDER",
                         help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
                              "whose kind has end dummies")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--block", type=Path, metavar="GDS",
+                        help="instead of GDS files, check every cell of a --primitives set with end dummies "
+                             "where the block places it")
+    parser.add_argument("--cell", help="cell to check, or the block's top cell (default: the only top cell)")
     args = parser.parse_args(argv)
-    refuse_mixed_sources(parser, args)
+
+    if block_or_one_folder(parser, args):
+        return run_block(args.block, args.primitives, ARRAYS,
+                         lambda layout, cell, kind, params: judge(layout, cell, kind), report, "has no end dummies",
+                         args.cell)
 
     if args.layouts:
         return run_folder(args.primitives, args.layouts, ARRAYS,

@@ -1,5 +1,6 @@
 """GDS reading, port labels and connectivity shared by the layout checks."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -233,6 +234,33 @@ def refuse_mixed_sources(parser, args):
         parser.error("give GDS files, or --primitives and --layouts")
 
 
+def load_sets(folders):
+    """Every set of the folders as {cell name: (kind, set)}, and 1 when one fails to load or names a cell twice.
+
+    Each failure is printed as an ERROR line.
+    """
+    status = 0
+    sets = {}
+    for folder in map(Path, folders):
+        if not folder.is_dir():
+            print(f"ERROR {folder}: no such folder")
+            status = 1
+            continue
+        for params_path in sorted(folder.glob("*.toml")):
+            try:
+                kind, params = load_set(params_path)
+            except CheckError as error:
+                print(f"ERROR {params_path}: {error}")
+                status = 1
+                continue
+            if params.name in sets:
+                print(f"ERROR {params_path}: a second set of cell {params.name}")
+                status = 1
+                continue
+            sets[params.name] = (kind, params)
+    return sets, status
+
+
 def run_folder(primitives, layouts, kinds, check_cell, report, without):
     """Check LAYOUTS/NAME.gds of every set in a primitives folder whose kind is one of kinds.
 
@@ -246,25 +274,13 @@ def run_folder(primitives, layouts, kinds, check_cell, report, without):
         print(f"ERROR {primitives}: no such folder")
         return 1
 
-    status = 0
-    names = set()
+    sets, status = load_sets([primitives])
     chosen = {}
-    for params_path in sorted(primitives.glob("*.toml")):
-        try:
-            kind, params = load_set(params_path)
-        except CheckError as error:
-            print(f"ERROR {params_path}: {error}")
-            status = 1
-            continue
-        if params.name in names:
-            print(f"ERROR {params_path}: a second set of cell {params.name}")
-            status = 1
-            continue
-        names.add(params.name)
+    for name, (kind, params) in sets.items():
         if kind in kinds:
-            chosen[layouts / f"{params.name}.gds"] = (kind, params)
+            chosen[layouts / f"{name}.gds"] = (kind, params)
         else:
-            print(f"SKIP {params.name}: kind {kind} {without}")
+            print(f"SKIP {name}: kind {kind} {without}")
     if not chosen:
         print(f"ERROR {primitives}: no parameter set of kind {', '.join(kinds)}")
         return 1
@@ -276,3 +292,147 @@ def run_folder(primitives, layouts, kinds, check_cell, report, without):
         return check_cell(path, kind, params)
 
     return max(status, run_each(chosen, check_one, report))
+
+
+# blocks
+
+# Magic writes an instance's name as GDS property 61
+INSTANCE_NAME = 61
+
+
+@dataclass
+class Placement:
+    path: str
+    cell: db.Cell
+    trans: db.ICplxTrans
+
+    @property
+    def title(self):
+        return f"{self.path} ({self.cell.name})"
+
+
+def placements(top, primitives):
+    """Every placement of a primitive cell at any depth below top, and the cells that are neither.
+
+    A placement's path runs from the top cell through the instance names, and
+    its transformation takes the primitive's coordinates to the top cell's. A
+    cell on the way that is no primitive is a block cell, and one that holds
+    no primitive at all is returned as (path, cell name), because its
+    parameter set is missing from the folders or it is not ours.
+    """
+    found, strangers = [], []
+
+    def walk(cell, path, trans):
+        held = False
+        unnamed = {}
+        for instance in cell.each_inst():
+            child = instance.cell
+            name = instance.property(INSTANCE_NAME)
+            if name is None:
+                unnamed[child.name] = unnamed.get(child.name, 0) + 1
+                name = f"{child.name}#{unnamed[child.name]}"
+            each = list(instance.cell_inst.each_cplx_trans())
+            for index, step in enumerate(each):
+                here = f"{path}/{name}" + (f"[{index}]" if len(each) > 1 else "")
+                full = trans * step
+                if child.name in primitives:
+                    found.append(Placement(here, child, full))
+                    held = True
+                elif walk(child, here, full):
+                    held = True
+                else:
+                    strangers.append((here, child.name))
+        return held
+
+    walk(top, top.name, db.ICplxTrans())
+    return sorted(found, key=lambda placement: placement.path), strangers
+
+
+def placed(layout, top, placement, primitives):
+    """A placed primitive as a layout of its own, in the primitive's coordinates, with the shapes above it.
+
+    The shapes above are the polygons drawn outside every primitive cell (in
+    the top cell, a block cell between or a cell of theirs) that touch the
+    placement's box, each taken whole. Their texts are left out, so the
+    primitive's nets are named by its own labels alone.
+    """
+    if not placement.trans.is_ortho() or placement.trans.is_mag():
+        raise CheckError(f"placed as {placement.trans}, which is no turn by a multiple of 90 degrees "
+                         "with or without a mirror at unit magnification")
+    view = db.Layout()
+    view.dbu = layout.dbu
+    cell = view.create_cell(placement.cell.name)
+    cell.copy_tree(placement.cell)
+    above = view.create_cell("above")
+    cell.insert(db.CellInstArray(above.cell_index(), db.Trans()))
+
+    box = placement.cell.bbox().transformed(placement.trans)
+    back = placement.trans.inverted()
+    skipped = [layout.cell(name).cell_index() for name in primitives if layout.has_cell(name)]
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec_touching(index, box)
+        shapes.unselect_cells(skipped)
+        region = db.Region(shapes).interacting(db.Region(box))
+        if not region.is_empty():
+            above.shapes(view.layer(layout.get_info(index))).insert(region.transformed(back))
+    return view, cell
+
+
+def run_block(block, folders, kinds, judge, report, without, cell_name=None):
+    """Judge every placement, in a block's GDS, of a primitive whose kind is one of kinds.
+
+    The primitives are the cells named by the sets in folders. judge takes
+    (layout, cell, kind, set) of a placement's view and returns the result
+    that report prints. A placement of another kind is printed as SKIP,
+    followed by without. Returns 1 on any failure or error, or when no
+    placement is of the check's kinds.
+    """
+    sets, status = load_sets(folders)
+    try:
+        layout, top = read_top(block, cell_name)
+    except CheckError as error:
+        print(f"ERROR {block}: {error}")
+        return 1
+
+    found, strangers = placements(top, sets)
+    for path, name in strangers:
+        print(f"ERROR {path}: cell {name} is no primitive of the sets given and holds none")
+        status = 1
+
+    judged = 0
+    for placement in found:
+        kind, params = sets[placement.cell.name]
+        if kind not in kinds:
+            print(f"SKIP {placement.title}: kind {kind} {without}")
+            continue
+        judged += 1
+        try:
+            result = judge(*placed(layout, top, placement, sets), kind, params)
+        except CheckError as error:
+            print(f"ERROR {placement.title}: {error}")
+            status = 1
+            continue
+        result.cell = placement.title
+        for line in report(result):
+            print(line)
+        if not result.passed:
+            status = 1
+    if not judged:
+        print(f"ERROR {block}: no placed primitive of kind {', '.join(kinds)}")
+        status = 1
+    return status
+
+
+def block_or_one_folder(parser, args):
+    """True for a block, whose options are checked; otherwise args.primitives is left one folder or None."""
+    if args.block:
+        if args.gds or args.layouts:
+            parser.error("--block takes --primitives folders and no GDS files or --layouts")
+        if not args.primitives:
+            parser.error("--block needs the --primitives folders of its cells' sets")
+        return True
+    if args.primitives and len(args.primitives) > 1:
+        parser.error("several --primitives folders go with --block alone")
+    args.primitives = args.primitives[0] if args.primitives else None
+    refuse_mixed_sources(parser, args)
+    return False

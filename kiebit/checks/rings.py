@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiebit.checks.gds import (CAPM, DIFF, DRAWN, PNP_MARKER, POLY, POLY_RESISTOR, CheckError, counted, flat,
-                               load_set, read_top, refuse_mixed_sources, run_each, run_folder)
+from kiebit.checks.gds import (CAPM, DIFF, DRAWN, PNP_MARKER, POLY, POLY_RESISTOR, CheckError, block_or_one_folder,
+                               counted, flat, load_set, read_top, run_block, run_each, run_folder)
 
 # Kinds of parameter set drawn inside a ring. The capacitor array has no tap
 # ring (its dummy units are its edge), so its kind is not one of them.
@@ -115,8 +115,11 @@ def _gap_ends(dbu, box, side, span):
 
 
 def check(path, cell_name=None):
-    layout, cell = read_top(path, cell_name)
+    return judge(*read_top(path, cell_name))
 
+
+def judge(layout, cell):
+    """The rings of a cell of a loaded layout, and the devices outside their holes."""
     # Taps are judged flat, whichever cell draws them. A pnp's base and
     # collector taps overlap its marker, so they are device taps that must sit
     # in a ring's hole. A ring must keep clear of the marker to count as one.
@@ -195,14 +198,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiebit.checks.rings",
                                      description="Closed guard rings around the devices of a GDS.")
     parser.add_argument("gds", nargs="*", type=Path)
-    parser.add_argument("--primitives", type=Path, metavar="FOLDER",
-                        help="take each NAME.gds as a cell of FOLDER/NAME.toml, whose kind must have a ring")
+    parser.add_argument("--primitives", type=Path, metavar="FOLDER", action="append",
+                        help="take each NAME.gds as a cell of FOLDER/NAME.toml, whose kind must have a ring; "
+                             "with --block, given once for each folder of the block's sets")
     parser.add_argument("--layouts", type=Path, metavar="FOLDER",
                         help="instead of GDS files, check FOLDER/NAME.gds of every cell in --primitives "
                              "whose kind has a ring")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--block", type=Path, metavar="GDS",
+                        help="instead of GDS files, check every cell of a --primitives set with a ring "
+                             "where the block places it")
+    parser.add_argument("--cell", help="cell to check, or the block's top cell (default: the only top cell)")
     args = parser.parse_args(argv)
-    refuse_mixed_sources(parser, args)
+
+    if block_or_one_folder(parser, args):
+        return run_block(args.block, args.primitives, RINGED, lambda layout, cell, kind, params: judge(layout, cell),
+                         report, "is drawn without a ring", args.cell)
 
     if args.layouts:
         return run_folder(args.primitives, args.layouts, RINGED,
