@@ -506,7 +506,12 @@ the primitive's own frame::
 
 A met1 box in lna_opamp's top cell that joins a dummy's strap of opamp_pair to
 da fails the dummy check, and a tap box drawn there over a cut in opamp_bias's
-ring closes the ring again. A placement of another kind is printed as SKIP.
+ring closes the ring again. The centroid check takes only the layers that
+draw units (diffusion, poly, the poly-resistor marker, capm and the pnp marker)
+from above, because a block joins groups on purpose: the in-amp stage ties the
+two ends of each junction of its network together, and the replica's gates to
+its drains. A wrong join of that kind is for lvs to find. A placement of another
+kind is printed as SKIP.
 The check fails on a missing or unreadable block GDS, a set that cannot be
 loaded or that names a cell twice, a cell of the block that is no primitive of
 the sets and holds none, a placement that is magnified or turned by other than

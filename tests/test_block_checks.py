@@ -175,7 +175,9 @@ def test_unit_moved_in_the_placed_pair(tmp_path, capsys, step, passed):
     assert verdicts(lines) == expected
 
 
-def test_gate_nets_joined_above_the_pair_fail(tmp_path, capsys):
+def test_gate_nets_joined_above_the_pair_are_left_to_lvs(tmp_path, capsys):
+    """The centroid check takes only the unit layers from above, since a block joins groups by design
+    (the in-amp's junctions, the replica's diode pins); a wrong join is an lvs failure."""
     layout, top = block_copy()
     pair = layout.cell("opamp_pair")
     shapes, traced = nets(layout, pair)
@@ -184,10 +186,9 @@ def test_gate_nets_joined_above_the_pair_fail(tmp_path, capsys):
     bridge = nearest.bbox().enlarged(50, 50)
     top.shapes(layout.layer(*MET1)).insert(bridge.transformed(instance(top, "pair").cplx_trans))
     status, lines = run("centroid", written(layout, tmp_path), capsys)
-    assert status == 1
+    assert status == 0
     (line,) = [line for line in lines if "lna_opamp/pair" in line]
-    assert line.startswith("ERROR lna_opamp/pair (opamp_pair): opamp_pair: the gate at ")
-    assert line.endswith("is on both ga and gb")
+    assert line.startswith("PASS lna_opamp/pair (opamp_pair)")
 
 
 # end dummies

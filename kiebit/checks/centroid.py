@@ -7,8 +7,8 @@ from fractions import Fraction
 from pathlib import Path
 
 from kiebit.checks.dummies import ARRAYS
-from kiebit.checks.gds import (CheckError, Shapes, block_or_one_folder, load_set, read_top, run_block, run_each,
-                               run_folder, spot)
+from kiebit.checks.gds import (CAPM, DIFF, PNP_MARKER, POLY, POLY_RESISTOR, CheckError, Shapes, block_or_one_folder,
+                               load_set, read_top, run_block, run_each, run_folder, spot)
 from kiebit.params.mirror import REFERENCE
 
 # Every matched set is drawn on the 5 nm grid, and two centroids count as one
@@ -18,6 +18,9 @@ GRID_NM = 5
 LIMIT_NM = Fraction(GRID_NM, 2)
 
 DEFAULT_GROUPS = {"A": "ga", "B": "gb"}
+
+# layers that draw a unit, the only ones taken from above a placed primitive
+UNIT_LAYERS = (DIFF, POLY, POLY_RESISTOR, CAPM, PNP_MARKER)
 
 # Groups and grouping by kind of parameter set: a pair's gates by gate net,
 # resistor bodies by the ends they reach, MIM units by their top plate and pnp
@@ -268,7 +271,10 @@ def main(argv=None):
         def judge_placed(layout, cell, kind, params):
             return judge(layout, cell, *groups_of(kind, params))
 
-        return run_block(args.block, args.primitives, MATCHED, judge_placed, report, "has no matched set", args.cell)
+        # The block's wiring joins groups by design (a network's junction, a replica's diode pins), so
+        # only the layers that draw units are taken from above.
+        return run_block(args.block, args.primitives, MATCHED, judge_placed, report, "has no matched set", args.cell,
+                         UNIT_LAYERS)
 
     if args.layouts:
         def check_cell(path, kind, params):

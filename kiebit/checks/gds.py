@@ -348,13 +348,14 @@ def placements(top, primitives):
     return sorted(found, key=lambda placement: placement.path), strangers
 
 
-def placed(layout, top, placement, primitives):
+def placed(layout, top, placement, primitives, above_layers=None):
     """A placed primitive as a layout of its own, in the primitive's coordinates, with the shapes above it.
 
     The shapes above are the polygons drawn outside every primitive cell (in
     the top cell, a block cell between or a cell of theirs) that touch the
     placement's box, each taken whole. Their texts are left out, so the
-    primitive's nets are named by its own labels alone.
+    primitive's nets are named by its own labels alone. above_layers, as
+    (layer, datatype) pairs, keeps only those layers of the shapes above.
     """
     if not placement.trans.is_ortho() or placement.trans.is_mag():
         raise CheckError(f"placed as {placement.trans}, which is no turn by a multiple of 90 degrees "
@@ -370,6 +371,9 @@ def placed(layout, top, placement, primitives):
     back = placement.trans.inverted()
     skipped = [layout.cell(name).cell_index() for name in primitives if layout.has_cell(name)]
     for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if above_layers is not None and (info.layer, info.datatype) not in above_layers:
+            continue
         shapes = top.begin_shapes_rec_touching(index, box)
         shapes.unselect_cells(skipped)
         region = db.Region(shapes).interacting(db.Region(box))
@@ -378,7 +382,7 @@ def placed(layout, top, placement, primitives):
     return view, cell
 
 
-def run_block(block, folders, kinds, judge, report, without, cell_name=None):
+def run_block(block, folders, kinds, judge, report, without, cell_name=None, above_layers=None):
     """Judge every placement, in a block's GDS, of a primitive whose kind is one of kinds.
 
     The primitives are the cells named by the sets in folders. judge takes
@@ -407,7 +411,7 @@ def run_block(block, folders, kinds, judge, report, without, cell_name=None):
             continue
         judged += 1
         try:
-            result = judge(*placed(layout, top, placement, sets), kind, params)
+            result = judge(*placed(layout, top, placement, sets, above_layers), kind, params)
         except CheckError as error:
             print(f"ERROR {placement.title}: {error}")
             status = 1
