@@ -100,8 +100,13 @@ Findings
        it runs, the least at ss with res low at 85 C, where the resistor
        (800 Ohm) still sits above 1/gm of the output device (287 Ohm). The
        step bench reads 3.3 to 14.2 % at the six corners and at most 14.5 %
-       at six crossings ("Front end (lna)", "Design record"). The row after
-       extraction waits for the layout (lna:spec:stability).
+       at six crossings ("Front end (lna)", "Design record"). On the
+       extracted op-amp the follower margin falls to 46.4 to 56.6 degrees
+       (51.1 at ff_cold, 49.4 at ss_cold_rhigh, 46.4 at ss_rlo_hot), and no
+       length of the nulling resistor from 5.0 to 9.5 um holds all four
+       corners ("Front end (lna)", "Op-amp layout"); the miss stands in
+       signoff/pending (plan:lna:opamp:margin). The row after extraction
+       waits for the front end's layout (lna:spec:stability).
    * - R5
      - medium
      - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
@@ -349,15 +354,16 @@ Findings
      - ``python -m kiebit.extracted`` on the network that ``signoff extract``
        writes, at tt and both resistor corners, and the gain row after
        extraction.
-     - Open. The res array now straps each row of a parallel array and puts
-       its pins at the row ends. Extracted alone, each group reads +0.29 to
-       +0.40 % over its bodies (R2 1169.4 against 1165.5 Ohm, 2R1 606.4
-       against 604.4 Ohm at tt), against +3.6 and +7.0 % as first drawn. The
-       two R2 and 2R1 move together, so G2 reads 4.85721 against 4.85714
-       drawn (+0.0014 %). The plan's 0.1 % a group is missed, and
-       tests/test_extracted.py keeps that case as a listed miss. The sense
-       routes and the gain row after extraction wait for the in-amp stage's
-       layout.
+     - Partly closed. The res array straps each row of a parallel array and
+       puts its pins at the row ends, and in lna_inamp each op-amp's
+       inverting input reaches the middle of its junction's strap by its own
+       sense route. Read at the sense nodes of the extracted lna_inamp
+       (``python -m kiebit.stagegain``), R2 and 2R1 each gain 0.33 % and G2
+       reads 4.85730 against 4.85714 drawn at typical resistors (+0.003 %,
+       +0.004 % at most over the resistor corners), so the gain chain keeps
+       the drawn ratio. The plan's 0.1 % a group is still missed, and
+       tests/test_extracted.py keeps that case as a listed miss. The gain
+       row after extraction waits for the front end's layout.
    * - L2
      - medium
      - Every pin of the 17 block primitives was a 0.2 um square over a 0.4 um
@@ -375,8 +381,13 @@ Findings
        Each signal pin is a met3 pad with at least the cuts that its current
        needs at the kit's rating of each via (0.29 mA for via1, 0.48 mA for
        via2), and tracks and lanes are widened for the current. The pin
-       check counts the cuts in every built GDS. The block generator's
-       refusal and the extracted headroom check come with the block layout.
+       check counts the cuts in every built GDS. The block generator
+       (``kiebit.layout.block``) sizes every via stack it adds for the
+       route's current and refuses a route that lands on a pin with fewer
+       cuts than that current needs, or that is narrower than it needs
+       (tests/test_block.py, one case just past the via1 rating and one at
+       it). The headroom check on the extracted stage 1 waits for the front
+       end's layout.
    * - L3
      - medium
      - The stage-1 pair had ga on its bottom edge and gb on its top edge,
@@ -389,7 +400,10 @@ Findings
        document.
      - Partly closed. The pair's da, db, ga and gb pads sit in one row along
        its top edge, A on the left and B at the mirror positions, with s on
-       the axis. The extracted capacitances wait for the block layout.
+       the axis. In the extracted lna_inamp the mirrored nets stay within
+       0.9 % of each other (fbp 240.07 and fbn 242.01 fF, outp 426.68 and
+       outn 423.08 fF, inp and inn 17.27 fF each; ``python -m kiebit.wiring
+       --mirrored``). The front end's own pairs wait for its layout.
    * - L4
      - medium
      - A transient of about the block's size took 32 ms a time point, so
@@ -399,9 +413,11 @@ Findings
        time limit.
      - The timing of each bench on the extracted block, and a clean-clone CI
        under 60 minutes.
-     - Open until the block is extracted. The 17 primitive cells add about
-       a minute of drc, lvs and extraction to ``signoff run
-       signoff/lna.toml``.
+     - Open until the front end is extracted. The 17 primitive cells and
+       the two blocks add about a minute of drc, lvs and extraction to
+       ``signoff run signoff/lna.toml``. The op-amp study on the extracted
+       op-amp (9,509 R and 132 C elements) ran its eight full corners and
+       eight crossings in 185 s on 6 jobs.
    * - L5
      - low
      - The passives take 49,900 um2 of the 50,000 um2 area row.
@@ -409,7 +425,8 @@ Findings
      - The area figure of every sign-off run once the block is laid out.
      - Open. The 17 primitive cells as now drawn (strips and pads included)
        measure about 80,000 um2, 90,000 um2 with the op-amp's six counted
-       twice (``signoff run signoff/lna.toml``).
+       twice. Laid out, lna_opamp measures 17,318 um2 and lna_inamp
+       80,466 um2 (``signoff run signoff/lna.toml``).
 
 Overshoot definition (C1)
 -------------------------

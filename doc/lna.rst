@@ -1449,8 +1449,10 @@ Miller capacitor takes 28 % of it.
      - FS
      - bottom right, its bottom-plate pin at the top, under the output route
 
-The inputs (inp, inm) and ibias leave on met4 at the left edge and the
-output on met4 at the right edge. vdd and vss are met5 straps along the top
+The non-inverting input and ibias leave on met4 at the left edge, and the
+output and the inverting input on met4 at the right edge, which faces the
+network in the in-amp stage. The inverting input crosses the output's route
+on met3. vdd and vss are met5 straps along the top
 and bottom edges, tied down by met4 stacks to the loads' and the output
 device's sources and N+ rings, and to the bias mirror's source, the pair's
 P+ ring and the dummies of rz and cc. The capacitor's dummy link lies between
@@ -1462,14 +1464,158 @@ currents are 0.65 mA (two via3 cuts at the bias source) and 0.45 mA at the
 output. ``signoff run signoff/lna.toml`` passes drc, lvs and pex on
 lna_opamp, with 934 fF of extracted wiring.
 
-Extracted wiring against a hand figure. The inm and inp routes run parallel
-on met4 at the left edge, 0.8 um wide, 2.34 um apart over 20.8 um. The kit's
-Magic extraction rules give met4 a sidewall coupling of 94.0 aF/um over the
-spacing plus 0.57 um, which is 94.0 x 20.8 / (2.34 + 0.57) = 0.672 fF. The
-extracted coupling between inm and inp is 1.852 fF in lna_opamp and 1.161 fF
-between ga and gb in opamp_pair alone, so the routes add 0.692 fF, 3 %
-above the hand figure (``signoff extract`` on both cells, summed with
-``python -m kiebit.wiring``).
+The op-amp study runs on the extracted op-amp as well (``make opamp-study
+OPAMP=build/extracted/lna_opamp.spice``, 16 corners in 185 s with 6 jobs).
+The in-amp stage of the study then holds two extracted op-amps, and every
+transistor is placed in its group by its model and nets. The schematic
+figures are those of "Study" above. The sf and fs crossings keep at least
+107 mV of headroom after extraction (fs, 85 C, 1.98 V, an op-amp's mirror
+load), against 100 mV.
+
+.. list-table:: The op-amp study on the schematic and on the extracted op-amp (schematic / extracted)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - GBW (MHz)
+     - PM follower (deg)
+     - PM differential (deg)
+     - abs(T) at 1 MHz
+     - Noise (nV/rtHz)
+     - Least headroom (mV)
+   * - tt
+     - 163 / 146
+     - 66.4 / 53.6
+     - 85 / 82.5
+     - 26.3 / 24
+     - 5.54 / 5.96
+     - 208 / 199
+   * - ss_cold
+     - 190 / 170
+     - 68 / 52.9
+     - 89.2 / 86.3
+     - 29.1 / 26.5
+     - 4.5 / 4.91
+     - 212 / 202
+   * - ss_hot
+     - 130 / 118
+     - 70 / 56.6
+     - 88.3 / 85.8
+     - 22.2 / 20.4
+     - 6.66 / 7.09
+     - 237 / 227
+   * - ff_cold
+     - 211 / 187
+     - 63.5 / 51.1
+     - 82.2 / 79.8
+     - 31 / 28.2
+     - 4.33 / 4.74
+     - 183 / 173
+   * - ff_hot_low
+     - 140 / 126
+     - 63.1 / 52.3
+     - 83.3 / 81.2
+     - 21.1 / 19.4
+     - 6.49 / 6.93
+     - 182 / 180
+   * - ss_cold_rhigh
+     - 176 / 159
+     - 64.4 / 49.4
+     - 93.4 / 90.4
+     - 30.2 / 27.6
+     - 4.44 / 4.84
+     - 256 / 247
+   * - ss_rlo_cold
+     - 208 / 184
+     - 64.6 / 50.9
+     - 84.8 / 82.2
+     - 29 / 26.4
+     - 4.52 / 4.93
+     - 170 / 161
+   * - ss_rlo_hot
+     - 153 / 136
+     - 57.4 / 46.4
+     - 81.2 / 79
+     - 22.9 / 20.9
+     - 6.7 / 7.13
+     - 151 / 142
+
+After extraction the follower margin is under the plan's 55 degrees at
+ff_cold (51.1), ss_cold_rhigh (49.4) and ss_rlo_hot (46.4), and also at tt and
+the other corners that the plan does not hold to it. The gain-bandwidth at
+ss_hot (118 MHz) and the noise at ss_hot and ss_rlo_hot (7.09 and 7.13
+nV/rtHz) are also just past the op-amp's targets of 120 MHz and 7 nV/rtHz.
+We split the loss at tt by removing one kind of parasitic at a time from the
+extracted netlist: the wiring's resistance alone costs 1.8 degrees (64.6
+against 66.4), its capacitance 6.7 more and the junction capacitance of the
+drawn diffusions (the schematic's devices have none) 4.3 more. Taking the
+wiring capacitance off one net at a time gives back 2.9 degrees for d2, 1.7
+for out, 1.5 for the tail, 1.4 for inm and 0.6 for d1. Most of it lies inside
+the primitives (30 fF between d1 and d2 in the mirror load, 47 fF between out
+and vss in the bias mirror), not in the block's routes. The extra noise comes
+from the wiring's resistance (5.95 nV/rtHz with no capacitance at all).
+Shorting the wiring of inm alone brings it to 5.78 nV/rtHz.
+
+The nulling resistor was the compensation tried first. On the extracted
+netlist, with only its length changed, the follower margin at ss_hot,
+ff_cold, ss_cold_rhigh and ss_rlo_hot reads:
+
+.. list-table:: Follower margin (deg) of the extracted op-amp against the nulling resistor's length
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Length (um)
+     - ss_hot
+     - ff_cold
+     - ss_cold_rhigh
+     - ss_rlo_hot
+   * - 5.0
+     - 53.6
+     - 46.0
+     - 57.2
+     - 40.7
+   * - 5.75
+     - 55.8
+     - 48.6
+     - 55.6
+     - 43.4
+   * - 6.75 (drawn)
+     - 56.6
+     - 51.1
+     - 49.4
+     - 46.4
+   * - 8.0
+     - 53.3
+     - 52.2
+     - 38.0
+     - 49.3
+   * - 9.5
+     - 44.1
+     - 49.6
+     - 24.9
+     - 50.7
+
+The resistor's corners move the nulling zero against a crossover that they
+do not move, so a longer resistor helps the low-resistor corner and ruins the
+high one, and no length holds all four. A larger Miller capacitor would lower
+the crossover, but the gain-bandwidth and the loop gain at 1 MHz at ss_hot
+are already at their targets. The follower margin therefore stays under 55
+degrees after extraction, and the miss stands in signoff/pending with these
+figures. Bringing it back needs less capacitance inside the op-amp's
+primitives (wider track spacing in the mirror load and the bias mirror) or
+more current in the output stage. The binding row is the current step's
+overshoot, which waits for the front end's extracted netlist.
+
+Extracted wiring against a hand figure. The inp route runs left on met4 from
+x = 30.92 um and the inm route right from x = 16.6 um, both 0.8 um wide and
+0.6 um apart, so they run side by side over 14.32 um. The kit's Magic
+extraction rules give met4 a sidewall coupling of 94.0 aF/um over the spacing
+plus 0.57 um, which is 94.0 x 14.32 / (0.6 + 0.57) = 1.150 fF. The extracted
+coupling between inm and inp is 2.495 fF in lna_opamp and 1.161 fF between ga
+and gb in opamp_pair alone, so the routes add 1.334 fF, 16 % above the hand
+figure. The rest comes from where inm's met4 crosses the met3 riser of inp
+and its via pad (``signoff extract`` on both cells, summed with ``python -m
+kiebit.wiring``).
 
 In-amp stage layout
 -------------------
@@ -1591,8 +1737,11 @@ Two stretch rows are unmet on the schematic: gain_tight (19.39 to 20.82
 against 19.4 to 20.6) and flicker (37 to 48 kHz against 20 kHz). signoff
 prints both as notes in every run, and the locked pending list takes no new
 row for them. The psrr, cmrr and drift stretch rows have no bench yet. The
-front end has no layout of its own yet, so parasitics are not in any figure, and the wiring's share has
-to fit in the noise row's 11 % and the current step's 29 %. The transient
+op-amp and the in-amp stage are laid out and extracted, but the front end
+itself has no layout yet, so the rows still stand on the schematic, and the
+wiring's share has to fit in the noise row's 11 % and the current step's
+29 %. The extracted op-amp's follower margin is under 55 degrees at three of
+the four corners that the plan holds to it (see "Op-amp layout"). The transient
 benches are timed on the schematic only. In one ``signoff sim`` of each bench
 at the six corners on 8 cores, the step bench took 135 s, the sweep 120 s, the
 two-tone 90 s, and the start-up bench took 78 s at ss_hot alone. Each bench's

@@ -28,7 +28,7 @@ Both create the virtual environment .venv on first use and install the package w
     make lna-study      # stage 1, coupling and bias study of the same document, about 4.5 minutes with 8 jobs (LNA_JOBS)
     make mc             # front-end offset over 300 mismatch samples at tt with its histogram in build/mc, about 8 minutes on 8 cores
 
-The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. The whole front end is built from the parameter sets in blocks/lna. `make netlists` writes it to build/netlist/lna.spice, with its in-amp stage and op-amp also in lna_inamp.spice and lna_opamp.spice. `make layouts` draws each of the 17 primitive instances of the front end as a cell of its own, then the op-amp (lna_opamp) from its floorplan, blocks/lna/lna_opamp.floorplan.toml, with the primitives placed as they were drawn. signoff/lna.toml holds each of them to drc, lvs and extraction. The front end itself has no layout yet, so signoff simulates the schematic for each row of the specification, and the rows stay open until the layout exists. `make pin-currents` (in CI) simulates the DC current of every primitive pin at every corner and fails where a parameter set names less than that for the pin's pad.
+The front end's hand analysis is in kiebit/analysis and doc/analysis.rst, and its design figures in blocks/lna/lna.toml. The whole front end is built from the parameter sets in blocks/lna. `make netlists` writes it to build/netlist/lna.spice, with its in-amp stage and op-amp also in lna_inamp.spice and lna_opamp.spice. `make layouts` draws each of the 17 primitive instances of the front end as a cell of its own, then the op-amp (lna_opamp) and the in-amp stage (lna_inamp) from their floorplans in blocks/lna, with the primitives placed as they were drawn (kiebit/layout/block.py). signoff/lna.toml holds each of them to drc, lvs and extraction, and `make test` runs the layout checks on every primitive where the blocks place it. After `signoff extract signoff/lna.toml lna_inamp`, `python -m kiebit.stagegain` reads the in-amp network's ratio at the op-amps' sense nodes and `python -m kiebit.wiring` the capacitance of its nets. The front end itself has no layout yet, so signoff simulates the schematic for each row of the specification, and the rows stay open until the layout exists. `make pin-currents` (in CI) simulates the DC current of every primitive pin at every corner and fails where a parameter set names less than that for the pin's pad.
 
 ## Tools
 
