@@ -104,8 +104,8 @@ Findings
        extracted op-amp the follower margin falls to 46.4 to 56.6 degrees
        (51.1 at ff_cold, 49.4 at ss_cold_rhigh, 46.4 at ss_rlo_hot), and no
        length of the nulling resistor from 5.0 to 9.5 um holds all four
-       corners ("Front end (lna)", "Op-amp layout"); the miss stands in
-       signoff/pending (plan:lna:opamp:margin). The row after extraction
+       corners ("Front end (lna)", "Op-amp layout"). The miss is kept as a
+       listed case in tests/test_opamp_extracted.py. The row after extraction
        waits for the front end's layout (lna:spec:stability).
    * - R5
      - medium

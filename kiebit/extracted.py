@@ -213,13 +213,14 @@ def deck(drawn, extracted, groups, corner):
     return "\n".join(lines) + "\n"
 
 
-def read_results(text, groups):
-    """Groups from the printed resistances of a run, which must hold every one once and no error."""
+def printed(text, pattern=RESULT):
+    """{name: value} of every line of an ngspice run that pattern matches; an error line, a name printed
+    twice or a value that is no number fails."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if FAILURE.match(line):
             raise MeasureError(f"ngspice, line {number}: {line.strip()}")
-        match = RESULT.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         if match.group(1) in found:
@@ -228,6 +229,12 @@ def read_results(text, groups):
             found[match.group(1)] = value(match.group(2))
         except ValueError:
             raise MeasureError(f"ngspice, line {number}: {match.group(1)} is not a number") from None
+    return found
+
+
+def read_results(text, groups):
+    """Groups from the printed resistances of a run, which must hold every one once and no error."""
+    found = printed(text)
     results = []
     for letter, _, _ in groups:
         pair = []
@@ -244,15 +251,20 @@ def read_results(text, groups):
 
 def run(drawn, extracted, groups, corner):
     text = deck(drawn, extracted, groups, corner)
+    return read_results(ngspice(text, corner), groups)
+
+
+def ngspice(deck_text, corner):
+    """Output of one batch run of a deck in a folder of its own; a run that exits non-zero fails."""
     with tempfile.TemporaryDirectory(prefix="extracted-") as folder:
-        path = Path(folder) / "groups.sp"
-        path.write_text(text)
+        path = Path(folder) / "deck.sp"
+        path.write_text(deck_text)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
         raise MeasureError(f"ngspice failed at {corner} (exit {result.returncode}): {' / '.join(tail)}")
-    return read_results(result.stdout + "\n" + result.stderr, groups)
+    return result.stdout + "\n" + result.stderr
 
 
 def worst(groups):

@@ -8,15 +8,13 @@ R2, 2R1 and G2 therefore come out as the loop uses them, with the wiring include
 
 import argparse
 import re
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kiebit.extracted import CORNERS, TEMP, models, value
-from kiebit.measure import FAILURE, MeasureError
+from kiebit.extracted import CORNERS, TEMP, models, ngspice, printed
+from kiebit.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVE = 0.05
@@ -127,19 +125,7 @@ def deck(cell, schematic, extracted, outputs, senses, corner):
 
 def read_results(text):
     """(drawn, extracted) networks from a run's printed voltages and currents."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE.match(line):
-            raise MeasureError(f"ngspice, line {number}: {line.strip()}")
-        match = RESULT.match(line.strip())
-        if not match:
-            continue
-        if match.group(1) in found:
-            raise MeasureError(f"{match.group(1)} is printed twice")
-        try:
-            found[match.group(1)] = value(match.group(2))
-        except ValueError:
-            raise MeasureError(f"ngspice, line {number}: {match.group(1)} is not a number") from None
+    found = printed(text, RESULT)
     networks = []
     for tag in "se":
         for name in ("outp", "outn", "current"):
@@ -168,15 +154,7 @@ def read_results(text):
 
 def run(cell, schematic, extracted, outputs, senses, corner):
     text = deck(cell, schematic, extracted, outputs, senses, corner)
-    with tempfile.TemporaryDirectory(prefix="stagegain-") as folder:
-        path = Path(folder) / "ratio.sp"
-        path.write_text(text)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise MeasureError(f"ngspice failed at {corner} (exit {result.returncode}): {' / '.join(tail)}")
-    return Corner(corner, *read_results(result.stdout + "\n" + result.stderr))
+    return Corner(corner, *read_results(ngspice(text, corner)))
 
 
 def farthest(corners):
