@@ -1,4 +1,4 @@
-* lna_opamp, one finger a group and a dummy of each kind, written by hand in the form Magic extracts
+* lna_opamp in the form Magic extracts, one finger a group and a dummy of each kind
 .subckt lna_opamp vdd vss inp inm
 + out ibias
 X0 d1__label0xt0 inm__label1xt0 tail__label2xt0 vss__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=0.35
