@@ -477,6 +477,13 @@ bias resistors and the capacitor array add about 25 fF at each op-amp input.
 ``tests/test_lna_study.py`` holds this comparison within 2 % and A1 against
 the operating point within 3 %.
 
+After extraction of the in-amp stage the ratio at the op-amps' sense nodes is
+4.8573 against the drawn 4.8571 (see "In-amp stage layout"), so the chain is
+not re-centred. With the extracted op-amps, T at 1 MHz is 24.0 at -54 degrees
+(see "Op-amp layout"), the last factor becomes 0.976, and the chain gives
+4.31 x 0.9934 x 4.8573 x 0.976 = 20.29 at tt. The stage-1 and coupling
+factors are still those of the schematic.
+
 Over the corners A1 spans 4.11 (ff_cold) to 4.42 (ss_hot), 7.5 %, and the
 rest of the chain moves by less than 1 %. A1 rises with temperature (4.20 at
 ss_cold against 4.42 at ss_hot), and that is most of the spread.

@@ -485,3 +485,77 @@ def test_module_runs_on_a_block(tmp_path):
                           "--primitives", str(OPAMP)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 1
     assert "FAIL lna_opamp/pair (opamp_pair): ring 1 at" in run.stdout
+
+
+# the in-amp stage: two op-amps, the network, the replica and its step resistor
+
+INAMP = ROOT / "blocks" / "lna" / "inamp"
+STAGE_FOLDERS = (OPAMP, INAMP)
+STAGE_PLACED = {f"lna_inamp/{side}/{name}" for side in ("ampp", "ampn")
+                for name in ("bias", "cc", "load", "out", "pair", "rz")} | {
+    f"lna_inamp/{name}" for name in ("network", "replica", "step")}
+
+
+def stage_copy():
+    layout = db.Layout()
+    layout.read(str(built("lna_inamp")))
+    return layout, layout.top_cells()[0]
+
+
+def stage_run(check, layout, tmp_path, capsys):
+    return run(check, written(layout, tmp_path, "lna_inamp.gds"), capsys, STAGE_FOLDERS)
+
+
+def failed_paths(lines):
+    return {path for path, found in verdicts(lines).items() if found not in ({"PASS"}, {"SKIP"})}
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_built_stage_passes(capsys, check):
+    status, lines = run(check, built("lna_inamp"), capsys, STAGE_FOLDERS)
+    assert status == 0, lines
+    assert set(verdicts(lines)) == STAGE_PLACED
+    assert failed_paths(lines) == set()
+
+
+def test_unit_moved_in_the_placed_replica_fails(tmp_path, capsys):
+    layout, top = stage_copy()
+    replica = layout.cell("inamp_replica")
+    middle = replica.bbox().center()
+    unit = min(replica.each_inst(), key=lambda each: (each.bbox().center().distance(middle), each.bbox().left))
+    unit.transform(db.Trans(20, 0))
+    status, lines = stage_run("centroid", layout, tmp_path, capsys)
+    assert status == 1
+    assert failed_paths(lines) == {"lna_inamp/replica"}
+
+
+def test_removed_end_dummy_of_the_network_fails(tmp_path, capsys):
+    layout, top = stage_copy()
+    network = layout.cell("inamp_network")
+    bottom = min(each.bbox().bottom for each in network.each_inst())
+    first = min((each for each in network.each_inst() if each.bbox().bottom == bottom), key=lambda each: each.bbox().left)
+    first.delete()
+    status, lines = stage_run("dummies", layout, tmp_path, capsys)
+    assert status == 1
+    assert failed_paths(lines) == {"lna_inamp/network"}
+
+
+def test_replica_dummy_tied_to_vcm2_in_the_top_cell_fails(tmp_path, capsys):
+    layout, top = stage_copy()
+    bridge = dummy_bridge(layout, layout.cell("inamp_replica"), ("da", "db", "ga", "gb"))
+    top.shapes(layout.layer(*MET1)).insert(bridge.transformed(instance(top, "replica").cplx_trans))
+    status, lines = stage_run("dummies", layout, tmp_path, capsys)
+    assert status == 1
+    assert failed_paths(lines) == {"lna_inamp/replica"}
+    assert any("the dummy at" in line for line in lines if line.startswith("FAIL lna_inamp/replica"))
+
+
+def test_cut_ring_of_the_placed_step_fails(tmp_path, capsys):
+    layout, top = stage_copy()
+    step = layout.cell("inamp_step")
+    cut(layout, step, TAP, bottom_cut(layout, step))
+    status, lines = stage_run("rings", layout, tmp_path, capsys)
+    assert status == 1
+    assert failed_paths(lines) == {"lna_inamp/step"}
+    (failed,) = [line for line in lines if line.startswith("FAIL ")]
+    assert "is open, a gap of 1.000 um on the bottom side" in failed
