@@ -1,22 +1,18 @@
 """Wiring capacitance between the nets of an extracted netlist, summed over every node of each net."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from kiebit.extracted import value as spice_value
 from kiebit.measure import MeasureError
-
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumk])?$", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def value(word, line):
-    match = NUMBER.match(word)
-    if not match:
-        raise MeasureError(f"no capacitance in: {line}")
-    number = float(match.group(1) + (match.group(2) or ""))
-    return number * SCALE.get((match.group(3) or "").lower(), 1.0)
+    try:
+        return spice_value(word)
+    except ValueError:
+        raise MeasureError(f"no capacitance in: {line}") from None
 
 
 def net_of(node):

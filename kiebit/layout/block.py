@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kiebit.build import PRIMITIVES
-from kiebit.layout.common import (GRID, LABEL, Pin, Rect, contact_length, cuts_across, cuts_needed, label_box, nm, um,
+from kiebit.layout.common import (CUT_ARRAYS, GRID, Pin, Rect, contact_length, cuts_across, cuts_needed, label_box, nm, um,
                                   wire_width)
 from kiebit.params import ParamError, load
 
@@ -25,7 +25,6 @@ VIAS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
 # the upper metal's surround; the pads drawn here keep these margins
 CONTACTS = {"via1": (260, 30, 30), "via2": (280, 45, 25), "via3": (320, 30, 5), "via4": (1180, 0, 120)}
 PAD_MARGIN = {"via1": (40, 40), "via2": (50, 30), "via3": (40, 10), "via4": (10, 130)}
-CUTS = {"via1": (150, 170, 55), "via2": (200, 200, 40), "via3": (200, 200, 60), "via4": (800, 800, 190)}
 # side of a square pad of the layer's least area (met3.6, met4.4a)
 LEAST_PAD = {"m3": 500, "m4": 500}
 LEAST_WIDTH = {"m1": 140, "m2": 140, "m3": 300, "m4": 300, "m5": 1600}
@@ -149,7 +148,7 @@ def least_pad(rect, layer):
 def contact_in(area, via, cuts, margin):
     """The least contact with this many cuts, centred in area and kept margin inside it along one axis."""
     least = CONTACTS[via][0]
-    size, space, border = CUTS[via]
+    size, space, border = CUT_ARRAYS[via]
     width, height = area.x1 - area.x0, area.y1 - area.y0
     for along_x in (True, False):
         inner_w = width - 2 * margin if along_x else width
@@ -160,8 +159,8 @@ def contact_in(area, via, cuts, margin):
             continue
         columns = min(columns, cuts)
         rows = -(-cuts // columns)
-        w = max(least, contact_length_of(via, columns))
-        h = max(least, contact_length_of(via, rows))
+        w = max(least, contact_length(via, columns))
+        h = max(least, contact_length(via, rows))
         if w > inner_w or h > inner_h:
             continue
         x0 = snap(area.x0 + (width - w) // 2)
@@ -170,20 +169,8 @@ def contact_in(area, via, cuts, margin):
     return None
 
 
-def contact_length_of(via, cuts):
-    if via in ("via1", "via2", "via3"):
-        return contact_length(via, cuts)
-    size, space, border = CUTS[via]
-    return -(-(cuts * (size + space) - space + 2 * border) // GRID) * GRID
-
-
 def drawn_cuts(via, contact):
-    if via in ("via1", "via2", "via3"):
-        return cuts_across(via, contact.x1 - contact.x0) * cuts_across(via, contact.y1 - contact.y0)
-    size, space, border = CUTS[via]
-    across = [max(0, (side - 2 * border + space) // (size + space))
-              for side in (contact.x1 - contact.x0, contact.y1 - contact.y0)]
-    return across[0] * across[1]
+    return cuts_across(via, contact.x1 - contact.x0) * cuts_across(via, contact.y1 - contact.y0)
 
 
 class Block:

@@ -81,7 +81,7 @@ WIRE_MA_PER_UM = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "m5": 10.17}
 
 # Cut size, space and border of the cut arrays that Magic writes for a
 # contact (squares-grid in the cifoutput section of the kit's tech file)
-CUT_ARRAYS = {"via1": (150, 170, 55), "via2": (200, 200, 40), "via3": (200, 200, 60)}
+CUT_ARRAYS = {"via1": (150, 170, 55), "via2": (200, 200, 40), "via3": (200, 200, 60), "via4": (800, 800, 190)}
 
 # contact from a metal to the one above, and that metal
 VIA_UP = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4")}
