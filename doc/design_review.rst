@@ -105,8 +105,8 @@ Findings
        (51.1 at ff_cold, 49.4 at ss_cold_rhigh, 46.4 at ss_rlo_hot), and no
        length of the nulling resistor from 5.0 to 9.5 um holds all four
        corners ("Front end (lna)", "Op-amp layout"). The miss is kept as a
-       listed case in tests/test_opamp_extracted.py. The row after extraction
-       waits for the front end's layout (lna:spec:stability).
+       listed case in tests/test_opamp_extracted.py. With the extracted
+       in-amp stage the current step fails the row (lna:spec:stability).
    * - R5
      - medium
      - The gain chain took abs(T/(1 + T)) as 0.95 to 0.98. With T of 20 to 40
@@ -222,8 +222,9 @@ Findings
        reads 3.3 to 14.2 % after the current step and 0.53 to 0.95 % after
        the input step at the six corners. ``tests/test_transient.py`` holds
        the input rule to a second-order step and the current rule to a
-       damped ringing of known trough, both in closed form, within 1 %. The row
-       after extraction waits for the layout (lna:spec:stability).
+       damped ringing of known trough, both in closed form, within 1 %. With
+       the extracted in-amp stage the current step fails the row
+       (lna:spec:stability).
    * - C2
      - medium
      - The plan does not say which stage-1 drain feeds which op-amp. The

@@ -1612,8 +1612,8 @@ tests/test_opamp_extracted.py keeps the miss as a listed case: it extracts
 the op-amp, runs the cm bench at the four corners and expects the margin to
 be under 55 degrees somewhere. Bringing it back needs less capacitance inside the op-amp's
 primitives (wider track spacing in the mirror load and the bias mirror) or
-more current in the output stage. The binding row is the current step's
-overshoot, which waits for the front end's extracted netlist.
+more current in the output stage. With the extracted in-amp stage in the
+front end, the current step's overshoot fails the stability row.
 
 Extracted wiring against a hand figure. The inp route runs left on met4 from
 x = 30.92 um and the inm route right from x = 16.6 um, both 0.8 um wide and
@@ -1748,8 +1748,9 @@ prints both as notes in every run, and the locked pending list takes no new
 row for them. The psrr, cmrr and drift stretch rows have no bench yet. The
 op-amp and the in-amp stage are laid out and extracted, but the front end
 itself has no layout yet, so the rows still stand on the schematic, and the
-wiring's share has to fit in the noise row's 11 % and the current step's
-29 %. The extracted op-amp's follower margin is under 55 degrees at three of
+wiring's share has to fit in the noise row's 11 %. With the extracted in-amp
+stage in place of its schematic, the current step already fails the stability
+row. The extracted op-amp's follower margin is under 55 degrees at three of
 the four corners that the plan holds to it (see "Op-amp layout"). The transient
 benches are timed on the schematic only. In one ``signoff sim`` of each bench
 at the six corners on 8 cores, the step bench took 135 s, the sweep 120 s, the
