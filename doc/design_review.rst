@@ -275,8 +275,8 @@ Findings
        ff_cold, 64.4 at ss_cold_rhigh and 57.4 at ss with res low at 85 C,
        with 130 MHz of gain-bandwidth at ss_hot and 0.66 mA an op-amp
        ("Front end (lna)", "Study"). The stability row is met on the
-       schematic, at most 14.2 % (lna:spec:stability for the extracted
-       netlist).
+       schematic, at most 14.2 %. With the extracted in-amp stage the
+       current step fails the row (lna:spec:stability).
    * - D3
      - medium
      - The chain centred G2 at tt, where A1 is 4.485, so ff_cold sits 5.5 %
